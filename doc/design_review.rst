@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan of the rectifier and the detector was read before any design work by reviewers who looked for failures in normal operation, at the limits and in the budgets. Their findings are listed below with the fix that the project took and the test or run that shows it. A finding is marked open until that test exists and runs in CI. No limit of the specification was eased for any of them.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 24 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - A settling rule on voltage alone does not bound the error of the steady bench.
+     - Stopping when the output moves less than 0.1% in 100 cycles leaves it 4.7% short of its final value while the storage capacitor still carries 18% of the load power. Started at 1.40 V at tt the bench read 1.40 V and 12.8% where the settled figures are 1.545 V and 22.4%. At ff_hot it read 9.1% against 13.6%.
+     - high
+     - The bench settles on power. The window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% over its 500 cycles, and the storage term is subtracted from the output power. The run starts from node voltages of a coarse transistor-level run.
+     - Open. The steady bench is started 10% above and 10% below its final value at tt and must print vout and pce within 0.2% of each other (rectifier benches issue).
+   * - 2
+     - Measured against the block's own final value, the startup row cannot fail.
+     - The output obeys C dV/dt = I(V) - V/RL with a chain current that falls as V rises, so t90 stays under 2.3 RL C (46 us typical, 41 us with low capacitance) however weak the pump. A pump cut to 5% started in about 9 us while its vout fell to 0.833 V at ss_cold.
+     - high
+     - t90 is taken at 90% of the larger of the block's own final value and 1.0 V, which is never easier. A pump that cannot reach 1.0 V never reaches 0.9 V. Load and storage stay as specified.
+     - Open. The fault pump_cap_cut_startup must be caught by spec:startup_t90 (rectifier layout issue).
+   * - 3
+     - The cold start of the startup bench begins at the warm values.
+     - In ngspice 45 ``uic`` applies the ``.ic`` values, so a cold start run after a warm run in the same deck begins near the final value and t90 reads close to zero.
+     - medium
+     - Every ``.ic`` value is scaled by a parameter that is 0 for the cold start, and the deck prints vstart.
+     - Open. The startup row fails unless vstart is 0 V, and a test runs the deck with the scale at 1 and sees the row fail (rectifier benches issue).
+   * - 4
+     - The CI budget was counted wrong.
+     - The per-run times first planned add up to 115 core-minutes, not 50. AM at every corner adds about 29, and faults on one core each run 7 cold starts in series, 29 to 74 minutes at 25 to 10 ps steps.
+     - high
+     - The PCE window runs at 25 ps or less and everything else at 100 ps. AM runs at tt only. Per-run budgets are 40, 75, 120 and 10 s.
+     - Open. A whole ``signoff run -j 2`` is timed and recorded in the user guide by the first issue that adds a bench.
+   * - 5
+     - The Dickson model cannot hold a factor-2 band with raw device values.
+     - At tt equation 9 of the front-end paper predicts 4.7 V where the chain gives 1.545 V, and equations 10 to 15 of the semi-passive tag paper give 4 to 11% where the chain gives 22%, because the model has no reverse conduction and no body effect.
+     - high
+     - Effective Vth, Rs and Cj are fitted once at tt and 1 MOhm. The model then predicts other loads, stage counts and corners within a stated band.
+     - Open. Unit tests against one point worked through from the equations, and the comparison of every reported figure with its misses listed (rectifier benches issue).
+   * - 6
+     - A 1.0 um spacing rule on the RF net fails on the first diode.
+     - At l = 0.9 um the first diode's RF drain strap and its n1 source strap lie 0.95 um apart on met1.
+     - high
+     - The spacing rule applies to RF routing only. Device terminals and MiM plates are left out, and the check says so.
+     - Open. Layout-check tests: the clean rectifier passes, a strap moved to 0.9 um from the RF route fails, and the guard-ring fault fails (rectifier layout issue).
+   * - 7
+     - The release margin of the detector at 125 C is 31 to 40 mV, not 60 mV.
+     - With R1/R2 = 5.4, Vrel is 0.831 to 0.84 V at 125 C. Comparator offset reaches Vrel multiplied by about 7.4, so 4 to 6 mV of offset fails the release row at the hot corners, which a 27 C Monte Carlo run cannot show.
+     - medium
+     - R1/R2 of about 5.95 (1.026, 0.970 and 0.874 V), a comparator offset under 10 mV at every corner, and a stretch mismatch row at tt_hot.
+     - Open. Rows release, release_mc and release_mc_hot (detector issues).
+   * - 8
+     - The divider draws too much current when hot.
+     - Two R1 and one R2 come to 16,400 squares, not 9,000, and res_xhigh_po falls 0.25% per kelvin, so the divider alone draws 107 to 139 nA at 1.2 V when hot.
+     - low
+     - Size for ff_hot (about 28,500 squares, 0.012 mm2), or trade the stretch row against area and say which. The output is held low below 0.4 V by a long-channel pull-down.
+     - Open. Row quiescent at every corner (detector issues).
+   * - 9
+     - The kit's pnp_05v5 ignores mult.
+     - With mult = 8 on one instance the two branches never cross below 1.3 V.
+     - low
+     - Branch 2 uses eight separate instances.
+     - Open. Row release (detector issues).
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised two cases, each checked by the short runs in doc/studies/second_review.rst. Both held for the plan. Neither block is built yet, so each case stands as a rule in the block's row of signoff/pending until its bench covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 26 16
+
+   * - #
+     - Case
+     - What the runs showed
+     - Rule for the block
+     - Status
+   * - 1
+     - The detector can release at a rail of 0.4 to 0.65 V, where its comparator inputs are nearly equal.
+     - At -40 C the two inputs stay within 10 mV of each other from 0 V to 0.663 V, so a 10 mV offset toward ``n`` can release the output there, drop it and release it again at 0.934 V. The same offset moves the 125 C release to 0.777 V.
+     - ``valid`` stays low until a branch-current detector shows that the PNPs conduct. The release bench fails on any high ``valid`` below 0.8 V, and runs cold mismatch samples and a ramp at the rectifier's own rate.
+     - Open, row rickl:cell:detector.
+   * - 2
+     - The rectifier needs a DC path through ``rf``, which only an ideal bench source provides.
+     - Fed through a 10 pF series capacitor, ``rf`` settles 0.66 V below ground and the output loses 118 mV at ss -40 C (1.029 V left, 2 pF storage, ideal capacitors). A native diode from ground to ``rf`` restores it.
+     - The cell carries its own DC return, a native diode from ``vss`` to ``rf``, and the steady bench also runs through a series capacitor.
+     - Open, row rickl:cell:rectifier.

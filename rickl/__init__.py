@@ -1,0 +1,1 @@
+"""Rickl: SKY130 layout primitives and RF-harvesting blocks."""

@@ -1,0 +1,50 @@
+"""Write the reference cells as GDS."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from rickl.layout.draw import new_layout
+from rickl.layout.guard_ring import guard_ring
+from rickl.layout.native_diode import native_diode
+from rickl.params import GuardRing, NativeDiode
+
+
+def build_native_diode(layout):
+    return native_diode(layout, NativeDiode(w=3.0, l=0.9, fingers=2))
+
+
+def build_native_diode_ring(layout):
+    return guard_ring(build_native_diode(layout), GuardRing(), name="native_diode_ring")
+
+
+CELLS = {
+    "native_diode": build_native_diode,
+    "native_diode_ring": build_native_diode_ring,
+}
+
+
+def write(name, folder):
+    layout = new_layout()
+    top = CELLS[name](layout)
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(path))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.build")
+    parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")
+    for name in args.cells or CELLS:
+        print(f"writing {write(name, args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

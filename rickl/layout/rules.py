@@ -1,0 +1,75 @@
+"""SKY130 drawing rules."""
+
+# Layers as (GDS layer, datatype)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+HVNTM = (125, 20)
+HVI = (75, 20)
+LVID = (81, 60)
+
+# Manufacturing grid (x.1b)
+GRID = 0.005
+
+# Diffusion and tap
+DIFFTAP_1 = 0.15      # tap width
+DIFFTAP_3 = 0.27      # diffusion and tap spacing
+DIFFTAP_14 = 0.29     # thick-oxide diffusion width
+DIFFTAP_15B = 0.37    # thick-oxide n diffusion to p tap
+
+# Poly
+POLY_4 = 0.075        # field poly to diffusion
+POLY_7 = 0.25         # diffusion past the gate
+POLY_8 = 0.13         # poly endcap past the diffusion
+
+# Local interconnect contact
+LICON_1 = 0.17        # contact size
+LICON_2 = 0.17        # contact spacing
+LICON_5C = 0.06       # diffusion around a contact, in the narrow direction
+LICON_7 = 0.12        # tap around a contact, in one direction
+LICON_8 = 0.05        # poly around a contact
+LICON_8A = 0.08       # poly around a contact, in one direction
+LICON_11 = 0.055      # diffusion contact to gate
+LICON_14 = 0.19       # poly contact to diffusion
+NPC_LICON = 0.10      # nitride cut around a poly contact (licon.8 companion in the NPC section)
+
+# Local interconnect and first metal
+LI_1 = 0.17           # width
+LI_3 = 0.17           # spacing
+LI_5 = 0.08           # li around a contact, two adjacent sides
+CT_1 = 0.17           # mcon size
+CT_2 = 0.19           # mcon spacing
+M1_1 = 0.14           # width
+M1_2 = 0.14           # spacing
+M1_4 = 0.03           # met1 around mcon
+M1_5 = 0.06           # met1 around mcon, two adjacent sides
+M1_6 = 0.083          # met1 area
+
+# Implants and markers
+NSD_5A = 0.125        # n implant around n diffusion
+PSD_5A = 0.125        # p implant around p tap
+NSDM_1 = 0.38         # implant spacing (also psdm.1)
+LVTN_4B = 0.18        # low-Vt implant around the gate
+HVNTM_3 = 0.185       # thick-oxide n tip implant around n diffusion
+HVI_ENCLOSURE = 0.185 # thick oxide around diffusion and tap, as Magic writes it
+LVID_ENCLOSURE = 0.10 # native marker around the gate, as Magic writes it
+
+# Model bins of sky130_fd_pr__nfet_03v3_nvt
+NVT_L_MIN = 0.5
+NVT_L_MAX = 0.908
+NVT_W_MIN = 0.42
+
+# Guard ring: one row of contacts across the ring
+RING_WIDTH_MIN = LICON_1 + 2 * LICON_5C
+RING_SPACING_MIN = DIFFTAP_3

@@ -1,0 +1,98 @@
+"""Schematic netlists."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "scripts" / "netlist.sh"
+CELLS = ROOT / "cells"
+
+PORTS = {
+    "native_diode": ["a", "k", "b"],
+    "native_diode_ring": ["a", "k", "vss"],
+}
+DEVICE = "sky130_fd_pr__nfet_03v3_nvt"
+
+
+def run_netlist(cell, out_dir):
+    print(f"netlisting {cell} into {out_dir}")
+    return subprocess.run(
+        ["bash", str(NETLIST), cell, str(out_dir)],
+        capture_output=True, text=True, timeout=120,
+    )
+
+
+def subckt_ports(text, cell):
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    return None
+
+
+def parse_devices(text):
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == DEVICE:
+            params = dict(word.split("=", 1) for word in words[6:])
+            devices.append((words[0], words[1:5], params))
+    return devices
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    out_dir = tmp_path_factory.mktemp("netlist")
+    texts = {}
+    for cell in PORTS:
+        result = run_netlist(cell, out_dir)
+        assert result.returncode == 0, result.stderr
+        texts[cell] = (out_dir / f"{cell}.spice").read_text()
+    return texts
+
+
+def test_xschem_installed():
+    print("looking for xschem on PATH")
+    assert shutil.which("xschem"), "xschem is not on PATH"
+
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_netlist_matches_committed(netlists, cell):
+    print(f"comparing {cell} with cells/{cell}.spice")
+    assert netlists[cell] == (CELLS / f"{cell}.spice").read_text()
+
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_subckt_ports(netlists, cell):
+    print(f"checking the ports of {cell}")
+    assert subckt_ports(netlists[cell], cell) == PORTS[cell]
+
+
+def test_ring_holds_diode(netlists):
+    print("checking that native_diode_ring carries native_diode")
+    text = netlists["native_diode_ring"]
+    assert subckt_ports(text, "native_diode") == PORTS["native_diode"]
+    assert re.search(r"^x\S*\s+a k vss native_diode\s*$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("cell", PORTS)
+def test_device(netlists, cell):
+    print(f"checking the transistor in {cell}")
+    devices = parse_devices(netlists[cell])
+    assert len(devices) == 1
+    _, pins, params = devices[0]
+    assert pins == ["a", "a", "k", "b"]
+    assert float(params["L"]) == 0.9
+    assert float(params["W"]) == 6
+    assert int(params["nf"]) == 2
+
+
+def test_missing_schematic_fails(tmp_path):
+    print("netlisting a cell with no schematic")
+    result = run_netlist("no_such_cell", tmp_path)
+    assert result.returncode != 0
+    assert not (tmp_path / "no_such_cell.spice").exists()

@@ -1,0 +1,68 @@
+"""Parameter set limits."""
+
+import math
+
+import pytest
+
+from rickl.params import GuardRing, NativeDiode
+
+
+@pytest.mark.parametrize("field, value", [
+    ("l", 0.495), ("l", 0.91), ("w", 0.415), ("fingers", 0),
+])
+def test_native_diode_just_past_limit(field, value):
+    print(f"NativeDiode {field}={value} must be refused")
+    with pytest.raises(ValueError, match=rf"NativeDiode\.{field}"):
+        NativeDiode(**{field: value})
+
+
+@pytest.mark.parametrize("field, value", [
+    ("l", 0.5), ("l", 0.905), ("w", 0.42), ("fingers", 1),
+])
+def test_native_diode_at_limit(field, value):
+    print(f"NativeDiode {field}={value} is accepted")
+    assert getattr(NativeDiode(**{field: value}), field) == value
+
+
+@pytest.mark.parametrize("field, value", [
+    ("l", "0.9"), ("l", None), ("w", math.nan), ("w", math.inf), ("w", 3.0001),
+    ("fingers", 2.0), ("fingers", "2"), ("fingers", True),
+])
+def test_native_diode_garbled(field, value):
+    print(f"NativeDiode {field}={value!r} must be refused")
+    with pytest.raises(ValueError, match=rf"NativeDiode\.{field}"):
+        NativeDiode(**{field: value})
+
+
+def test_native_diode_range_named():
+    with pytest.raises(ValueError, match=r"0\.5 to 0\.908 um"):
+        NativeDiode(l=0.4)
+    with pytest.raises(ValueError, match=r"at least 0\.42 um"):
+        NativeDiode(w=0.4)
+
+
+@pytest.mark.parametrize("field, value", [("width", 0.285), ("spacing", 0.265)])
+def test_guard_ring_just_past_limit(field, value):
+    print(f"GuardRing {field}={value} must be refused")
+    with pytest.raises(ValueError, match=rf"GuardRing\.{field}"):
+        GuardRing(**{field: value})
+
+
+@pytest.mark.parametrize("field, value", [("width", 0.29), ("spacing", 0.27)])
+def test_guard_ring_at_limit(field, value):
+    assert getattr(GuardRing(**{field: value}), field) == value
+
+
+@pytest.mark.parametrize("field, value", [
+    ("width", "wide"), ("width", -0.41), ("spacing", None), ("spacing", 0.5002),
+])
+def test_guard_ring_garbled(field, value):
+    print(f"GuardRing {field}={value!r} must be refused")
+    with pytest.raises(ValueError, match=rf"GuardRing\.{field}"):
+        GuardRing(**{field: value})
+
+
+def test_parameter_sets_are_frozen():
+    diode = NativeDiode()
+    with pytest.raises(Exception):
+        diode.w = 4.0

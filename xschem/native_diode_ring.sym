@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 0 -40 0 -10 {}
+L 4 0 10 0 40 {}
+L 4 -12.5 10 12.5 10 {}
+L 4 -40 0 -25 0 {}
+L 4 -25 -25 -25 25 {}
+L 4 -25 -25 25 -25 {dash=3}
+L 4 -25 25 25 25 {dash=3}
+L 4 25 -25 25 25 {dash=3}
+B 5 -2.5 -42.5 2.5 -37.5 {name=a dir=inout}
+B 5 -2.5 37.5 2.5 42.5 {name=k dir=inout}
+B 5 -42.5 -2.5 -37.5 2.5 {name=vss dir=inout}
+P 4 4 -12.5 -10 12.5 -10 0 10 -12.5 -10 {fill=true}
+T {@symname} 30 -2.5 0 0 0.2 0.2 {}
+T {@name} 30 -17.5 0 0 0.2 0.2 {}
+T {a} 5 -37.5 0 0 0.15 0.15 {layer=7}
+T {k} 5 27.5 0 0 0.15 0.15 {layer=7}
+T {vss} -40 -12.5 0 0 0.15 0.15 {layer=7}

@@ -1,0 +1,29 @@
+# Rickl
+
+Rickl is a Python library of SKY130 layout primitives and the RF-harvesting blocks built from them. The first blocks are the zero-threshold NMOS voltage multiplier (`rectifier`) and the power-on and wake-up detector (`detector`) of a passive UHF tag. Every layout is drawn by the project's own klayout.db code, every schematic is drawn in xschem, and LVS compares the two.
+
+The library so far holds the native diode and the guard ring, each with a reference cell:
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `native_diode` | sky130_fd_pr__nfet_03v3_nvt, two 3 um fingers at l = 0.9 um, gates strapped to the drain, with its own substrate tap | `a`, `k`, `b` |
+| `native_diode_ring` | `native_diode` inside the p-tap guard ring | `a`, `k`, `vss` |
+
+## Commands
+
+```
+make
+make test
+```
+
+`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist and the layouts in build/gds. `make test` runs the unit tests and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic, and commit the netlists that it copies to cells/.
+
+## Tools
+
+The flow needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, Magic, Netgen, ngspice, KLayout with its Python module, and `signoff`. `signoff` is the project's sign-off: it runs DRC, LVS, extraction and the specification table over corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending, which CI prints.
+
+The Python package depends on `klayout` from PyPI, and the tests on `pytest`.
+
+## Documents
+
+The user guide is doc/user_guide.rst. The project's table of the design review's findings is doc/design_review.rst, and doc/studies/ holds the short studies behind design decisions.
