@@ -30,8 +30,12 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist
 build/netlist/native_diode_ring.spice: xschem/native_diode.sch xschem/native_diode.sym
 
 # Layouts
-gds:
-	$(PYTHON) -m rickl.build --out build/gds $(CELLS)
+LAYOUT_SOURCES := $(wildcard rickl/*.py rickl/layout/*.py)
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	$(PYTHON) -m rickl.build --out build/gds $*
 
 # Sign-off of every configuration
 signoff: netlists gds
