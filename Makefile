@@ -1,11 +1,11 @@
 # Rickl build
 
 PYTHON ?= python3
-CELLS := native_diode native_diode_ring
+CELLS := native_diode native_diode_ring mim_array
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all check-tools netlists cells gds signoff test clean
+.PHONY: all check-tools netlists cells gds characterise signoff test clean
 
 all: check-tools netlists gds
 
@@ -37,6 +37,11 @@ gds: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m rickl.build --out build/gds $*
 
+# Characterisation of the extracted reference cells
+characterise: netlists gds
+	signoff extract signoff/rectifier.toml mim_array
+	$(PYTHON) -m rickl.checks.mim_cap
+
 # Sign-off of every configuration
 signoff: netlists gds
 	@status=0; for config in $(CONFIGS); do \
@@ -46,6 +51,7 @@ signoff: netlists gds
 
 test: netlists gds
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) characterise
 	$(MAKE) signoff
 
 clean:

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from rickl.layout.draw import new_layout
 from rickl.layout.guard_ring import guard_ring
+from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
-from rickl.params import GuardRing, NativeDiode
+from rickl.params import GuardRing, MimArray, NativeDiode
 
 
 def build_native_diode(layout):
@@ -18,9 +19,14 @@ def build_native_diode_ring(layout):
     return guard_ring(build_native_diode(layout), GuardRing(), name="native_diode_ring")
 
 
+def build_mim_array(layout):
+    return mim_array(layout, MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2))
+
+
 CELLS = {
     "native_diode": build_native_diode,
     "native_diode_ring": build_native_diode_ring,
+    "mim_array": build_mim_array,
 }
 
 

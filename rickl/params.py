@@ -55,3 +55,23 @@ class GuardRing:
     def __post_init__(self):
         _length("GuardRing", "spacing", self.spacing, rules.RING_SPACING_MIN)
         _length("GuardRing", "width", self.width, round(rules.RING_WIDTH_MIN, 3))
+
+
+@dataclass(frozen=True)
+class MimArray:
+    """sky130_fd_pr__cap_mim_m3_1 units in parallel; unit_w and unit_l are the capm sides."""
+
+    unit_w: float = 11.0
+    unit_l: float = 11.0
+    rows: int = 2
+    columns: int = 2
+
+    def __post_init__(self):
+        _length("MimArray", "unit_w", self.unit_w, rules.MIM_UNIT_MIN, rules.MIM_UNIT_MAX)
+        _length("MimArray", "unit_l", self.unit_l, rules.MIM_UNIT_MIN, rules.MIM_UNIT_MAX)
+        _count("MimArray", "rows", self.rows, 1)
+        _count("MimArray", "columns", self.columns, 1)
+
+    @property
+    def units(self):
+        return self.rows * self.columns

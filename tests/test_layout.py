@@ -6,8 +6,9 @@ import pytest
 from rickl.layout import rules
 from rickl.layout.draw import box, layer, new_layout, nm
 from rickl.layout.guard_ring import guard_ring
+from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
-from rickl.params import GuardRing, NativeDiode
+from rickl.params import GuardRing, MimArray, NativeDiode
 
 
 def merged(cell, pair):
@@ -120,3 +121,45 @@ def test_guard_ring_ports():
     metal = db.Region(top.begin_shapes_rec(layer(layout, rules.MET1))).merged()
     for name, point in labels(top).items():
         polygon_under(metal, point)
+
+
+@pytest.mark.parametrize("rows, columns", [(1, 1), (3, 2), (2, 2)])
+def test_mim_array_units_and_ports(rows, columns):
+    print(f"drawing a {rows} x {columns} MiM array")
+    layout = new_layout()
+    cell = mim_array(layout, MimArray(unit_w=5.0, unit_l=7.0, rows=rows, columns=columns))
+    capm = merged(cell, rules.CAPM)
+    assert capm.count() == rows * columns
+    for unit in capm.each():
+        assert (unit.bbox().width(), unit.bbox().height()) == (nm(5.0), nm(7.0))
+
+    # Ports on their own plates
+    top = labels(cell, rules.MET4_LABEL)
+    bottom = labels(cell, rules.MET3_LABEL)
+    assert set(top) == {"top"} and set(bottom) == {"bot"}
+    assert merged(cell, rules.MET4).count() == 1
+    assert merged(cell, rules.MET3).count() == 1
+    polygon_under(merged(cell, rules.MET4), top["top"])
+    polygon_under(merged(cell, rules.MET3), bottom["bot"])
+
+    # Every top plate reaches the feed, and every via3 lands on capm
+    assert (merged(cell, rules.CAPM) - merged(cell, rules.MET4)).area() > 0
+    assert (merged(cell, rules.VIA3) - capm).is_empty()
+    assert (capm - merged(cell, rules.MET3)).is_empty()
+
+
+@pytest.mark.parametrize("rows, columns", [(1, 1), (3, 2)])
+def test_mim_array_feed_clears_bottom_plates(rows, columns):
+    print("met4 outside the units keeps off the met3, and met3 outside keeps off the met4")
+    layout = new_layout()
+    cell = mim_array(layout, MimArray(unit_w=5.0, unit_l=7.0, rows=rows, columns=columns))
+    capm = merged(cell, rules.CAPM)
+    top = merged(cell, rules.MET4)
+    bottom = merged(cell, rules.MET3)
+    feed = top - bottom.sized(nm(rules.MIM_FEED_CLEARANCE) - 1)
+    feed_label = labels(cell, rules.MET4_LABEL)["top"]
+    assert any(polygon.inside(db.Point(feed_label.x, feed_label.y)) for polygon in feed.each())
+
+    # The bottom spine never runs under the top metal
+    spine = bottom - capm.sized(nm(rules.MIM_BOTTOM_ENCLOSURE))
+    assert (spine & top).is_empty()

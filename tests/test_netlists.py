@@ -14,7 +14,9 @@ CELLS = ROOT / "cells"
 PORTS = {
     "native_diode": ["a", "k", "b"],
     "native_diode_ring": ["a", "k", "vss"],
+    "mim_array": ["top", "bot"],
 }
+DIODE_CELLS = ["native_diode", "native_diode_ring"]
 DEVICE = "sky130_fd_pr__nfet_03v3_nvt"
 
 
@@ -79,7 +81,7 @@ def test_ring_holds_diode(netlists):
     assert re.search(r"^x\S*\s+a k vss native_diode\s*$", text, re.MULTILINE)
 
 
-@pytest.mark.parametrize("cell", PORTS)
+@pytest.mark.parametrize("cell", DIODE_CELLS)
 def test_device(netlists, cell):
     print(f"checking the transistor in {cell}")
     devices = parse_devices(netlists[cell])
@@ -96,3 +98,13 @@ def test_missing_schematic_fails(tmp_path):
     result = run_netlist("no_such_cell", tmp_path)
     assert result.returncode != 0
     assert not (tmp_path / "no_such_cell.spice").exists()
+
+
+def test_mim_units(netlists):
+    print("checking the MiM units of mim_array")
+    lines = [line.split() for line in netlists["mim_array"].splitlines()]
+    units = [words for words in lines if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1"]
+    assert len(units) == 1
+    assert units[0][1:3] == ["top", "bot"]
+    params = dict(word.split("=", 1) for word in units[0][4:])
+    assert (float(params["W"]), float(params["L"]), int(params["m"])) == (11.0, 11.0, 4)

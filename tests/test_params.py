@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from rickl.params import GuardRing, NativeDiode
+from rickl.params import GuardRing, MimArray, NativeDiode
 
 
 @pytest.mark.parametrize("field, value", [
@@ -66,3 +66,28 @@ def test_parameter_sets_are_frozen():
     diode = NativeDiode()
     with pytest.raises(Exception):
         diode.w = 4.0
+
+
+@pytest.mark.parametrize("field, value", [
+    ("unit_w", 1.995), ("unit_l", 1.995), ("unit_w", 30.005), ("rows", 0), ("columns", 0),
+])
+def test_mim_array_just_past_limit(field, value):
+    print(f"MimArray {field}={value} must be refused")
+    with pytest.raises(ValueError, match=rf"MimArray\.{field}"):
+        MimArray(**{field: value})
+
+
+@pytest.mark.parametrize("field, value", [
+    ("unit_w", 2.0), ("unit_l", 30.0), ("rows", 1), ("columns", 1),
+])
+def test_mim_array_at_limit(field, value):
+    assert getattr(MimArray(**{field: value}), field) == value
+
+
+@pytest.mark.parametrize("field, value", [
+    ("unit_w", "11"), ("unit_l", math.nan), ("unit_l", 11.0001), ("rows", 2.5), ("columns", None),
+])
+def test_mim_array_garbled(field, value):
+    print(f"MimArray {field}={value!r} must be refused")
+    with pytest.raises(ValueError, match=rf"MimArray\.{field}"):
+        MimArray(**{field: value})

@@ -12,6 +12,12 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -64,6 +70,23 @@ LVTN_4B = 0.18        # low-Vt implant around the gate
 HVNTM_3 = 0.185       # thick-oxide n tip implant around n diffusion
 HVI_ENCLOSURE = 0.185 # thick oxide around diffusion and tap, as Magic writes it
 LVID_ENCLOSURE = 0.10 # native marker around the gate, as Magic writes it
+
+# MiM capacitor and the metals around it
+CAPM_2A = 0.84        # capm spacing
+CAPM_2B = 1.2         # bottom plate to bottom plate
+CAPM_3 = 0.14         # met3 around capm
+CAPM_4 = 0.14         # capm around via3
+CAPM_11 = 1.34        # capm to unrelated met3, as Magic checks it
+VIA3_1 = 0.2          # via3 size
+VIA3_2 = 0.2          # via3 spacing
+M3_1 = 0.3            # met3 width
+M4_3 = 0.065          # met4 around via3
+MIM_BOTTOM_ENCLOSURE = 0.2   # met3 around capm, as the kit's generator draws it
+MIM_FEED_CLEARANCE = 1.2    # top-plate feed to bottom-plate met3, in plan
+MIM_FEED_WIDTH = 3.5   # over 3 um, so that wide-metal rules see one shape
+MIM_SPINE_WIDTH = 1.0
+MIM_UNIT_MIN = 2.0    # unit side range of the kit's MiM generator
+MIM_UNIT_MAX = 30.0
 
 # Model bins of sky130_fd_pr__nfet_03v3_nvt
 NVT_L_MIN = 0.5

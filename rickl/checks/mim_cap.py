@@ -1,0 +1,162 @@
+"""MiM array capacitance against the kit's unit values."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from rickl.layout import rules
+from rickl.params import MimArray
+
+# Kit values: MiM area and perimeter capacitance as the kit's Magic generator states them
+MIM_AREA_FF_PER_UM2 = 2.00
+MIM_PERIMETER_FF_PER_UM = 0.19
+
+# Kit values: met3 to substrate, from the Magic extraction rules
+MET3_AREA_FF_PER_UM2 = 12.37e-3
+MET3_PERIMETER_FF_PER_UM = 40.99e-3
+
+TOLERANCE = 0.05
+PARASITIC_TOLERANCE = 0.25
+FIGURES = ("c_top", "c_bottom", "c_both")
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class CheckError(Exception):
+    """The check could not reach a verdict."""
+
+
+def hand_capacitance(params):
+    """Unit count times area and perimeter capacitance, in fF."""
+    area = params.unit_w * params.unit_l
+    perimeter = 2 * (params.unit_w + params.unit_l)
+    return params.units * (MIM_AREA_FF_PER_UM2 * area + MIM_PERIMETER_FF_PER_UM * perimeter)
+
+
+def bottom_plate_estimate(gds, cell):
+    """Met3 of the cell to substrate by the extraction coefficients, in fF."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(cell):
+        raise CheckError(f"{gds} has no cell {cell}")
+    top = layout.cell(cell)
+    index = layout.find_layer(*rules.MET3)
+    if index is None:
+        raise CheckError(f"{gds} has no met3")
+    metal = db.Region(top.begin_shapes_rec(index)).merged()
+    area = metal.area() * layout.dbu ** 2
+    perimeter = metal.perimeter() * layout.dbu
+    return MET3_AREA_FF_PER_UM2 * area + MET3_PERIMETER_FF_PER_UM * perimeter
+
+
+def parse_figures(text):
+    """Read 'name = number' lines; every figure must appear exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(c_\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise CheckError(f"figure {name} is not a number: {value!r}") from None
+        if name in found:
+            raise CheckError(f"figure {name} printed twice")
+        found[name] = number
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise CheckError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
+def solve(c_top, c_bottom, c_both):
+    """Split three drive measurements into plate-to-plate and plate-to-substrate parts."""
+    between = (c_top + c_bottom - c_both) / 2
+    top_substrate = c_top - between
+    bottom_substrate = c_bottom - between
+    for name, value in (("between", between), ("top_substrate", top_substrate),
+                        ("bottom_substrate", bottom_substrate)):
+        if value <= 0:
+            raise CheckError(f"{name} capacitance {value:.3f} fF is not positive")
+    return between, top_substrate, bottom_substrate
+
+
+def within(measured, expected, tolerance):
+    return abs(measured - expected) <= tolerance * abs(expected)
+
+
+def simulate(deck, netlist, folder):
+    """Run the AC deck on one extracted netlist and return what ngspice printed."""
+    if shutil.which("ngspice") is None:
+        raise CheckError("ngspice is not on PATH")
+    for path in (deck, netlist):
+        if not Path(path).is_file():
+            raise CheckError(f"missing input {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(deck, folder / "deck.sp")
+    shutil.copy(netlist, folder / "mim_array.spice")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise CheckError("ngspice did not finish in 300 s") from None
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
+        raise CheckError(f"ngspice failed, see {folder / 'ngspice.log'}")
+    return result.stdout
+
+
+def report(params, figures, gds_estimate):
+    """Return the verdict lines and whether every figure holds."""
+    between, top_substrate, bottom_substrate = solve(*(figures[name] for name in FIGURES))
+    expected = hand_capacitance(params)
+    lines = [
+        f"units = {params.units} of {params.unit_w} um x {params.unit_l} um",
+        f"c_hand_fF = {expected:.2f}",
+        f"c_between_fF = {between:.2f}",
+        f"c_top_substrate_fF = {top_substrate:.2f}",
+        f"c_bottom_substrate_fF = {bottom_substrate:.2f}",
+        f"c_bottom_substrate_hand_fF = {gds_estimate:.2f}",
+    ]
+    capacitance_ok = within(between, expected, TOLERANCE)
+    parasitic_ok = within(bottom_substrate, gds_estimate, PARASITIC_TOLERANCE)
+    lines.append(f"capacitance {'PASS' if capacitance_ok else 'FAIL'}: "
+                 f"{100 * (between / expected - 1):+.2f}% against the hand value, limit {100 * TOLERANCE:.0f}%")
+    lines.append(f"bottom plate parasitic {'PASS' if parasitic_ok else 'FAIL'}: "
+                 f"{100 * (bottom_substrate / gds_estimate - 1):+.2f}% against the met3 estimate, "
+                 f"limit {100 * PARASITIC_TOLERANCE:.0f}%")
+    return lines, capacitance_ok and parasitic_ok
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.checks.mim_cap")
+    parser.add_argument("--netlist", default="build/extracted/mim_array.spice")
+    parser.add_argument("--gds", default="build/gds/mim_array.gds")
+    parser.add_argument("--deck", default=str(ROOT / "benches" / "mim_array_ac.sp"))
+    parser.add_argument("--run", default="build/characterise/mim_array")
+    args = parser.parse_args(argv)
+    params = MimArray()
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    try:
+        print(f"mim_cap: simulating {args.netlist} in {args.run}")
+        figures = parse_figures(simulate(args.deck, args.netlist, args.run))
+        lines, ok = report(params, figures, bottom_plate_estimate(args.gds, "mim_array"))
+    except (CheckError, OSError, RuntimeError) as error:
+        print(f"mim_cap: ERROR {error}")
+        return 2
+    for line in lines:
+        print(f"mim_cap: {line}")
+    Path(args.run, "report.txt").write_text("\n".join(lines) + "\n")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+"""MiM capacitor array."""
+
+from rickl.layout import rules
+from rickl.layout.draw import box, label, nm, positions
+from rickl.params import MimArray
+
+VIA = nm(rules.VIA3_1)
+VIA_SPACE = nm(rules.VIA3_2)
+BOTTOM = nm(rules.MIM_BOTTOM_ENCLOSURE)
+TOP_INSET = nm(rules.CAPM_4 - rules.M4_3)
+
+# Rows keep separate bottom plates, columns share theirs
+COLUMN_GAP = nm(rules.CAPM_2A)
+ROW_GAP = max(nm(rules.CAPM_2B) + 2 * BOTTOM, nm(rules.CAPM_11) + BOTTOM)
+
+
+def mim_array(layout, params=MimArray(), name="mim_array"):
+    """Draw the array; ports top (met4, the RF side) and bot (met3)."""
+    cell = layout.create_cell(name)
+    width = nm(params.unit_w)
+    length = nm(params.unit_l)
+    pitch_x = width + COLUMN_GAP
+    pitch_y = length + ROW_GAP
+    right = (params.columns - 1) * pitch_x + width
+    spine = right + BOTTOM + nm(rules.MIM_SPINE_WIDTH)
+    top_plate = (params.rows - 1) * pitch_y + length + BOTTOM
+    feed_bottom = top_plate + nm(rules.MIM_FEED_CLEARANCE)
+    feed_top = feed_bottom + nm(rules.MIM_FEED_WIDTH)
+
+    # Units with their via3 fields
+    for row in range(params.rows):
+        y = row * pitch_y
+        for column in range(params.columns):
+            x = column * pitch_x
+            box(cell, rules.CAPM, x, y, x + width, y + length)
+            via_x = positions(x, x + width, VIA, VIA_SPACE, nm(rules.CAPM_4))
+            via_y = positions(y, y + length, VIA, VIA_SPACE, nm(rules.CAPM_4))
+            for left in via_x:
+                for bottom in via_y:
+                    box(cell, rules.VIA3, left, bottom, left + VIA, bottom + VIA)
+
+        # Bottom plates of one row, joined to the spine on the far side from the feed
+        box(cell, rules.MET3, -BOTTOM, y - BOTTOM, spine, y + length + BOTTOM)
+
+    box(cell, rules.MET3, right + BOTTOM, -BOTTOM, spine, top_plate)
+
+    # Top plates joined up each column to the feed, which clears the met3
+    for column in range(params.columns):
+        x = column * pitch_x
+        box(cell, rules.MET4, x + TOP_INSET, TOP_INSET, x + width - TOP_INSET, feed_top)
+    box(cell, rules.MET4, TOP_INSET, feed_bottom, right - TOP_INSET, feed_top)
+
+    label(cell, rules.MET4_LABEL, "top", right // 2, (feed_bottom + feed_top) // 2)
+    label(cell, rules.MET3_LABEL, "bot", (right + BOTTOM + spine) // 2, top_plate // 2)
+    return cell
