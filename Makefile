@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CELLS := native_diode native_diode_ring mim_array
+SCHEMATICS := $(CELLS) rectifier
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all check-tools netlists cells gds characterise signoff test clean
+.PHONY: all check-tools netlists cells gds characterise schematic-rows dickson energy-balance start-table signoff test clean
 
 all: check-tools netlists gds
 
@@ -19,15 +20,16 @@ check-tools:
 	@echo "tools found"
 
 # Schematic netlists; cells/ keeps the committed copies that LVS reads
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice)
 
 cells: netlists
-	cp $(CELLS:%=build/netlist/%.spice) cells/
+	cp $(SCHEMATICS:%=build/netlist/%.spice) cells/
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh $* build/netlist
 
 build/netlist/native_diode_ring.spice: xschem/native_diode.sch xschem/native_diode.sym
+build/netlist/rectifier.spice: xschem/native_diode.sch xschem/native_diode.sym xschem/mim_array.sch xschem/mim_array.sym
 
 # Layouts
 LAYOUT_SOURCES := $(wildcard rickl/*.py rickl/layout/*.py)
@@ -42,6 +44,23 @@ characterise: netlists gds
 	signoff extract signoff/rectifier.toml mim_array
 	$(PYTHON) -m rickl.checks.mim_cap
 
+# Rectifier rows on the schematic at every corner; signoff sim exits non-zero on a missed row
+schematic-rows: netlists
+	signoff sim signoff/rectifier.toml steady startup --schematic -j $(JOBS) --out build/signoff/rectifier.schematic
+
+# Reported figures of the schematic rows against the Dickson model; misses are listed, not failed
+dickson:
+	$(PYTHON) -m rickl.model.reported build/signoff/rectifier.schematic/spec/values.csv build/model/reported.csv
+	$(PYTHON) -m rickl.model.compare build/model/reported.csv --csv build/model/comparison.csv
+
+# Energy balance and step check of the steady window at tt and 900 MHz; signoff sim exits 1 when the check fails
+energy-balance: netlists
+	signoff sim signoff/rectifier.toml energy --schematic --corner tt --at freq=900e6 --out build/signoff/rectifier.energy
+
+# Settled node voltages that the steady and startup benches start from
+start-table: netlists
+	$(PYTHON) -m rickl.benches.start_table -j $(JOBS)
+
 # Sign-off of every configuration
 signoff: netlists gds
 	@status=0; for config in $(CONFIGS); do \
@@ -52,6 +71,8 @@ signoff: netlists gds
 test: netlists gds
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) characterise
+	$(MAKE) schematic-rows
+	$(MAKE) dickson
 	$(MAKE) signoff
 
 clean:

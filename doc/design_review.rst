@@ -21,7 +21,7 @@ Findings of the first review
      - Stopping when the output moves less than 0.1% in 100 cycles leaves it 4.7% short of its final value while the storage capacitor still carries 18% of the load power. Started at 1.40 V at tt the bench read 1.40 V and 12.8% where the settled figures are 1.545 V and 22.4%. At ff_hot it read 9.1% against 13.6%.
      - high
      - The bench settles on power. The window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% over its 500 cycles, and the storage term is subtracted from the output power. The run starts from node voltages of a coarse transistor-level run.
-     - Open. The steady bench is started 10% above and 10% below its final value at tt and must print vout and pce within 0.2% of each other (rectifier benches issue).
+     - Covered on the schematic. tests/test_bench_runs.py starts the steady bench at 1.1 and 0.9 times the settled node voltages at tt and requires vout and pce within 0.2% of the run from the settled table. tests/test_benches.py holds the window arithmetic, the credit of the storage term and a case just past each acceptance limit.
    * - 2
      - Measured against the block's own final value, the startup row cannot fail.
      - The output obeys C dV/dt = I(V) - V/RL with a chain current that falls as V rises, so t90 stays under 2.3 RL C (46 us typical, 41 us with low capacitance) however weak the pump. A pump cut to 5% started in about 9 us while its vout fell to 0.833 V at ss_cold.
@@ -33,19 +33,19 @@ Findings of the first review
      - In ngspice 45 ``uic`` applies the ``.ic`` values, so a cold start run after a warm run in the same deck begins near the final value and t90 reads close to zero.
      - medium
      - Every ``.ic`` value is scaled by a parameter that is 0 for the cold start, and the deck prints vstart.
-     - Open. The startup row fails unless vstart is 0 V, and a test runs the deck with the scale at 1 and sees the row fail (rectifier benches issue).
+     - Covered on the schematic. The startup bench exits non-zero unless vstart is 0 V, and tests/test_bench_runs.py runs it with the scale at 1 and requires the row to go unmet.
    * - 4
      - The CI budget was counted wrong.
      - The per-run times first planned add up to 115 core-minutes, not 50. AM at every corner adds about 29, and faults on one core each run 7 cold starts in series, 29 to 74 minutes at 25 to 10 ps steps.
      - high
      - The PCE window runs at 25 ps or less and everything else at 100 ps. AM runs at tt only. Per-run budgets are 40, 75, 120 and 10 s.
-     - Open. A whole ``signoff run -j 2`` is timed and recorded in the user guide by the first issue that adds a bench.
+     - Partly covered. The steady window runs at 25 ps and settling and startup at 100 ps. One steady and one startup run at ss_cold and a whole ``signoff run -j 2`` are timed in the user guide, on the schematic. Open until the extracted rectifier is timed against the 40 s and 75 s budgets, and until the am bench exists.
    * - 5
      - The Dickson model cannot hold a factor-2 band with raw device values.
      - At tt equation 9 of the front-end paper predicts 4.7 V where the chain gives 1.545 V, and equations 10 to 15 of the semi-passive tag paper give 4 to 11% where the chain gives 22%, because the model has no reverse conduction and no body effect.
      - high
      - Effective Vth, Rs and Cj are fitted once at tt and 1 MOhm. The model then predicts other loads, stage counts and corners within a stated band.
-     - Open. Unit tests against one point worked through from the equations, and the comparison of every reported figure with its misses listed (rectifier benches issue).
+     - Covered on the schematic. tests/test_dickson.py works one point through equations 11 to 15 and holds a load just inside and just past the band, both orders of two loads, a swapped load sense, a factor of 2 and a garbled input. ``make dickson`` compares every output and efficiency that the schematic rows report and lists the misses, which doc/studies/dickson.rst explains.
    * - 6
      - A 1.0 um spacing rule on the RF net fails on the first diode.
      - At l = 0.9 um the first diode's RF drain strap and its n1 source strap lie 0.95 um apart on met1.
@@ -74,7 +74,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan raised two cases, each checked by the short runs in doc/studies/second_review.rst. Both held for the plan. Neither block is built yet, so each case stands as a rule in the block's row of signoff/pending until its bench covers it.
+A second reading of the plan raised two cases, each checked by the short runs in doc/studies/second_review.rst. Both held for the plan. The detector is not built yet, so its case stands as a rule in its row of signoff/pending until its bench covers it. The rectifier's case is settled by its port table and a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -93,5 +93,5 @@ A second reading of the plan raised two cases, each checked by the short runs in
    * - 2
      - The rectifier needs a DC path through ``rf``, which only an ideal bench source provides.
      - Fed through a 10 pF series capacitor, ``rf`` settles 0.66 V below ground and the output loses 118 mV at ss -40 C (1.029 V left, 2 pF storage, ideal capacitors). A native diode from ground to ``rf`` restores it.
-     - The cell carries its own DC return, a native diode from ``vss`` to ``rf``, and the steady bench also runs through a series capacitor.
-     - Open, row rickl:cell:rectifier.
+     - ``rf`` needs a DC path to ``vss``, either from the matching network or from a native return outside the cell, and the steady bench also runs behind a series capacitor.
+     - Fixed by the port table and a row. The cell keeps ``rf`` free of a return, because with the ideal source of the specification's benches a return inside the cell halves the efficiency (doc/studies/second_review.rst). The port table states that ``rf`` needs a DC path to ``vss`` outside the cell, and the project's own row vout_900_series runs the steady bench behind a 10 pF series capacitor with a native return from ``vss``, at every corner.

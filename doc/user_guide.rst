@@ -116,6 +116,102 @@ Characterisation of the MiM array
 
 Note that 47.4 fF of the extracted plate-to-plate value is wiring capacitance, not device capacitance. Almost all of it is met4 over met3 inside the capm outline, which the kit's Magic rules count at 84 aF/um2 although the capm, tied to the met4, lies between the two. The devices alone give 994.6 fF. Circuits that are simulated on the extracted netlist therefore see about 4.8% more MiM capacitance than the units provide, and you should keep that much margin on any row that depends on the pump or coupling capacitance.
 
+Rectifier
+---------
+
+The zero-threshold multiplier ``rectifier`` is the odd-stage chain of the front-end paper (A Fully Integrated 900-MHz Passive RFID Transponder Front End With Novel Zero-Threshold RF–DC Rectifier, section II-A, Fig. 2). Fifteen diode-connected natives run in series from ``rf`` to ``out``. Each odd node carries a pump capacitor to ``vss`` and each even node a coupling capacitor from ``rf``, with the top plate on the node nearer the RF feed: the pump capacitor's top plate is on the chain node and the coupling capacitor's on ``rf``. The output carries the 20 pF storage array. The body of every native is the substrate, so the upper stages see body effect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``rf``
+     - in
+     - RF input from the antenna side. It needs a DC path to ``vss`` outside the cell, see below.
+   * - ``out``
+     - out
+     - harvested rail, with the storage capacitor inside the cell
+   * - ``vss``
+     - supply
+     - ground and substrate
+
+``Rectifier(stages, diode, pump, coupling, storage)`` holds the block's parameter set. Its default is the baseline: 15 stages of ``NativeDiode(w=3, l=0.9, fingers=2)``, pump and coupling capacitors of ``MimArray(11, 11, 2, 2)`` (about 1 pF) and storage of ``MimArray(20, 20, 5, 5)`` (about 20.3 pF). An even stage count, fewer than three stages or a part of the wrong kind raises ``ValueError``. The schematic is xschem/rectifier.sch, built from the primitives' own symbols. Its layout is not drawn yet.
+
+DC path through ``rf``
+~~~~~~~~~~~~~~~~~~~~~~
+
+The anode of the first diode is ``rf`` itself, and every other connection to ``rf`` is a capacitor, so the whole load current enters through ``rf``. The benches drive ``rf`` from an ideal source, which provides that path. If your matching network puts a capacitor in series with ``rf``, add a DC return from ``vss`` to ``rf``, for example a native diode of the chain's size with its anode on ``vss``. Without it, ``rf`` settles about 0.66 V below ground and the output loses 118 mV at ss and -40 C (doc/studies/second_review.rst). The return is not placed inside the cell, because with an ideal source at ``rf`` it conducts on every negative half cycle: in a scratch run at tt (ideal capacitors, 2 pF storage) it cut the efficiency from 20.8% to 11.4%, while behind a 10 pF series capacitor it raised it to 22.0%.
+
+Benches
+~~~~~~~
+
+The benches are commands that signoff runs for each corner: ``python3 -m rickl.benches.steady`` and ``python3 -m rickl.benches.startup``. Each writes the run's parameters, initial conditions and analysis to bench.spice in its run folder and runs benches/steady.sp or benches/startup.sp, plain ngspice decks with Gear integration on one thread.
+
+The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run at a 100 ps step limit for each corner and frequency (``make start-table`` regenerates it). It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 25 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
+
+The startup bench takes the final value from a warm run of 300 cycles from the settled table, then starts cold with every initial value scaled by 0 and runs at a 100 ps step limit in 5 us pieces until the output first reaches 90% of the larger of that final value and 1.0 V, or until 60 us. It prints ``vstart``, which must be 0 V or the bench fails, ``vfinal``, ``t90`` (us) and ``t90_reached``. Where the output never reaches the target, ``t90`` is the 60 us stop time and ``t90_reached`` is 0, so the row fails.
+
+``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row.
+
+.. list-table:: Rectifier rows on the schematic, worst corner, from ``signoff run signoff/rectifier.toml --only spec`` on 22 December 2026
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - vout_900
+     - at least 1.0 V
+     - 1.146 V
+     - ss_cold
+   * - pce_900
+     - at least 10%
+     - 13.82%
+     - ff_hot
+   * - vout_band
+     - at least 0.9 V
+     - 1.146 V
+     - ss_cold, 960 MHz
+   * - startup_t90
+     - at most 50 us
+     - 9.15 us
+     - ss_hot
+
+Run times
+~~~~~~~~~
+
+The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The rectifier is not extracted yet, so the figures below are on the schematic. They were taken on 22 December 2026 with the tree of the commit that adds the rectifier benches, on an otherwise idle 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Time
+     - Budget
+   * - steady at ss_cold, 900 MHz, one core, one window from the start table
+     - 3.9 s
+     - 40 s after extraction
+   * - steady at ss_cold behind the 10 pF series capacitor (row vout_900_series), four windows
+     - 21.3 s
+     - 40 s after extraction
+   * - startup at ss_cold, one core
+     - 13.6 s
+     - 75 s after extraction
+   * - ``signoff run signoff/rectifier.toml -j 2``, whole
+     - 2 min 44 s, of which the spec check took 158 s
+     - about 45 min for the whole of CI on 2 cores
+
+The series-fed row needs four windows because the start table holds the straight-fed state. A start table with its own rows for the series feed would bring it to one.
+
+Checks beside the benches
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make dickson`` compares every output voltage and efficiency that the schematic rows report with the Dickson model of the semi-passive tag paper (Analysis and design of power efficient semi-passive RFID tag, section 3, equations 10 to 15), with effective Vth, Rs and Cj fitted once at tt and 1 MOhm. It lists each point as PASS or MISS against bands of 15% on the output and 25% on the efficiency, and a miss is reported, not failed. The model has no reverse conduction and no body effect, so the cold corners (output too low in the model) and the hot corners (efficiency too high) fall outside the band. doc/studies/dickson.rst gives the fit, the band and the comparison over loads, stage counts and amplitudes.
+
+The energy balance (``make energy-balance``, and a test in tests/test_energy.py) runs one accepted steady window at tt and 900 MHz with every transistor terminal probed. The source power must match the load power, the storage term and the dissipation in every device within 2%, and the efficiency at 25 ps must lie within 0.2% of the same window at 10 ps. doc/studies/energy_balance.rst gives the figures.
+
 Reference cells
 ---------------
 

@@ -75,3 +75,37 @@ class MimArray:
     @property
     def units(self):
         return self.rows * self.columns
+
+
+def _part(owner, field, value, kind):
+    if not isinstance(value, kind):
+        raise ValueError(f"{owner}.{field} must be a {kind.__name__}, got {value!r}")
+
+
+@dataclass(frozen=True)
+class Rectifier:
+    """Odd chain of diode-connected natives with pump, coupling and storage capacitors."""
+
+    stages: int = 15
+    diode: NativeDiode = NativeDiode(w=3.0, l=0.9, fingers=2)
+    pump: MimArray = MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2)
+    coupling: MimArray = MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2)
+    storage: MimArray = MimArray(unit_w=20.0, unit_l=20.0, rows=5, columns=5)
+
+    def __post_init__(self):
+        _count("Rectifier", "stages", self.stages, 3)
+        if self.stages % 2 == 0:
+            raise ValueError(f"Rectifier.stages = {self.stages} must be odd (2k + 1, at least 3)")
+        _part("Rectifier", "diode", self.diode, NativeDiode)
+        for field in ("pump", "coupling", "storage"):
+            _part("Rectifier", field, getattr(self, field), MimArray)
+
+    @property
+    def pumped_nodes(self):
+        """Odd nodes below the output, each with a pump capacitor to vss."""
+        return [f"n{index}" for index in range(1, self.stages, 2)]
+
+    @property
+    def coupled_nodes(self):
+        """Even nodes, each with a coupling capacitor to rf."""
+        return [f"n{index}" for index in range(2, self.stages, 2)]

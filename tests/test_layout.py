@@ -1,4 +1,4 @@
-"""Native diode and guard ring drawings."""
+"""Native diode, guard ring and MiM array drawings."""
 
 import klayout.db as db
 import pytest

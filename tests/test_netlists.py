@@ -1,6 +1,7 @@
 """Schematic netlists."""
 
 import re
+import shlex
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,9 +16,11 @@ PORTS = {
     "native_diode": ["a", "k", "b"],
     "native_diode_ring": ["a", "k", "vss"],
     "mim_array": ["top", "bot"],
+    "rectifier": ["rf", "out", "vss"],
 }
 DIODE_CELLS = ["native_diode", "native_diode_ring"]
 DEVICE = "sky130_fd_pr__nfet_03v3_nvt"
+STAGES = 15
 
 
 def run_netlist(cell, out_dir):
@@ -28,9 +31,20 @@ def run_netlist(cell, out_dir):
     )
 
 
-def subckt_ports(text, cell):
+def logical_lines(text):
+    """Netlist lines with continuations joined, split into words; quoted values stay whole."""
+    joined = []
     for line in text.splitlines():
-        words = line.split()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [shlex.split(line, comments=False) if not line.startswith("*") else line.split()
+            for line in joined]
+
+
+def subckt_ports(text, cell):
+    for words in logical_lines(text):
         if words[:2] == [".subckt", cell]:
             return words[2:]
     return None
@@ -38,8 +52,7 @@ def subckt_ports(text, cell):
 
 def parse_devices(text):
     devices = []
-    for line in text.splitlines():
-        words = line.split()
+    for words in logical_lines(text):
         if len(words) > 5 and words[5] == DEVICE:
             params = dict(word.split("=", 1) for word in words[6:])
             devices.append((words[0], words[1:5], params))
@@ -102,9 +115,60 @@ def test_missing_schematic_fails(tmp_path):
 
 def test_mim_units(netlists):
     print("checking the MiM units of mim_array")
-    lines = [line.split() for line in netlists["mim_array"].splitlines()]
+    lines = logical_lines(netlists["mim_array"])
     units = [words for words in lines if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1"]
     assert len(units) == 1
     assert units[0][1:3] == ["top", "bot"]
     params = dict(word.split("=", 1) for word in units[0][4:])
     assert (float(params["W"]), float(params["L"]), int(params["m"])) == (11.0, 11.0, 4)
+
+
+def subckt_body(text, cell):
+    body = []
+    inside = False
+    for words in logical_lines(text):
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return body
+        elif inside and words and not words[0].startswith("*"):
+            body.append(words)
+    return None
+
+
+def test_rectifier_chain(netlists):
+    print("checking the rectifier chain, its capacitors and the storage device")
+    text = netlists["rectifier"]
+    assert subckt_ports(text, "native_diode") == PORTS["native_diode"]
+    assert subckt_ports(text, "mim_array") == PORTS["mim_array"]
+    body = subckt_body(text, "rectifier")
+    assert body is not None
+
+    # Sort the instances by cell
+    diodes = [words[1:-1] for words in body if "native_diode" in words]
+    caps = [words[1:-1] for words in body if "mim_array" in words]
+    storage = [words for words in body if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1"]
+    assert len(diodes) + len(caps) + len(storage) == len(body)
+
+    # Check the diode chain
+    nodes = ["rf"] + [f"n{i}" for i in range(1, STAGES)] + ["out"]
+    print(f"  {len(diodes)} diodes from rf to out")
+    assert sorted(diodes) == sorted([[nodes[i], nodes[i + 1], "vss"] for i in range(STAGES)])
+
+    # Check the pump and coupling plates
+    pump = [[f"n{i}", "vss"] for i in range(1, STAGES, 2)]
+    coupling = [["rf", f"n{i}"] for i in range(2, STAGES, 2)]
+    print(f"  {len(pump)} pump and {len(coupling)} coupling capacitors")
+    assert sorted(caps) == sorted(pump + coupling)
+
+    # Check the storage capacitor
+    assert len(storage) == 1
+    assert storage[0][1:3] == ["out", "vss"]
+    params = dict(word.split("=", 1) for word in storage[0][4:])
+    assert (float(params["W"]), float(params["L"]), int(params["m"])) == (20.0, 20.0, 25)
+
+    # Check that no project cell is multiplied
+    # Every diode and MiM array is its own instance, so a multiplier here would hide devices from LVS and layout.
+    for words in body:
+        if "native_diode" in words or "mim_array" in words:
+            assert words[-1] in ("native_diode", "mim_array"), words

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from rickl.params import GuardRing, MimArray, NativeDiode
+from rickl.params import GuardRing, MimArray, NativeDiode, Rectifier
 
 
 @pytest.mark.parametrize("field, value", [
@@ -91,3 +91,39 @@ def test_mim_array_garbled(field, value):
     print(f"MimArray {field}={value!r} must be refused")
     with pytest.raises(ValueError, match=rf"MimArray\.{field}"):
         MimArray(**{field: value})
+
+
+@pytest.mark.parametrize("stages", [14, 16, 1, 2])
+def test_rectifier_stage_count(stages):
+    print(f"Rectifier with {stages} stages must be refused")
+    with pytest.raises(ValueError, match=r"Rectifier\.stages"):
+        Rectifier(stages=stages)
+
+
+@pytest.mark.parametrize("stages", [3, 5, 21])
+def test_rectifier_odd_stage_counts(stages):
+    params = Rectifier(stages=stages)
+    assert len(params.pumped_nodes) + len(params.coupled_nodes) == stages - 1
+
+
+@pytest.mark.parametrize("field, value", [
+    ("stages", 15.0), ("stages", "15"), ("diode", MimArray()), ("pump", NativeDiode()),
+    ("coupling", None), ("storage", 20e-12),
+])
+def test_rectifier_garbled(field, value):
+    print(f"Rectifier {field}={value!r} must be refused")
+    with pytest.raises(ValueError, match=rf"Rectifier\.{field}"):
+        Rectifier(**{field: value})
+
+
+def test_rectifier_passes_on_primitive_errors():
+    with pytest.raises(ValueError, match=r"NativeDiode\.l"):
+        Rectifier(diode=NativeDiode(l=0.3))
+
+
+def test_rectifier_baseline():
+    params = Rectifier()
+    assert params.stages == 15
+    assert (params.diode.w, params.diode.l, params.diode.fingers) == (3.0, 0.9, 2)
+    assert params.pumped_nodes == ["n1", "n3", "n5", "n7", "n9", "n11", "n13"]
+    assert params.coupled_nodes == ["n2", "n4", "n6", "n8", "n10", "n12", "n14"]

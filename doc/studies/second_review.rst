@@ -8,7 +8,7 @@ Both decks use ideal resistors and capacitors, so they show feasibility and are 
 Running the studies
 -------------------
 
-You reproduce every figure below with ``doc/studies/second_review/run.sh``. It takes ``PDK_ROOT`` from the environment (``/opt/pdk`` if unset) and writes one folder per run under ``$RUNS_DIR``, or ``second_review_runs`` in your temporary directory. Each folder holds the deck as run, a ``.spiceinit`` that sets one thread, a fixed seed and the ``hsa`` compatibility mode, the ngspice log and ``figures.txt``. No element in either deck draws a random number.
+You reproduce every figure below with ``doc/studies/second_review/run.sh``. It takes ``PDK_ROOT`` from the environment (``/opt/pdk`` if unset) and writes one folder per run under ``$RUNS_DIR``, or ``build/second_review_runs`` below the folder you run it from. Each folder holds the deck as run, a ``.spiceinit`` that sets one thread, a fixed seed and the ``hsa`` compatibility mode, the ngspice log and ``figures.txt``. No element in either deck draws a random number.
 
 The rectifier deck is committed at ss and -40 C. For the tt run at 27 C, run.sh copies it and replaces the section name on the ``.lib`` line and the ``.temp`` line, and it stops if either replacement is missing. The whole script takes under a minute, with at most two ngspice processes at a time.
 
@@ -168,3 +168,30 @@ The table below gives ``vout`` averaged over the 100 cycles before 6, 7 and 8 us
      - 1.4943 V
 
 The case holds in kind but the loss is smaller than the review expected. Without a DC path ``rf`` settles about 0.66 V below ground at ss -40 C and swings down to -1.0 V, where the drain junction of diode 1 to the substrate, the only DC path into ``rf``, conducts on every cycle. ``n1`` falls by 0.67 to 0.68 V, but the output loses only 118 mV at ss -40 C and 200 mV at tt 27 C. The chain recovers most of the shift on its way to ``out``, and these runs do not separate how. At ss -40 C that leaves 1.029 V, 29 mV above the 1.0 V limit of the vout_900 row before extraction, and a substrate junction that is forward biased at the carrier rate. If the matching network puts a capacitor in series with ``rf``, the design must give ``rf`` a DC return. A native diode from ``vss`` to ``rf`` of the same size as the chain's does this and gains 10 mV at ss -40 C and 24 mV at tt 27 C over direct drive. A 100 kOhm resistor is the weaker choice, since it still costs 27 and 48 mV and dissipates RF power.
+
+Return inside the cell
+----------------------
+
+case2_return_in_cell.sp asks whether the return belongs inside the cell. It runs the same chain at tt and 27 C three ways: (a) driven straight from the ideal source, (c) behind a 10 pF series capacitor with a native return from ground to ``rf``, and (e) driven straight with the same return across the source. Input power is the average of ``-v(src) i(vsource)`` over the last 100 cycles of 8 us.
+
+.. list-table:: Figures of case2_return_in_cell.sp, made by ngspice-45 on 22 December 2026
+   :header-rows: 1
+
+   * - Variant
+     - ``vout``
+     - Input power
+     - Efficiency
+   * - a, source into ``rf``
+     - 1.542 V
+     - 11.42 uW
+     - 20.8%
+   * - c, 10 pF series, return from ground
+     - 1.566 V
+     - 11.17 uW
+     - 22.0%
+   * - e, source into ``rf``, return from ground
+     - 1.542 V
+     - 20.86 uW
+     - 11.4%
+
+With an ideal source at ``rf`` the return conducts on every negative half cycle and nearly halves the efficiency, while behind a series capacitor it helps. The rectifier therefore keeps ``rf`` free of a return, and its port table states that ``rf`` needs a DC path to ``vss`` outside the cell.

@@ -4,7 +4,7 @@ set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-runs=${RUNS_DIR:-${TMPDIR:-/tmp}/second_review_runs}
+runs=${RUNS_DIR:-build/second_review_runs}
 stamp=$(date +%Y%m%d-%H%M%S)
 
 # Check the kit
@@ -48,8 +48,17 @@ if ! grep -q 'sky130\.lib\.spice tt$' "$typical/deck.sp" || ! grep -q '^\.temp 2
   exit 1
 fi
 
+# Compare a return inside the cell under direct and series-capacitor drive, at tt 27 C
+inside=$(prepare case2_return_in_cell)
+cp "$here/case2_return_in_cell.sp" "$inside/deck.sp"
+
 # Run with at most two simulators at once
-simulate "$detector"
+simulate "$detector" &
+first=$!
+simulate "$inside" &
+second=$!
+wait "$first"
+wait "$second"
 simulate "$cold" &
 first=$!
 simulate "$typical" &
@@ -58,7 +67,7 @@ wait "$first"
 wait "$second"
 
 # Collect the figures
-for folder in "$detector" "$cold" "$typical"; do
+for folder in "$detector" "$inside" "$cold" "$typical"; do
   echo "== $(basename "$folder")"
   cat "$folder/figures.txt"
 done

@@ -1,0 +1,1 @@
+"""Bench drivers that signoff runs as commands."""

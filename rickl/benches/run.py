@@ -1,0 +1,165 @@
+"""Rectifier runs under signoff."""
+
+import csv
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from rickl.benches import raw
+from rickl.params import Rectifier
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+START_TABLE = BENCHES / "steady_start.csv"
+
+SHORT = 1e-3
+OPEN = 1e12
+
+# MiM model at its nominal corner, for the storage term
+MIM_CA = 2.0e-15      # F/um2
+MIM_DW = 0.15         # um
+
+
+class BenchError(Exception):
+    """A run that cannot give a figure."""
+
+
+@dataclass
+class Conditions:
+    """What signoff asks of one run."""
+
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    freq: float
+    amplitude: float = 0.35
+    load: float = 1e6
+    nodes: list = field(default_factory=list)
+    series: float = 0.0
+
+    @property
+    def feed(self):
+        """Resistor and capacitor values of the feed: straight, or series capacitor and return."""
+        if self.series > 0:
+            return {"rfeed": OPEN, "cfeed": self.series, "rreturn": SHORT}
+        return {"rfeed": SHORT, "cfeed": 1e-18, "rreturn": OPEN}
+
+    @property
+    def period(self):
+        return 1.0 / self.freq
+
+
+def storage_capacitance(params=Rectifier()):
+    """Nominal capacitance of the storage array in farads."""
+    array = params.storage
+    return array.units * MIM_CA * (array.unit_w + MIM_DW) * (array.unit_l + MIM_DW)
+
+
+# Nodes of the deck itself; the rest lie inside the rectifier
+DECK_NODES = ("out", "rf", "return")
+
+
+def chain_nodes(params=Rectifier()):
+    return [f"n{index}" for index in range(1, params.stages)] + ["out"]
+
+
+def probe(node):
+    return f"v({node})" if node in DECK_NODES else f"v(xdut.{node})"
+
+
+def conditions(environ=os.environ, params=Rectifier(), freq=None):
+    """Read the run's conditions from signoff's environment; freq is the default carrier."""
+    try:
+        folder = Path(environ["SIGNOFF_DIR"])
+        header = Path(environ["SIGNOFF_HEADER"])
+        netlist = Path(environ["SIGNOFF_NETLIST"])
+        corner = environ["SIGNOFF_CORNER"]
+        freq = float(environ["SIGNOFF_FREQ"] if freq is None else environ.get("SIGNOFF_FREQ", freq))
+    except KeyError as missing:
+        raise BenchError(f"signoff did not set {missing.args[0]}") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_FREQ is not a number: {environ.get('SIGNOFF_FREQ')!r}") from None
+    try:
+        amplitude = float(environ.get("SIGNOFF_AMPLITUDE", 0.35))
+        load = float(environ.get("SIGNOFF_LOAD", 1e6))
+        series = float(environ.get("SIGNOFF_CSERIES", 0.0))
+    except ValueError:
+        raise BenchError("amplitude, load or cseries is not a number") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"missing input {path}")
+    if not (freq > 0 and amplitude > 0 and load > 0 and series >= 0):
+        raise BenchError("frequency, amplitude and load must be positive, cseries not negative")
+    nodes = chain_nodes(params) + ["rf", "return"]
+    return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series)
+
+
+def start_state(corner, freq, nodes, table=START_TABLE):
+    """Settled node voltages of the nearest tabled frequency at this corner; the feed starts at 0 V."""
+    if not Path(table).is_file():
+        raise BenchError(f"no start table {table}")
+    with open(table, newline="") as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row.get("corner") == corner]
+    if not rows:
+        raise BenchError(f"start table {table} has no row for corner {corner}")
+    row = min(rows, key=lambda row: abs(float(row["freq"]) - freq))
+    try:
+        return {node: 0.0 if node in ("rf", "return") else float(row[node]) for node in nodes}
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"start table row for {corner} lacks a node voltage") from None
+
+
+def write_bench(conditions, state, step, stop, start, name="bench.spice"):
+    """Write the run's parameters, initial conditions and analysis."""
+    feed = " ".join(f"{name}={value:.6g}" for name, value in conditions.feed.items())
+    lines = [
+        f".param freq={conditions.freq:.9g} amp={conditions.amplitude:.6g} rload={conditions.load:.6g} {feed}",
+        ".save v(src) v(return) i(vsrc) " + " ".join(probe(node) for node in conditions.nodes),
+    ]
+    lines += [f".ic {probe(node)}={value:.9g}" for node, value in state.items()]
+    lines.append(f".tran {step:.6g} {stop:.12g} {start:.12g} {step:.6g} uic")
+    (conditions.folder / name).write_text("\n".join(lines) + "\n")
+
+
+def simulate(conditions, deck, label, timeout=600):
+    """Run one deck in the run folder and return its raw data."""
+    folder = conditions.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    shutil.copy(deck, folder / "deck.sp")
+    for source, name in ((conditions.header, "header.spice"), (conditions.netlist, "cells.spice")):
+        if Path(source).resolve() != (folder / name).resolve():
+            shutil.copy(source, folder / name)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result_file = folder / "result.raw"
+    result_file.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{label}: ngspice did not finish in {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{label}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise BenchError(f"{label}: ngspice failed, see {folder / (label + '.log')}")
+    try:
+        return raw.read(result_file)
+    except raw.RawError as error:
+        raise BenchError(f"{label}: {error}") from None
+
+
+def final_state(data, nodes):
+    """Node voltages at the last point of a run."""
+    state = {}
+    for node in nodes:
+        key = probe(node)
+        if key not in data:
+            raise BenchError(f"the run saved no {key}")
+        state[node] = data[key][-1]
+    return state

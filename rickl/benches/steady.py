@@ -1,0 +1,158 @@
+"""Steady-state output and efficiency of the rectifier."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+
+from rickl.benches import raw
+from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, simulate,
+                               start_state, storage_capacitance, write_bench)
+
+WINDOW_STEP = 25e-12
+SETTLE_STEP = 100e-12
+WINDOW_CYCLES = 500
+LEAD_CYCLES = 100
+EDGE_CYCLES = 50
+SETTLE_CYCLES = 4000
+RELAX_CYCLES = 3000
+STORAGE_LIMIT = 0.01
+DRIFT_LIMIT = 2e-4
+ATTEMPTS = 6
+FEED_NODES = ("rf", "return")
+
+
+@dataclass
+class Window:
+    """Figures of one averaging window."""
+
+    vout: float
+    load_power: float
+    input_power: float
+    storage_power: float
+    drift: float
+    slope: float
+
+    @property
+    def pce(self):
+        return 100 * (self.load_power + self.storage_power) / self.input_power
+
+    @property
+    def storage_ratio(self):
+        return self.storage_power / self.load_power
+
+    @property
+    def accepted(self):
+        return abs(self.storage_ratio) < STORAGE_LIMIT and abs(self.drift) < DRIFT_LIMIT
+
+
+def measure(data, start, stop, period, load, storage):
+    """Average over [start, stop], which must span whole carrier cycles."""
+    try:
+        times = data["time"]
+        vout = data["v(out)"]
+        vsource = data["v(src)"]
+        current = data["i(vsrc)"]
+    except KeyError as missing:
+        raise BenchError(f"the run saved no {missing.args[0]}") from None
+    cycles = (stop - start) / period
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 2 * EDGE_CYCLES:
+        raise BenchError(f"window of {cycles:.3f} cycles is not a whole number of at least {2 * EDGE_CYCLES}")
+    try:
+        mean = raw.average(times, vout, start, stop)
+        load_power = raw.average(times, [value * value for value in vout], start, stop) / load
+        input_power = raw.average(times, [-v * i for v, i in zip(vsource, current)], start, stop)
+        edge = EDGE_CYCLES * period
+        first = raw.average(times, vout, start, start + edge)
+        last = raw.average(times, vout, stop - edge, stop)
+        begin = raw.interpolate(times, vout, start)
+        end = raw.interpolate(times, vout, stop)
+    except raw.RawError as error:
+        raise BenchError(str(error)) from None
+    if mean <= 0 or input_power <= 0:
+        raise BenchError(f"no rectified output: vout {mean:.4g} V, input power {input_power:.4g} W")
+
+    # Power that the storage capacitor takes over the window, credited to the output
+    storage_power = storage * (end * end - begin * begin) / (2 * (stop - start))
+    slope = (last - first) / (stop - start - edge)
+    return Window(mean, load_power, input_power, storage_power, (last - first) / mean, slope)
+
+
+def next_state(state, window, history, load, storage):
+    """Move the chain towards the output at which it stops drifting."""
+    history.append((window.vout, window.slope))
+    if len(history) >= 2 and history[-1][1] != history[-2][1]:
+        (v1, s1), (v2, s2) = history[-2], history[-1]
+        target = v2 - s2 * (v2 - v1) / (s2 - s1)
+    else:
+        # The chain's output resistance is far below the load, so the output settles much faster than RC
+        target = window.vout + window.slope * load * storage / 8
+    target = min(max(target, 0.7 * window.vout), 1.3 * window.vout)
+    ratio = target / window.vout
+    return {node: value if node in FEED_NODES else value * ratio for node, value in state.items()}
+
+
+def settle(conditions_, state, cycles, label):
+    """Coarse run from a state; returns the state at its last whole cycle."""
+    stop = cycles * conditions_.period
+    write_bench(conditions_, state, SETTLE_STEP, stop, stop - 2 * conditions_.period)
+    data = simulate(conditions_, BENCHES / "steady.sp", label)
+    return final_state(data, conditions_.nodes)
+
+
+def steady(conditions_, state, attempts=ATTEMPTS, report=print):
+    """Run windows until one is accepted; returns the last window and the attempt count."""
+    storage = storage_capacitance()
+    period = conditions_.period
+    start = LEAD_CYCLES * period
+    stop = (LEAD_CYCLES + WINDOW_CYCLES) * period
+    history = []
+    for attempt in range(1, attempts + 1):
+        # Let the inner nodes follow a jump of the output before the next window
+        if attempt > 1:
+            state = settle(conditions_, state, RELAX_CYCLES, f"relax{attempt}")
+        write_bench(conditions_, state, WINDOW_STEP, stop, 0.0)
+        data = simulate(conditions_, BENCHES / "steady.sp", f"window{attempt}")
+        window = measure(data, start, stop, period, conditions_.load, storage)
+        report(f"* attempt {attempt}: vout {window.vout:.5f} V, pce {window.pce:.3f}%, "
+               f"storage {100 * window.storage_ratio:+.3f}% of load, drift {100 * window.drift:+.4f}%")
+        if window.accepted:
+            return window, attempt
+        state = next_state(final_state(data, conditions_.nodes), window, history,
+                           conditions_.load, storage)
+    return window, attempts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.benches.steady")
+    parser.add_argument("--settle", action="store_true",
+                        help="coarse settling from 0 V at every node; prints the node voltages")
+    args = parser.parse_args(argv)
+    try:
+        run = conditions()
+        scale = float(os.environ.get("RICKL_START_SCALE", "1"))
+        if args.settle:
+            state = {node: 0.0 for node in run.nodes}
+            for round_ in range(1, 4):
+                state = settle(run, state, SETTLE_CYCLES * round_ * 4, f"settle{round_}")
+            for node, value in state.items():
+                print(f"{node} = {value:.6f}")
+            return 0
+        state = {node: value * scale for node, value in start_state(run.corner, run.freq, run.nodes).items()}
+        window, attempts = steady(run, state)
+    except BenchError as error:
+        print(f"steady: ERROR {error}", file=sys.stderr)
+        return 2
+    print(f"vout = {window.vout:.6f}")
+    print(f"pce = {window.pce:.4f}")
+    print(f"storage_pct = {100 * window.storage_ratio:.4f}")
+    print(f"drift_pct = {100 * window.drift:.5f}")
+    print(f"attempts = {attempts}")
+    if not window.accepted:
+        print("steady: ERROR no window settled within the attempts", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -10,6 +10,8 @@ The library so far holds the native diode, the guard ring and the MiM capacitor 
 | `native_diode_ring` | `native_diode` inside the p-tap guard ring | `a`, `k`, `vss` |
 | `mim_array` | four 11 um x 11 um sky130_fd_pr__cap_mim_m3_1 units in parallel, about 1 pF | `top`, `bot` |
 
+The rectifier's schematic and its steady and startup benches are in place; its layout is not drawn yet.
+
 ## Commands
 
 ```
@@ -17,7 +19,7 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist and the layouts in build/gds. `make test` runs the unit tests, the characterisation of the extracted reference cells (`make characterise`) and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic, and commit the netlists that it copies to cells/.
+`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist and the layouts in build/gds. `make test` runs the unit tests, the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`) and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic, and commit the netlists that it copies to cells/.
 
 ## Tools
 
