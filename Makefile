@@ -1,14 +1,14 @@
 # Rickl build
 
 PYTHON ?= python3
-CELLS := native_diode native_diode_ring mim_array
-SCHEMATICS := $(CELLS) rectifier
+CELLS := native_diode native_diode_ring mim_array rectifier
+SCHEMATICS := $(CELLS)
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all check-tools netlists cells gds characterise schematic-rows dickson energy-balance start-table signoff test clean
+.PHONY: all check-tools netlists cells gds lef check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
 
-all: check-tools netlists gds
+all: check-tools netlists gds lef
 
 # Tools the flow needs
 check-tools:
@@ -32,12 +32,26 @@ build/netlist/native_diode_ring.spice: xschem/native_diode.sch xschem/native_dio
 build/netlist/rectifier.spice: xschem/native_diode.sch xschem/native_diode.sym xschem/mim_array.sch xschem/mim_array.sym
 
 # Layouts
-LAYOUT_SOURCES := $(wildcard rickl/*.py rickl/layout/*.py)
+LAYOUT_SOURCES := $(filter-out rickl/lef.py,$(wildcard rickl/*.py rickl/layout/*.py))
 
 gds: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m rickl.build --out build/gds $*
+
+# LEF abstracts; lef/ keeps the committed copies that signoff reads
+lef: $(CELLS:%=build/lef/%.lef)
+	mkdir -p lef
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+build/lef/%.lef: build/gds/%.gds rickl/lef.py
+	$(PYTHON) -m rickl.lef $< $* $@ $(LEF_PINS)
+
+build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT
+
+# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net
+check-layout: build/gds/rectifier.gds
+	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds
 
 # Characterisation of the extracted reference cells
 characterise: netlists gds
@@ -62,14 +76,15 @@ start-table: netlists
 	$(PYTHON) -m rickl.benches.start_table -j $(JOBS)
 
 # Sign-off of every configuration
-signoff: netlists gds
+signoff: netlists gds lef
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-test: netlists gds
+test: netlists gds lef
 	$(PYTHON) -m pytest -v tests
+	$(MAKE) check-layout
 	$(MAKE) characterise
 	$(MAKE) schematic-rows
 	$(MAKE) dickson

@@ -21,25 +21,25 @@ Findings of the first review
      - Stopping when the output moves less than 0.1% in 100 cycles leaves it 4.7% short of its final value while the storage capacitor still carries 18% of the load power. Started at 1.40 V at tt the bench read 1.40 V and 12.8% where the settled figures are 1.545 V and 22.4%. At ff_hot it read 9.1% against 13.6%.
      - high
      - The bench settles on power. The window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% over its 500 cycles, and the storage term is subtracted from the output power. The run starts from node voltages of a coarse transistor-level run.
-     - Covered on the schematic. tests/test_bench_runs.py starts the steady bench at 1.1 and 0.9 times the settled node voltages at tt and requires vout and pce within 0.2% of the run from the settled table. tests/test_benches.py holds the window arithmetic, the credit of the storage term and a case just past each acceptance limit.
+     - Covered. tests/test_bench_runs.py starts the steady bench on the extracted rectifier at 1.1 and 0.9 times the settled node voltages at tt and requires vout and pce within 0.2% of the run from the settled table. tests/test_benches.py holds the window arithmetic, the credit of the storage term and a case just past each acceptance limit.
    * - 2
      - Measured against the block's own final value, the startup row cannot fail.
      - The output obeys C dV/dt = I(V) - V/RL with a chain current that falls as V rises, so t90 stays under 2.3 RL C (46 us typical, 41 us with low capacitance) however weak the pump. A pump cut to 5% started in about 9 us while its vout fell to 0.833 V at ss_cold.
      - high
      - t90 is taken at 90% of the larger of the block's own final value and 1.0 V, which is never easier. A pump that cannot reach 1.0 V never reaches 0.9 V. Load and storage stay as specified.
-     - Open. The fault pump_cap_cut_startup must be caught by spec:startup_t90 (rectifier layout issue).
+     - Open, listed as a miss. The fault pump_cap_cut_startup is planted in CI, but the extracted rectifier with its pump cut to 5% still settles at 0.947 V at ss_cold, above the 0.9 V target, so startup_t90 reads 11.5 us and passes. The same cut fails vout_900 (fault pump_cap_cut_vout). The row rectifier:faults:pump_cap_cut_startup in signoff/pending holds the miss.
    * - 3
      - The cold start of the startup bench begins at the warm values.
      - In ngspice 45 ``uic`` applies the ``.ic`` values, so a cold start run after a warm run in the same deck begins near the final value and t90 reads close to zero.
      - medium
      - Every ``.ic`` value is scaled by a parameter that is 0 for the cold start, and the deck prints vstart.
-     - Covered on the schematic. The startup bench exits non-zero unless vstart is 0 V, and tests/test_bench_runs.py runs it with the scale at 1 and requires the row to go unmet.
+     - Covered. The startup bench exits non-zero unless vstart is 0 V, and tests/test_bench_runs.py runs it on the extracted rectifier with the scale at 1 and requires the row to go unmet.
    * - 4
      - The CI budget was counted wrong.
      - The per-run times first planned add up to 115 core-minutes, not 50. AM at every corner adds about 29, and faults on one core each run 7 cold starts in series, 29 to 74 minutes at 25 to 10 ps steps.
      - high
      - The PCE window runs at 25 ps or less and everything else at 100 ps. AM runs at tt only. Per-run budgets are 40, 75, 120 and 10 s.
-     - Partly covered. The steady window runs at 25 ps and settling and startup at 100 ps. One steady and one startup run at ss_cold and a whole ``signoff run -j 2`` are timed in the user guide, on the schematic. Open until the extracted rectifier is timed against the 40 s and 75 s budgets, and until the am bench exists.
+     - Partly covered. The steady window runs at 25 ps and settling and startup at 100 ps. One extracted steady and one extracted startup run at ss_cold and a whole ``signoff run -j 2`` are timed in the user guide. Open until the am bench exists and its run is timed against 120 s.
    * - 5
      - The Dickson model cannot hold a factor-2 band with raw device values.
      - At tt equation 9 of the front-end paper predicts 4.7 V where the chain gives 1.545 V, and equations 10 to 15 of the semi-passive tag paper give 4 to 11% where the chain gives 22%, because the model has no reverse conduction and no body effect.
@@ -51,7 +51,7 @@ Findings of the first review
      - At l = 0.9 um the first diode's RF drain strap and its n1 source strap lie 0.95 um apart on met1.
      - high
      - The spacing rule applies to RF routing only. Device terminals and MiM plates are left out, and the check says so.
-     - Open. Layout-check tests: the clean rectifier passes, a strap moved to 0.9 um from the RF route fails, and the guard-ring fault fails (rectifier layout issue).
+     - Covered. ``make check-layout`` leaves device terminals and MiM plates out of the spacing rule. tests/test_rectifier_layout.py runs it on the rectifier: the clean cell passes, a strap 0.9 um and 0.995 um from the RF riser fails and one at 1.0 um passes, a ring with a gap fails and a bottom plate on the RF net fails. The fault guard_ring_removed is caught by the check in CI.
    * - 7
      - The release margin of the detector at 125 C is 31 to 40 mV, not 60 mV.
      - With R1/R2 = 5.4, Vrel is 0.831 to 0.84 V at 125 C. Comparator offset reaches Vrel multiplied by about 7.4, so 4 to 6 mV of offset fails the release row at the hot corners, which a 27 C Monte Carlo run cannot show.

@@ -137,7 +137,16 @@ The zero-threshold multiplier ``rectifier`` is the odd-stage chain of the front-
      - supply
      - ground and substrate
 
-``Rectifier(stages, diode, pump, coupling, storage)`` holds the block's parameter set. Its default is the baseline: 15 stages of ``NativeDiode(w=3, l=0.9, fingers=2)``, pump and coupling capacitors of ``MimArray(11, 11, 2, 2)`` (about 1 pF) and storage of ``MimArray(20, 20, 5, 5)`` (about 20.3 pF). An even stage count, fewer than three stages or a part of the wrong kind raises ``ValueError``. The schematic is xschem/rectifier.sch, built from the primitives' own symbols. Its layout is not drawn yet.
+``Rectifier(stages, diode, pump, coupling, storage, ring)`` holds the block's parameter set. Its default is the baseline: 15 stages of ``NativeDiode(w=3, l=0.9, fingers=2)``, pump and coupling capacitors of ``MimArray(11, 11, 2, 2)`` (about 1 pF), storage of ``MimArray(20, 20, 5, 5)`` (about 20.3 pF) and ``GuardRing(spacing=1, width=1)``. An even stage count, fewer than three stages or a part of the wrong kind raises ``ValueError``. The schematic is xschem/rectifier.sch, built from the primitives' own symbols.
+
+Layout
+~~~~~~
+
+``rectifier(layout, Rectifier())`` builds the cell from ``native_diode``, ``mim_array`` and ``guard_ring`` alone. The diodes form one row, and a met1 strap in each gap joins the cathode bus of one diode to the anode bus of the next. The pump arrays sit below the row with their met4 feed towards it, and a via stack takes each odd node down to its feed. The coupling arrays sit above the row, mirrored so that their met3 bottom-plate spine lies over the node strap, which a via stack takes up to met3. Their met4 feeds join into the RF feed, which runs on met4 along the top of the coupling arrays and down a riser west of the first diode to its anode. The storage array is turned by 90 degrees east of the row, so that its feed faces the last strap, and ``out`` runs to it on met4. One guard ring wraps everything, and met3 straps with via stacks tie the bottom plates of the pump and storage arrays to it. The diodes are spaced so that every two of them carry one array on each side, with 2 um between arrays, over the 1.34 um that Magic keeps between capm and unrelated met3.
+
+The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
+
+The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds three rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
 DC path through ``rf``
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -149,40 +158,89 @@ Benches
 
 The benches are commands that signoff runs for each corner: ``python3 -m rickl.benches.steady`` and ``python3 -m rickl.benches.startup``. Each writes the run's parameters, initial conditions and analysis to bench.spice in its run folder and runs benches/steady.sp or benches/startup.sp, plain ngspice decks with Gear integration on one thread.
 
-The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run at a 100 ps step limit for each corner and frequency (``make start-table`` regenerates it). It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 25 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
+The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner and frequency (``make start-table`` regenerates it after a change to the layout). It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 25 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
 
-The startup bench takes the final value from a warm run of 300 cycles from the settled table, then starts cold with every initial value scaled by 0 and runs at a 100 ps step limit in 5 us pieces until the output first reaches 90% of the larger of that final value and 1.0 V, or until 60 us. It prints ``vstart``, which must be 0 V or the bench fails, ``vfinal``, ``t90`` (us) and ``t90_reached``. Where the output never reaches the target, ``t90`` is the 60 us stop time and ``t90_reached`` is 0, so the row fails.
+The startup bench takes the final value from a warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, then starts cold with every initial value scaled by 0 and runs at a 100 ps step limit in 5 us pieces until the output first reaches 90% of the larger of that final value and 1.0 V, or until 60 us. It prints ``vstart``, which must be 0 V or the bench fails, ``vfinal``, ``t90`` (us) and ``t90_reached``. Where the output never reaches the target, ``t90`` is the 60 us stop time and ``t90_reached`` is 0, so the row fails.
 
 ``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row.
 
-.. list-table:: Rectifier rows on the schematic, worst corner, from ``signoff run signoff/rectifier.toml --only spec`` on 22 December 2026
+.. list-table:: Rectifier rows, worst corner, from ``signoff run signoff/rectifier.toml -j 8`` on 22 December 2026
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst
+     - Worst, extracted
      - Where
+     - Worst, schematic
    * - vout_900
      - at least 1.0 V
-     - 1.146 V
+     - 1.107 V
      - ss_cold
+     - 1.146 V
    * - pce_900
      - at least 10%
-     - 13.82%
+     - 13.52%
      - ff_hot
+     - 13.82%
    * - vout_band
      - at least 0.9 V
-     - 1.146 V
+     - 1.107 V
      - ss_cold, 960 MHz
+     - 1.146 V
    * - startup_t90
      - at most 50 us
-     - 9.15 us
+     - 10.56 us
      - ss_hot
+     - 9.15 us
+   * - vout_900_series (project row)
+     - at least 1.0 V
+     - 1.093 V
+     - ss_cold
+     - 1.157 V
+   * - area (stretch)
+     - none
+     - 35,429 um2
+     -
+     -
+
+The extracted netlist carries 1811 fF of wiring capacitance, most of it the met4 over met3 that Magic counts inside every MiM array (see the MiM array's characterisation). The cost of the real parasitics is about 40 mV of output at ss_cold.
+
+Faults
+~~~~~~
+
+signoff/rectifier.toml plants these faults in a copy of the project on every run. Each patch under tests/faults/ begins by saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - mim_spacing
+     - capm spacing rule cut to 0.60 um in rickl/layout/rules.py
+     - drc
+   * - pump_cap_cut_vout
+     - pump capacitors cut to 5% (one 4.85 um unit) in the parameter set and the schematic
+     - spec:vout_900
+   * - pump_cap_cut_startup
+     - the same patch
+     - spec:startup_t90, a listed miss (below)
+   * - stage_open
+     - the cathode strap of the eighth diode left out
+     - lvs
+   * - stage_short
+     - a met1 strap across the eighth diode
+     - lvs
+   * - guard_ring_removed
+     - the ring's tap and implant removed
+     - ``make check-layout``
+
+The 5% pump cut lowers the extracted output at ss_cold to 0.949 V, which fails vout_900. It does not fail startup_t90, because the weakened block still settles at 0.947 V, above the 0.9 V target, and reaches it in 11.5 us. The design review expected 0.833 V from a chain with ideal capacitors. The miss stands in signoff/pending as rectifier:faults:pump_cap_cut_startup.
 
 Run times
 ~~~~~~~~~
 
-The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The rectifier is not extracted yet, so the figures below are on the schematic. They were taken on 22 December 2026 with the tree of the commit that adds the rectifier benches, on an otherwise idle 8-core machine.
+The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The figures below were taken on 22 December 2026 on an 8-core machine, with the design sources of the commit that adds the rectifier layout. Each single run includes the extraction that ``signoff sim`` makes first.
 
 .. list-table::
    :header-rows: 1
@@ -190,20 +248,20 @@ The plan allows 40 s for one extracted steady run at the worst corner and 75 s f
    * - Run
      - Time
      - Budget
-   * - steady at ss_cold, 900 MHz, one core, one window from the start table
+   * - steady, extracted, ss_cold, 900 MHz, one core, one window from the start table
+     - 8.5 s
+     - 40 s
+   * - startup, extracted, ss_cold, one core, with its warm run
+     - 38.3 s
+     - 75 s
+   * - steady, schematic, ss_cold, one core
      - 3.9 s
-     - 40 s after extraction
-   * - steady at ss_cold behind the 10 pF series capacitor (row vout_900_series), four windows
-     - 21.3 s
-     - 40 s after extraction
-   * - startup at ss_cold, one core
-     - 13.6 s
-     - 75 s after extraction
+     -
    * - ``signoff run signoff/rectifier.toml -j 2``, whole
-     - 2 min 44 s, of which the spec check took 158 s
+     - 11 min 39 s: spec 299 s, faults 399 s
      - about 45 min for the whole of CI on 2 cores
 
-The series-fed row needs four windows because the start table holds the straight-fed state. A start table with its own rows for the series feed would bring it to one.
+The start table holds the extracted layout's settled state, so a straight-fed steady run on the extracted netlist needs one window. The series-fed row of the project and the schematic runs start further from their own state and need two to four windows. The pump-cut faults need four to five, because the table holds the unfaulted state.
 
 Checks beside the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,7 +8,8 @@ from rickl.layout.draw import new_layout
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
-from rickl.params import GuardRing, MimArray, NativeDiode
+from rickl.layout.rectifier import rectifier
+from rickl.params import GuardRing, MimArray, NativeDiode, Rectifier
 
 
 def build_native_diode(layout):
@@ -23,10 +24,15 @@ def build_mim_array(layout):
     return mim_array(layout, MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2))
 
 
+def build_rectifier(layout):
+    return rectifier(layout, Rectifier())
+
+
 CELLS = {
     "native_diode": build_native_diode,
     "native_diode_ring": build_native_diode_ring,
     "mim_array": build_mim_array,
+    "rectifier": build_rectifier,
 }
 
 

@@ -91,6 +91,7 @@ class Rectifier:
     pump: MimArray = MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2)
     coupling: MimArray = MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2)
     storage: MimArray = MimArray(unit_w=20.0, unit_l=20.0, rows=5, columns=5)
+    ring: GuardRing = GuardRing(spacing=1.0, width=1.0)
 
     def __post_init__(self):
         _count("Rectifier", "stages", self.stages, 3)
@@ -99,6 +100,7 @@ class Rectifier:
         _part("Rectifier", "diode", self.diode, NativeDiode)
         for field in ("pump", "coupling", "storage"):
             _part("Rectifier", field, getattr(self, field), MimArray)
+        _part("Rectifier", "ring", self.ring, GuardRing)
 
     @property
     def pumped_nodes(self):

@@ -1,4 +1,4 @@
-"""Rectifier benches run on the schematic through signoff."""
+"""Rectifier benches run on the extracted layout through signoff."""
 
 import os
 import re
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def simulate(bench, corner, out, environ=None, extra=()):
     print(f"signoff sim {bench} at {corner} into {out}")
     result = subprocess.run(
-        ["signoff", "sim", "signoff/rectifier.toml", bench, "--schematic", "--corner", corner,
+        ["signoff", "sim", "signoff/rectifier.toml", bench, "--corner", corner,
          "-j", "1", "--out", str(out), *extra],
         cwd=ROOT, capture_output=True, text=True, timeout=600,
         env={**os.environ, **(environ or {})})
@@ -46,4 +46,4 @@ def test_warm_start_fails_the_startup_row(tmp_path):
     result = simulate("startup", "tt", tmp_path / "warm", {"RICKL_COLD_SCALE": "1"})
     assert result.returncode != 0
     assert "not at 0 V" in result.stdout
-    assert "met on the schematic" not in result.stdout
+    assert "row startup_t90, met" not in result.stdout

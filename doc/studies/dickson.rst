@@ -227,4 +227,4 @@ Misses
 Running it yourself
 -------------------
 
-Run ``python -m rickl.model.sweep`` for both tables (``--only chain`` or ``--only diode`` for one), then ``python -m rickl.model.fit`` and the compare command above. The compare command reads any CSV with the columns corner, process, temp (C), freq (Hz), load (Ohm), stages, amplitude (V), vout (V) and pce (%), skips lines that start with ``#``, prints one line per point and ends with ``<N> points, <M> misses``. It exits 0 whenever it ran, misses included, and non-zero for a missing file, a missing column, a number it cannot read, an empty table or a corner outside the diode data. ``pytest tests/test_dickson.py`` checks the model at a point worked by hand and the pass and miss rules, in under a second.
+Run ``python -m rickl.model.sweep`` for both tables (``--only chain`` or ``--only diode`` for one), then ``python -m rickl.model.fit`` and the compare command above. The compare command reads any CSV with the columns corner, process, temp (C), freq (Hz), load (Ohm), stages, amplitude (V), vout (V) and pce (%), skips lines that start with ``#``, prints one line per point and ends with ``<N> points, <M> misses``. It exits 0 whenever it ran, misses included, and non-zero for a missing file, a missing column, a number it cannot read, an empty table or a corner outside the diode data. ``pytest tests/test_dickson.py`` checks the model against one point worked through from the equations step by step in the test, and the pass and miss rules, in under a second.

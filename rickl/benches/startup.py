@@ -6,10 +6,9 @@ import sys
 from rickl.benches import raw
 from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, simulate,
                                start_state, write_bench)
+from rickl.benches.steady import steady
 
 STEP = 100e-12
-WARM_CYCLES = 300
-AVERAGE_CYCLES = 100
 CHUNK = 5e-6
 STOP = 60e-6
 TARGET_FRACTION = 0.9
@@ -34,14 +33,12 @@ def first_crossing(times, values, level):
     return None
 
 
-def warm_final(run, state):
-    """Output averaged over the last cycles of a warm run from the settled state."""
-    period = run.period
-    stop = WARM_CYCLES * period
-    # Save from one cycle early, since ngspice's first saved point lies just after the start time
-    write_bench(run, state, STEP, stop, stop - (AVERAGE_CYCLES + 1) * period)
-    data = simulate(run, BENCHES / "startup.sp", "warm")
-    return raw.average(data["time"], data["v(out)"], stop - AVERAGE_CYCLES * period, stop)
+def warm_final(run, state, report=print):
+    """Settled output of a warm run from the table, by the steady bench's rule at the coarse step."""
+    window, attempts = steady(run, state, report=report, step=STEP)
+    if not window.accepted:
+        raise BenchError(f"the warm run did not settle in {attempts} windows")
+    return window.vout
 
 
 def cold_start(run, state, level, report=print):

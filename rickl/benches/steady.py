@@ -100,7 +100,7 @@ def settle(conditions_, state, cycles, label):
     return final_state(data, conditions_.nodes)
 
 
-def steady(conditions_, state, attempts=ATTEMPTS, report=print):
+def steady(conditions_, state, attempts=ATTEMPTS, report=print, step=WINDOW_STEP):
     """Run windows until one is accepted; returns the last window and the attempt count."""
     storage = storage_capacitance()
     period = conditions_.period
@@ -111,7 +111,7 @@ def steady(conditions_, state, attempts=ATTEMPTS, report=print):
         # Let the inner nodes follow a jump of the output before the next window
         if attempt > 1:
             state = settle(conditions_, state, RELAX_CYCLES, f"relax{attempt}")
-        write_bench(conditions_, state, WINDOW_STEP, stop, 0.0)
+        write_bench(conditions_, state, step, stop, 0.0)
         data = simulate(conditions_, BENCHES / "steady.sp", f"window{attempt}")
         window = measure(data, start, stop, period, conditions_.load, storage)
         report(f"* attempt {attempt}: vout {window.vout:.5f} V, pce {window.pce:.3f}%, "

@@ -64,3 +64,28 @@ def cut_row(cell, pair, y_centre, x_low, x_high, size, space, margin=0):
     half = size // 2
     return [box(cell, pair, x, y_centre - half, x + size, y_centre + half)
             for x in positions(x_low, x_high, size, space, margin)]
+
+
+# Cuts and pads of each step up the metal stack
+STACK = (
+    (rules.MET1, rules.VIA, rules.VIA_1A, rules.VIA_2),
+    (rules.MET2, rules.VIA2, rules.VIA2_1A, rules.VIA2_2),
+    (rules.MET3, rules.VIA3, rules.VIA3_1, rules.VIA3_2),
+    (rules.MET4, None, None, None),
+)
+
+
+def via_stack(cell, x0, y0, x1, y1, bottom, top):
+    """Pads on every metal from bottom to top over one rectangle, with via arrays between them."""
+    metals = [step[0] for step in STACK]
+    first, last = metals.index(bottom), metals.index(top)
+    margin = nm(rules.VIA_PAD)
+    for index in range(first, last + 1):
+        box(cell, metals[index], x0, y0, x1, y1)
+        if index == last:
+            break
+        _, cut, size, space = STACK[index]
+        size, space = nm(size), nm(space)
+        for left in positions(x0, x1, size, space, margin):
+            for low in positions(y0, y1, size, space, margin):
+                box(cell, cut, left, low, left + size, low + size)

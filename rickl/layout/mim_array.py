@@ -14,8 +14,8 @@ COLUMN_GAP = nm(rules.CAPM_2A)
 ROW_GAP = max(nm(rules.CAPM_2B) + 2 * BOTTOM, nm(rules.CAPM_11) + BOTTOM)
 
 
-def mim_array(layout, params=MimArray(), name="mim_array"):
-    """Draw the array; ports top (met4, the RF side) and bot (met3)."""
+def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
+    """Draw the array; ports top (met4, the RF side) and bot (met3), labelled unless ports=False."""
     cell = layout.create_cell(name)
     width = nm(params.unit_w)
     length = nm(params.unit_l)
@@ -50,6 +50,8 @@ def mim_array(layout, params=MimArray(), name="mim_array"):
         box(cell, rules.MET4, x + TOP_INSET, TOP_INSET, x + width - TOP_INSET, feed_top)
     box(cell, rules.MET4, TOP_INSET, feed_bottom, right - TOP_INSET, feed_top)
 
+    if not ports:
+        return cell
     label(cell, rules.MET4_LABEL, "top", right // 2, (feed_bottom + feed_top) // 2)
     label(cell, rules.MET3_LABEL, "bot", (right + BOTTOM + spine) // 2, top_plate // 2)
     return cell

@@ -29,8 +29,11 @@ TAP_HALF = CONTACT // 2 + nm(rules.LICON_7)
 TAP_STRAP_HALF = MCON // 2 + nm(rules.M1_5)
 
 
-def native_diode(layout, params=NativeDiode(), name="native_diode"):
-    """Draw the fingered diode; ports a (drain and gate), k (source), b (substrate)."""
+def native_diode(layout, params=NativeDiode(), name="native_diode", ports=True):
+    """Draw the fingered diode; ports a (drain and gate), k (source), b (substrate).
+
+    A block that places many diodes passes ports=False, so that no two of its nets carry the same label.
+    """
     cell = layout.create_cell(name)
     width = nm(params.w)
     length = nm(params.l)
@@ -111,6 +114,8 @@ def native_diode(layout, params=NativeDiode(), name="native_diode"):
             gate_right + nm(rules.LVID_ENCLOSURE), width + nm(rules.LVID_ENCLOSURE))
 
     # Port labels on met1
+    if not ports:
+        return cell
     label(cell, rules.MET1_LABEL, "a", right // 2, width + (ANODE_BOTTOM + ANODE_TOP) // 2)
     label(cell, rules.MET1_LABEL, "k", right // 2, (CATHODE_BOTTOM + CATHODE_TOP) // 2)
     label(cell, rules.MET1_LABEL, "b", right // 2, TAP_CENTRE)

@@ -12,11 +12,18 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 MET4_LABEL = (71, 5)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+MET5_LABEL = (72, 5)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -70,6 +77,13 @@ LVTN_4B = 0.18        # low-Vt implant around the gate
 HVNTM_3 = 0.185       # thick-oxide n tip implant around n diffusion
 HVI_ENCLOSURE = 0.185 # thick oxide around diffusion and tap, as Magic writes it
 LVID_ENCLOSURE = 0.10 # native marker around the gate, as Magic writes it
+
+# Vias between the metals
+VIA_1A = 0.15         # via size
+VIA_2 = 0.17          # via spacing
+VIA2_1A = 0.2         # via2 size
+VIA2_2 = 0.2          # via2 spacing
+VIA_PAD = 0.1         # metal around any via, above the two-sided rules (via.5a, via2.5, via3.5)
 
 # MiM capacitor and the metals around it
 CAPM_2A = 0.84        # capm spacing

@@ -1,0 +1,53 @@
+Layout check of the rectifier
+=============================
+
+The rectifier's natives and MiM arrays sit inside one p-tap guard ring on ``vss``, and the ``rf`` net that feeds the first diode and the coupling arrays has to keep clear of the chain's internal nodes. ``python -m rickl.checks.layout`` reads a GDS with klayout.db and checks three rules of the project on it. These are not kit DRC rules. The kit's DRC and LVS run elsewhere, and this check assumes nothing about their results.
+
+The three rules
+---------------
+
+Rule 1, guard ring. A device is any diffusion (65/20) or capm (89/44) polygon of the flattened cell. A ring is a merged tap (65/44) polygon that has at least one hole and lies on the net of the ``vss`` label. Every device must lie completely inside the hole of such a ring. The small tap strips under each native_diode have no hole, so they are neither rings nor devices. If you cut a ring anywhere, it has no hole left and every device fails. A device inside a closed ring that is not on ``vss`` fails as well, and its line says so.
+
+Rule 2, rf spacing. On each of li1 (67/20), met1 (68/20), met2 (69/20), met3 (70/20), met4 (71/20) and met5 (72/20), no rf routing may come closer than 1.0 um to a shape of another net. The distance is the Euclidean distance between edges, so a shape at exactly 1.0 um passes. The two sides are defined as follows:
+
+- A device cell is any cell below the checked cell whose name matches ``native_diode*`` or ``mim_array*``, or that draws diffusion or capm in its own shapes. The second test catches primitives that a block places under its own names, as the rectifier layout does with its diode and array cells. The cell that you check is never a device cell, and a device cell's subcells belong to it.
+- The rf side is the part of the rf net drawn in the checked cell or in a subcell that is not a device cell. Shapes inside a device cell, at any depth below it, are never on the rf side. These are the device terminals and the MiM plates.
+- The other side is every shape on the same layer that is not on the rf net, including the shapes of device cells. One exception applies: when a placed device cell has a li1 to met5 shape on the rf net, the bounding box of that placement, taken over all its layers, is cut out of the other side. This is the case for the first diode and for every coupling array. The cut is geometric, so a strap of another net that leaves such a box is still checked outside it.
+
+Rule 3, MiM bottom plate. The met3 under each capm polygon is the bottom plate, and it must not be on the rf net. The check reports every capm polygon that overlaps met3 of the rf net.
+
+What is left out, and why
+-------------------------
+
+The first diode has ``rf`` on its drain straps and anode bus and ``n1`` on its source straps. With the default diode (w = 3 um, l = 0.9 um, two fingers) the drain and source straps are 0.96 um apart, and a route that lands on the anode bus comes within about 0.75 um of the source straps. Likewise, a route that lands on a coupling array's top-plate feed passes close to the array's bottom-plate met3, which is on an internal node. These distances are set by the devices, not by the routing, so the rule would fail on every correct layout if it saw them. That is why device shapes never count as rf routing, and why other nets inside the box of a device on ``rf`` are not checked.
+
+You should know what this costs. Anything of another net that you draw inside the box of the first diode or of a coupling array is not checked against ``rf``, and the check prints each such box. The check prints the device cells that it found, and you should read that line. A routing cell that also draws a diffusion or capm shape becomes a device cell, and so does a cell named, for example, ``native_diode_ring`` when you place it below the checked cell. All routing inside such a cell then drops out of the rf side. The substrate is not a conductor in this check, so separate taps join only through metal. The kit's DRC, antenna and density rules are not checked here.
+
+How the nets are found
+----------------------
+
+The check flattens the cell and runs klayout.db's LayoutToNetlist on the SKY130 stack: diffusion and tap to li1 through licon (66/44), poly to li1 through licon, li1 to met1 through mcon (67/44), met1 to met2 through via (68/44), met2 to met3 through via2 (69/44), met3 to met4 through via3 (70/44), and met4 to met5 through via4 (71/44). Diffusion under poly is cut out first, so that source and drain stay separate nets. A via3 that lands on capm is the top-plate contact and joins capm to met4. A via3 off capm joins met3 to met4. Capm is never joined to the met3 below it, because that is the capacitor's dielectric.
+
+The ``rf`` and ``vss`` nets come from text labels drawn in the checked cell itself, on a label datatype (5 or 16) of li1 to met5, for example 68/5 or 71/5. Each label is probed on the metal of its own layer number at the text origin. Labels inside subcells are not read. guard_ring() copies the wrapped cell's li1 and met1 labels to the ring cell, so a ``rf`` label on 68/5 in the chain cell reaches the ring cell. A label at a point with no metal under it is reported and ignored. If the ``rf`` labels sit on more than one net, all of these nets count as ``rf``.
+
+Running it
+----------
+
+You run the check on a GDS file. Without ``--cell`` it checks the single top cell::
+
+    python -m rickl.checks.layout build/gds/rectifier.gds
+    python -m rickl.checks.layout build/gds/rectifier.gds --cell rectifier
+
+Each line starts with ``layout:``. The check first prints which cell it read, where the ``rf`` label sits, which device cells it found, how many devices and rings rule 1 saw, each box that rule 2 leaves out, how many rf routing polygons rule 2 checked on each metal, and how many capm shapes rule 3 saw. It then prints one line per violation with the rule, the layer and the location in um, for example::
+
+    layout: VIOLATION rule 2 rf spacing: met1 (68/20) at (2.150, 5.082) um: rf routing is 0.900 um from net n1, limit 1.0 um
+
+A rule 2 location is the middle of the offending gap. A rule 1 or rule 3 location is the centre of the device or capm polygon. A summary line for each rule and an overall PASS or FAIL follow.
+
+The exit code is:
+
+- 0 when all three rules hold;
+- 1 when at least one rule is broken;
+- 2 when the check cannot run. This happens for a missing file, a layout that klayout cannot read, a ``--cell`` that the file does not hold, several top cells without ``--cell``, no ``rf`` label on metal in the checked cell or no ``vss`` label, or a cell without any diffusion or capm.
+
+tests/test_layout_check.py builds small chains from native_diode, mim_array and guard_ring: two diodes and one coupling array, routed on met1 to met4. It checks a clean chain, an ``n1`` strap at 0.9, 0.995, 1.0 and 1.05 um from the rf route, a ring with one gap, a diode outside the ring, an array with its bottom plate on ``rf``, and the cases that end with exit code 2. It also shows that device cells under other names are found, and that the first diode's own straps, 0.96 um apart, do not trip rule 2. The whole file runs in about a second.

@@ -1,0 +1,388 @@
+"""Guard ring and RF net layout check."""
+
+import argparse
+import fnmatch
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from rickl.layout import rules
+
+# Port labels may sit on the pin datatype (68/16 and so on), so texts there count as well
+LABEL_DATATYPES = (5, 16)
+
+METALS = {
+    "li1": rules.LI,
+    "met1": rules.MET1,
+    "met2": rules.MET2,
+    "met3": rules.MET3,
+    "met4": rules.MET4,
+    "met5": rules.MET5,
+}
+
+DEVICE_CELLS = ("native_diode*", "mim_array*")
+RF = "rf"
+VSS = "vss"
+SPACING = 1.0
+RULES = {1: "guard ring", 2: "rf spacing", 3: "mim bottom plate"}
+
+
+class CheckError(Exception):
+    """The check could not run."""
+
+
+def position(where, dbu):
+    return f"({where.x * dbu:.3f}, {where.y * dbu:.3f}) um"
+
+
+def point(box, dbu):
+    return position(box.center(), dbu)
+
+
+def span(box, dbu):
+    return (f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})-"
+            f"({box.right * dbu:.3f}, {box.top * dbu:.3f}) um")
+
+
+def layer_name(pair):
+    names = {value: key for key, value in METALS.items()}
+    names.update({rules.DIFF: "diff", rules.TAP: "tap", rules.CAPM: "capm"})
+    return f"{names.get(pair, 'layer')} ({pair[0]}/{pair[1]})"
+
+
+def load(path, cell_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no such file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    if cell_name is not None:
+        if not layout.has_cell(cell_name):
+            raise CheckError(f"{path} has no cell {cell_name}")
+        return layout, layout.cell(cell_name)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} holds no cells")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise CheckError(f"{path} has several top cells ({names}); choose one with --cell")
+    return layout, tops[0]
+
+
+def is_device(cell):
+    """A cell named like a primitive, or one that draws diffusion or capm itself."""
+    if any(fnmatch.fnmatchcase(cell.name, pattern) for pattern in DEVICE_CELLS):
+        return True
+    layout = cell.layout()
+    for pair in (rules.DIFF, rules.CAPM):
+        index = layout.find_layer(*pair)
+        if index is not None and not cell.shapes(index).is_empty():
+            return True
+    return False
+
+
+def device_instances(top):
+    """Topmost device cell placements below `top`, with their transformations into it."""
+    found = []
+
+    def walk(cell, trans):
+        for instance in cell.each_inst():
+            child = instance.cell
+            for step in instance.cell_inst.each_cplx_trans():
+                placed = trans * step
+                if is_device(child):
+                    found.append((child, placed))
+                else:
+                    walk(child, placed)
+
+    walk(top, db.ICplxTrans())
+    return found
+
+
+class Flat:
+    """Flattened layers of one cell, with and without the device cells."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.instances = device_instances(top)
+        self.devices = {cell.cell_index() for cell, _ in self.instances}
+
+    def index(self, pair):
+        return self.layout.find_layer(*pair)
+
+    def all(self, pair):
+        index = self.index(pair)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def routing(self, pair):
+        """Shapes of `pair` drawn outside device cells."""
+        index = self.index(pair)
+        if index is None:
+            return db.Region()
+        shapes = self.top.begin_shapes_rec(index)
+        if self.devices:
+            shapes.unselect_cells(list(self.devices))
+        return db.Region(shapes).merged()
+
+    def texts(self):
+        """Labels drawn in the top cell itself, with the metal each one names."""
+        found = []
+        for name, pair in METALS.items():
+            for datatype in LABEL_DATATYPES:
+                index = self.index((pair[0], datatype))
+                if index is None:
+                    continue
+                for shape in self.top.shapes(index).each(db.Shapes.STexts):
+                    found.append((shape.text_string, name, db.Point(shape.text.trans.disp)))
+        return found
+
+
+class Nets:
+    """Flat connectivity of the SKY130 stack up to met5."""
+
+    def __init__(self, flat):
+        self.l2n = db.LayoutToNetlist(flat.top.name, flat.layout.dbu)
+        self.layers = {}
+
+        # Split the diffusion at the gates so that source and drain stay apart
+        diff = flat.all(rules.DIFF)
+        poly = flat.all(rules.POLY)
+        via3 = flat.all(rules.VIA3)
+        capm = flat.all(rules.CAPM)
+        drawn = {
+            "sd": diff - poly,
+            "tap": flat.all(rules.TAP),
+            "poly": poly,
+            "licon": flat.all(rules.LICON),
+            "mcon": flat.all(rules.MCON),
+            "via": flat.all(rules.VIA),
+            "via2": flat.all(rules.VIA2),
+            "via3_plate": via3 & capm,
+            "via3": via3 - capm,
+            "capm": capm,
+            "via4": flat.all(rules.VIA4),
+        }
+        drawn.update({name: flat.all(pair) for name, pair in METALS.items()})
+        for name, region in drawn.items():
+            self.l2n.register(region, name)
+            self.l2n.connect(region)
+            self.layers[name] = region
+
+        # Via3 on capm is the top-plate contact; capm never touches the met3 below it
+        stack = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li1"),
+                 ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
+                 ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4"),
+                 ("capm", "via3_plate"), ("via3_plate", "met4"), ("met4", "via4"),
+                 ("via4", "met5")]
+        for lower, upper in stack:
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        self.l2n.extract_netlist()
+
+    def probe(self, metal, where):
+        return self.l2n.probe_net(self.layers[metal], where)
+
+    def shapes(self, nets, name):
+        region = db.Region()
+        for net in nets:
+            region += self.l2n.shapes_of_net(net, self.layers[name], True)
+        return region.merged()
+
+
+def labelled(flat, nets, text, out):
+    """Nets under the top-cell labels `text`, keyed by cluster id."""
+    found = {}
+    for string, metal, where in flat.texts():
+        if string != text:
+            continue
+        net = nets.probe(metal, where)
+        if net is None:
+            out(f"the '{text}' label on {metal} at {position(where, flat.layout.dbu)} "
+                f"is on no {metal} shape and is ignored")
+        else:
+            found[net.cluster_id] = (net, metal, where)
+    return found
+
+
+def net_names(flat, nets):
+    names = {}
+    for string, metal, where in flat.texts():
+        net = nets.probe(metal, where)
+        if net is not None:
+            names.setdefault(net.cluster_id, string)
+    return names
+
+
+def inner_point(polygon):
+    """A point inside the polygon, for probing its net."""
+    for piece in polygon.decompose_trapezoids():
+        return piece.bbox().center()
+    return polygon.bbox().center()
+
+
+def check_rings(flat, nets, vss, out):
+    dbu = flat.layout.dbu
+    tap = flat.all(rules.TAP)
+    vss_tap = nets.shapes(vss, "tap")
+    holes = db.Region()
+    loose = db.Region()
+    rings = 0
+    for polygon in tap.each():
+        if polygon.holes() == 0:
+            continue
+        target = loose
+        if not db.Region(polygon).interacting(vss_tap).is_empty():
+            target = holes
+            rings += 1
+        for hole in range(polygon.holes()):
+            target.insert(db.Polygon(list(polygon.each_point_hole(hole))))
+
+    violations = []
+    counts = []
+    for pair in (rules.DIFF, rules.CAPM):
+        devices = flat.all(pair)
+        counts.append(f"{devices.count()} {layer_name(pair)}")
+        for polygon in devices.not_inside(holes.merged()).each():
+            where = point(polygon.bbox(), dbu)
+            if db.Region(polygon).inside(loose.merged()).count():
+                reason = "sits in a closed tap ring that is not on vss"
+            else:
+                reason = "is not inside a closed tap ring"
+            violations.append((1, f"{layer_name(pair)} at {where} {reason}"))
+    out(f"rule 1 checks {' and '.join(counts)} shapes against {rings} closed tap ring(s) on vss")
+    return violations
+
+
+def check_spacing(flat, nets, rf, names, out):
+    dbu = flat.layout.dbu
+    limit = int(round(SPACING / dbu))
+    rf_nets = [net for net, _, _ in rf.values()]
+    rf_shapes = {name: nets.shapes(rf_nets, name) for name in METALS}
+
+    # Find the device placements that have a terminal on rf
+    excluded = db.Region()
+    for cell, trans in flat.instances:
+        for name, pair in METALS.items():
+            index = flat.index(pair)
+            if index is None:
+                continue
+            terminals = db.Region(cell.begin_shapes_rec(index)).transformed(trans)
+            if terminals.interacting(rf_shapes[name]).count():
+                box = cell.bbox().transformed(trans)
+                excluded.insert(box)
+                out(f"rule 2 leaves out other nets inside {cell.name} at {span(box, dbu)}, "
+                    f"which has a terminal on rf")
+                break
+
+    violations = []
+    routes = []
+    for name, pair in METALS.items():
+        route = rf_shapes[name] & flat.routing(pair)
+        other = flat.all(pair) - rf_shapes[name] - excluded
+        routes.append(f"{name} {route.count()}")
+        pairs = route.separation_check(other, limit)
+        if pairs.is_empty():
+            continue
+
+        # Report each spot once, with its smallest distance and the net it comes near
+        for marker in pairs.polygons(1).merged().each():
+            near = [edges for edges in pairs.each() if marker.bbox().contains(edges.bbox().center())]
+            closest = min(near, key=lambda edges: edges.distance())
+            neighbour = other.interacting(db.Region(closest.second.bbox().enlarged(1, 1)))
+            net = None
+            for polygon in neighbour.each():
+                net = nets.probe(name, inner_point(polygon))
+                break
+            label = names.get(net.cluster_id) if net is not None else None
+            target = f"net {label}" if label else "an unlabelled net"
+            violations.append((2, f"{layer_name(pair)} at {point(marker.bbox(), dbu)}: rf routing "
+                                  f"is {closest.distance() * dbu:.3f} um from {target}, "
+                                  f"limit {SPACING:.1f} um"))
+    out(f"rule 2 checks that rf routing keeps {SPACING:.1f} um from every other net on the same "
+        f"metal; rf routing is the rf net drawn outside device cells "
+        f"(polygons: {', '.join(routes)})")
+    return violations
+
+
+def check_plates(flat, nets, rf, out):
+    dbu = flat.layout.dbu
+    capm = flat.all(rules.CAPM)
+    plates = nets.shapes([net for net, _, _ in rf.values()], "met3")
+    violations = []
+    for polygon in capm.each():
+        if db.Region(polygon).overlapping(plates).count():
+            violations.append((3, f"{layer_name(rules.MET3)} under capm at "
+                                  f"{point(polygon.bbox(), dbu)} is on the rf net"))
+    out(f"rule 3 checks the met3 under {capm.count()} capm shape(s)")
+    return violations
+
+
+def run(path, cell_name=None, out=print):
+    """Check one cell; return the violations as (rule, message) pairs."""
+    layout, top = load(path, cell_name)
+    out(f"checking cell {top.name} of {path}")
+    flat = Flat(layout, top)
+    if flat.all(rules.DIFF).is_empty() and flat.all(rules.CAPM).is_empty():
+        raise CheckError(f"no device (diff {rules.DIFF[0]}/{rules.DIFF[1]} or capm "
+                         f"{rules.CAPM[0]}/{rules.CAPM[1]}) in {top.name}")
+    nets = Nets(flat)
+
+    # Find the rf and vss nets from the top-cell labels
+    rf = labelled(flat, nets, RF, out)
+    if not rf:
+        raise CheckError(f"no '{RF}' label on a metal shape in the top cell {top.name}")
+    for _, metal, where in rf.values():
+        out(f"rf net from the label on {metal} at {position(where, layout.dbu)}")
+    if len(rf) > 1:
+        out(f"the '{RF}' labels sit on {len(rf)} separate nets; all of them count as rf")
+    vss = [net for net, _, _ in labelled(flat, nets, VSS, out).values()]
+    if not vss:
+        raise CheckError(f"no '{VSS}' label on a metal shape in the top cell {top.name}")
+    if nets.shapes(vss, "tap").is_empty():
+        # A ring without its tap is a broken ring, so rule 1 reports it rather than the check stopping
+        out(f"the '{VSS}' net holds no tap, so no ring counts for rule 1")
+
+    cells = sorted({cell.name for cell, _ in flat.instances})
+    out(f"device cells: {', '.join(cells) or 'none'} ({len(flat.instances)} placements); "
+        f"a device cell is named {' or '.join(DEVICE_CELLS)} or draws diff or capm itself")
+    names = net_names(flat, nets)
+    violations = check_rings(flat, nets, vss, out)
+    violations += check_spacing(flat, nets, rf, names, out)
+    violations += check_plates(flat, nets, rf, out)
+    out("left out: rf shapes inside device cells (device terminals and MiM plates) as the rf "
+        "side of rule 2, other-net shapes inside the boxes listed above, and the substrate, "
+        "so taps join only through metal")
+    return violations
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.checks.layout")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="cell to check (default: the top cell)")
+    args = parser.parse_args(argv)
+
+    def out(line):
+        print(f"layout: {line}")
+
+    try:
+        violations = run(args.gds, args.cell, out)
+    except (CheckError, OSError, RuntimeError) as error:
+        out(f"ERROR {error}")
+        return 2
+    for rule, message in violations:
+        out(f"VIOLATION rule {rule} {RULES[rule]}: {message}")
+    for rule, title in RULES.items():
+        count = sum(1 for number, _ in violations if number == rule)
+        out(f"rule {rule} {title}: {'PASS' if count == 0 else f'FAIL, {count} violation(s)'}")
+    out("PASS" if not violations else f"FAIL, {len(violations)} violation(s)")
+    return 1 if violations else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

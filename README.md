@@ -2,15 +2,14 @@
 
 Rickl is a Python library of SKY130 layout primitives and the RF-harvesting blocks built from them. The first blocks are the zero-threshold NMOS voltage multiplier (`rectifier`) and the power-on and wake-up detector (`detector`) of a passive UHF tag. Every layout is drawn by the project's own klayout.db code, every schematic is drawn in xschem, and LVS compares the two.
 
-The library so far holds the native diode, the guard ring and the MiM capacitor array, each with a reference cell:
+The library so far holds the native diode, the guard ring and the MiM capacitor array, each with a reference cell, and the rectifier built from them:
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `native_diode` | sky130_fd_pr__nfet_03v3_nvt, two 3 um fingers at l = 0.9 um, gates strapped to the drain, with its own substrate tap | `a`, `k`, `b` |
 | `native_diode_ring` | `native_diode` inside the p-tap guard ring | `a`, `k`, `vss` |
 | `mim_array` | four 11 um x 11 um sky130_fd_pr__cap_mim_m3_1 units in parallel, about 1 pF | `top`, `bot` |
-
-The rectifier's schematic and its steady and startup benches are in place; its layout is not drawn yet.
+| `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring | `rf`, `out`, `vss` |
 
 ## Commands
 
@@ -19,7 +18,7 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist and the layouts in build/gds. `make test` runs the unit tests, the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`) and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic, and commit the netlists that it copies to cells/.
+`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the rectifier's own layout check (`make check-layout`), the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`), the comparison with the Dickson model (`make dickson`) and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic and `make lef` after you change a layout, and commit what they copy to cells/ and lef/.
 
 ## Tools
 
