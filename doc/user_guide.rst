@@ -144,7 +144,7 @@ Layout
 
 ``rectifier(layout, Rectifier())`` builds the cell from ``native_diode``, ``mim_array`` and ``guard_ring`` alone. The diodes form one row, and a met1 strap in each gap joins the cathode bus of one diode to the anode bus of the next. The pump arrays sit below the row with their met4 feed towards it, and a via stack takes each odd node down to its feed. The coupling arrays sit above the row, mirrored so that their met3 bottom-plate spine lies over the node strap, which a via stack takes up to met3. Their met4 feeds join into the RF feed, which runs on met4 along the top of the coupling arrays and down a riser west of the first diode to its anode. The storage array is turned by 90 degrees east of the row, so that its feed faces the last strap, and ``out`` runs to it on met4. One guard ring wraps everything, and met3 straps with via stacks tie the bottom plates of the pump and storage arrays to it. The diodes are spaced so that every two of them carry one array on each side, with 2 um between arrays, over the 1.34 um that Magic keeps between capm and unrelated met3.
 
-The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
+The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. Magic's full DRC and the kit's KLayout deck, run outside CI on 22 December 2026, found no violation in the 5-stage and 21-stage cells. In CI only the 15-stage cell goes through the kit's DRC. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
 
 The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds three rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
@@ -240,7 +240,7 @@ The 5% pump cut lowers the extracted output at ss_cold to 0.949 V, which fails v
 Run times
 ~~~~~~~~~
 
-The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The figures below were taken on 22 December 2026 on an 8-core machine, with the design sources of the commit that adds the rectifier layout. Each single run includes the extraction that ``signoff sim`` makes first.
+The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The figures below were taken on 22 December 2026 on an 8-core machine, with the design sources of commit acccfca, which adds the rectifier layout. Each single run includes the extraction that ``signoff sim`` makes first.
 
 .. list-table::
    :header-rows: 1
