@@ -60,7 +60,8 @@ def storage_capacitance(params=Rectifier()):
 
 
 # Nodes of the deck itself; the rest lie inside the rectifier
-DECK_NODES = ("out", "rf", "return")
+FEED_NODES = ("rf", "return")
+DECK_NODES = ("out",) + FEED_NODES
 
 
 def chain_nodes(params=Rectifier()):
@@ -94,7 +95,7 @@ def conditions(environ=os.environ, params=Rectifier(), freq=None):
             raise BenchError(f"missing input {path}")
     if not (freq > 0 and amplitude > 0 and load > 0 and series >= 0):
         raise BenchError("frequency, amplitude and load must be positive, cseries not negative")
-    nodes = chain_nodes(params) + ["rf", "return"]
+    nodes = chain_nodes(params) + list(FEED_NODES)
     return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series)
 
 
@@ -109,7 +110,7 @@ def start_state(corner, freq, nodes, table=START_TABLE):
         raise BenchError(f"start table {table} has no row for corner {corner}")
     row = min(rows, key=lambda row: abs(float(row["freq"]) - freq))
     try:
-        return {node: 0.0 if node in ("rf", "return") else float(row[node]) for node in nodes}
+        return {node: 0.0 if node in FEED_NODES else float(row[node]) for node in nodes}
     except (KeyError, TypeError, ValueError):
         raise BenchError(f"start table row for {corner} lacks a node voltage") from None
 

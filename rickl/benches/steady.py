@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 
 from rickl.benches import raw
-from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, simulate,
+from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, simulate,
                                start_state, storage_capacitance, write_bench)
 
 WINDOW_STEP = 25e-12
@@ -19,7 +19,6 @@ RELAX_CYCLES = 3000
 STORAGE_LIMIT = 0.01
 DRIFT_LIMIT = 2e-4
 ATTEMPTS = 6
-FEED_NODES = ("rf", "return")
 
 
 @dataclass

@@ -14,6 +14,16 @@ COLUMN_GAP = nm(rules.CAPM_2A)
 ROW_GAP = max(nm(rules.CAPM_2B) + 2 * BOTTOM, nm(rules.CAPM_11) + BOTTOM)
 
 
+def units_right(params):
+    """Right edge of the last column of capm, in database units."""
+    return (params.columns - 1) * (nm(params.unit_w) + COLUMN_GAP) + nm(params.unit_w)
+
+
+def spine_centre(params):
+    """x of the bottom-plate spine's centre, in database units."""
+    return units_right(params) + BOTTOM + nm(rules.MIM_SPINE_WIDTH) // 2
+
+
 def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
     """Draw the array; ports top (met4, the RF side) and bot (met3), labelled unless ports=False."""
     cell = layout.create_cell(name)
@@ -21,7 +31,7 @@ def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
     length = nm(params.unit_l)
     pitch_x = width + COLUMN_GAP
     pitch_y = length + ROW_GAP
-    right = (params.columns - 1) * pitch_x + width
+    right = units_right(params)
     spine = right + BOTTOM + nm(rules.MIM_SPINE_WIDTH)
     top_plate = (params.rows - 1) * pitch_y + length + BOTTOM
     feed_bottom = top_plate + nm(rules.MIM_FEED_CLEARANCE)

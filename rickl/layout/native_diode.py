@@ -29,6 +29,11 @@ TAP_HALF = CONTACT // 2 + nm(rules.LICON_7)
 TAP_STRAP_HALF = MCON // 2 + nm(rules.M1_5)
 
 
+def diffusion_length(params):
+    """Length of the shared diffusion across every finger, in database units."""
+    return params.fingers * (STRIP + nm(params.l)) + STRIP
+
+
 def native_diode(layout, params=NativeDiode(), name="native_diode", ports=True):
     """Draw the fingered diode; ports a (drain and gate), k (source), b (substrate).
 
@@ -38,7 +43,7 @@ def native_diode(layout, params=NativeDiode(), name="native_diode", ports=True):
     width = nm(params.w)
     length = nm(params.l)
     pitch = STRIP + length
-    right = params.fingers * pitch + STRIP
+    right = diffusion_length(params)
 
     # Diffusion, gates and the poly bar that ties them
     box(cell, rules.DIFF, 0, 0, right, width)

@@ -5,9 +5,9 @@ import klayout.db as db
 from rickl.layout import rules
 from rickl.layout.draw import box, label, nm, snap, via_stack
 from rickl.layout.guard_ring import guard_ring
-from rickl.layout.mim_array import mim_array
+from rickl.layout.mim_array import mim_array, spine_centre, units_right
 from rickl.layout.native_diode import (ANODE_BOTTOM, ANODE_TOP, CATHODE_BOTTOM, CATHODE_TOP,
-                                       STRIP, native_diode)
+                                       diffusion_length, native_diode)
 from rickl.params import Rectifier
 
 # Floorplan, in um
@@ -22,11 +22,6 @@ STORAGE_GAP = 3.0         # last strap to the storage feed
 CAP_SPACING = 2.0         # between neighbouring arrays, over capm to unrelated met3 (capm.11)
 
 
-def _diode_width(params):
-    return nm(params.diode.fingers * (params.diode.l + rules.LICON_1 + 2 * rules.LICON_5C)
-              + rules.LICON_1 + 2 * rules.LICON_5C)
-
-
 def rectifier(layout, params=Rectifier(), name="rectifier"):
     """Draw the chain; ports rf (met4), out (met4) and vss (met1 on the ring)."""
     core = layout.create_cell(f"{name}_core")
@@ -39,7 +34,7 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     storage = mim_array(layout, params.storage, name=f"{name}_storage", ports=False)
 
     width = nm(params.diode.w)
-    diode_width = _diode_width(params)
+    diode_width = diffusion_length(params.diode)
 
     # Each side holds one array for every two diodes
     span = max(db.Box(pump.bbox()).width(), db.Box(coupling.bbox()).width())
@@ -73,15 +68,15 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     pump_box = db.Box(pump.bbox())
     coupling_y = diode_top + nm(CAP_CLEARANCE) + pad - coupling_box.bottom
     pump_y = diode_bottom - nm(CAP_CLEARANCE) - pad - pump_box.top
-    spine_centre = _spine_centre(params.coupling)
-    feed_middle = _feed_middle(params.pump)
+    coupling_spine = spine_centre(params.coupling)
+    feed_middle = units_right(params.pump) // 2
     for index in range(params.stages - 1):
         x = strap_x(index)
         node = index + 1
         if node % 2 == 0:
             # Coupling array mirrored, so its bottom-plate spine sits over the strap
             core.insert(db.CellInstArray(coupling.cell_index(),
-                                         db.Trans(db.Trans.M90, x + spine_centre, coupling_y)))
+                                         db.Trans(db.Trans.M90, x + coupling_spine, coupling_y)))
             low = a_high + nm(CAP_CLEARANCE) // 2
             via_stack(core, x - pad // 2, low, x + pad // 2, low + pad, rules.MET1, rules.MET3)
             box(core, rules.MET1, x - strap // 2, a_low, x + strap // 2, low + pad)
@@ -103,12 +98,12 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     via_stack(core, rf_x, a_low - pad, rf_x + rf_width, a_high, rules.MET1, rules.MET4)
     box(core, rules.MET4, rf_x, a_low - pad, rf_x + rf_width, feed_top)
     last_coupling = strap_x(params.stages - 2 - (params.stages - 1) % 2)
-    box(core, rules.MET4, rf_x, feed_bottom, last_coupling + spine_centre, feed_top)
+    box(core, rules.MET4, rf_x, feed_bottom, last_coupling + coupling_spine, feed_top)
 
     # Storage turned so that its feed faces the last strap
     out_x = strap_x(params.stages - 1)
     storage_box = db.Box(storage.bbox())
-    coupling_east = last_coupling + spine_centre + nm(rules.MIM_BOTTOM_ENCLOSURE)
+    coupling_east = last_coupling + coupling_spine + nm(rules.MIM_BOTTOM_ENCLOSURE)
     storage_left = max(out_x + pad // 2, coupling_east) + nm(STORAGE_GAP)
     storage_trans = db.Trans(db.Trans.R90, storage_left + storage_box.top,
                              (CATHODE_BOTTOM + a_high) // 2 - (storage_box.left + storage_box.right) // 2)
@@ -122,13 +117,13 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     ring = db.Box(core.bbox()).enlarged(nm(params.ring.spacing), nm(params.ring.spacing))
     ring_width = nm(params.ring.width)
     for index in range(0, params.stages - 1, 2):
-        spine = strap_x(index) - feed_middle + _spine_centre(params.pump)
+        spine = strap_x(index) - feed_middle + spine_centre(params.pump)
         via_stack(top, spine - pad // 2, ring.bottom - ring_width, spine + pad // 2, ring.bottom,
                   rules.MET1, rules.MET3)
         box(top, rules.MET3, spine - pad // 2, ring.bottom - ring_width, spine + pad // 2,
             pump_y + pump_box.bottom + pad)
-    storage_spine = storage_trans * db.Box(_spine_centre(params.storage) - pad // 2, 0,
-                                           _spine_centre(params.storage) + pad // 2, 1)
+    storage_spine = storage_trans * db.Box(spine_centre(params.storage) - pad // 2, 0,
+                                           spine_centre(params.storage) + pad // 2, 1)
     spine_x = storage_spine.right - 2 * pad
     storage_top = storage_trans.trans(storage_box).top
     via_stack(top, spine_x - pad // 2, ring.top, spine_x + pad // 2, ring.top + ring_width,
@@ -140,14 +135,3 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     label(top, rules.MET4_LABEL, "out", storage_left, out_low + nm(OUT_WIDTH) // 2)
     return top
 
-
-def _spine_centre(array):
-    """x of the bottom-plate spine's centre in the array's own frame."""
-    right = nm((array.columns - 1) * (array.unit_w + rules.CAPM_2A) + array.unit_w)
-    return right + nm(rules.MIM_BOTTOM_ENCLOSURE) + nm(rules.MIM_SPINE_WIDTH) // 2
-
-
-def _feed_middle(array):
-    """x of the middle of the top-plate feed in the array's own frame."""
-    right = nm((array.columns - 1) * (array.unit_w + rules.CAPM_2A) + array.unit_w)
-    return right // 2
