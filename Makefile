@@ -6,7 +6,7 @@ SCHEMATICS := $(CELLS)
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all check-tools netlists cells gds lef check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
+.PHONY: all check-tools netlists cells views gds lef check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
 
 all: check-tools netlists gds lef
 
@@ -19,11 +19,8 @@ check-tools:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 	@echo "tools found"
 
-# Schematic netlists; cells/ keeps the committed copies that LVS reads
+# Schematic netlists under build/; cells/ keeps the committed copies that LVS reads
 netlists: $(SCHEMATICS:%=build/netlist/%.spice)
-
-cells: netlists
-	cp $(SCHEMATICS:%=build/netlist/%.spice) cells/
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh $* build/netlist
@@ -39,17 +36,23 @@ gds: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m rickl.build --out build/gds $*
 
-# LEF abstracts; lef/ keeps the committed copies that signoff reads
+# LEF abstracts under build/; lef/ keeps the committed copies that signoff reads
 lef: $(CELLS:%=build/lef/%.lef)
-	mkdir -p lef
-	cp $(CELLS:%=build/lef/%.lef) lef/
 
 build/lef/%.lef: build/gds/%.gds rickl/lef.py
 	$(PYTHON) -m rickl.lef $< $* $@ $(LEF_PINS)
 
 build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT
 
-# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net
+# Copy built views into the committed folders, before a commit and in a fault's copy of the project
+cells: netlists
+	cp $(SCHEMATICS:%=build/netlist/%.spice) cells/
+
+views: cells lef
+	mkdir -p lef
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes
 check-layout: build/gds/rectifier.gds
 	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds
 

@@ -27,7 +27,7 @@ Findings of the first review
      - The output obeys C dV/dt = I(V) - V/RL with a chain current that falls as V rises, so t90 stays under 2.3 RL C (46 us typical, 41 us with low capacitance) however weak the pump. A pump cut to 5% started in about 9 us while its vout fell to 0.833 V at ss_cold.
      - high
      - t90 is taken at 90% of the larger of the block's own final value and 1.0 V, which is never easier. A pump that cannot reach 1.0 V never reaches 0.9 V. Load and storage stay as specified.
-     - Open, listed as a miss. The fault pump_cap_cut_startup is planted in CI, but the extracted rectifier with its pump cut to 5% still settles at 0.947 V at ss_cold, above the 0.9 V target, so startup_t90 reads 11.5 us and passes. The same cut fails vout_900 (fault pump_cap_cut_vout). The row rectifier:faults:pump_cap_cut_startup in signoff/pending holds the miss.
+     - Covered. The 5% cut of the first patch left the extracted rectifier at 0.947 V at ss_cold, so its startup passed. A sweep of the extracted rectifier at ss_cold (user guide, Faults) set the cut at one 3.5 um unit (2.7%), which settles at 0.861 V. In ``signoff run signoff/rectifier.toml --only faults`` on 23 December 2026, pump_cap_cut_startup was caught by spec:startup_t90 (50.5 us at ss_cold, the output never reaching 0.9 V) and pump_cap_cut_vout by spec:vout_900 (0.861 V at ss_cold). Both entries run in every CI.
    * - 3
      - The cold start of the startup bench begins at the warm values.
      - In ngspice 45 ``uic`` applies the ``.ic`` values, so a cold start run after a warm run in the same deck begins near the final value and t90 reads close to zero.
@@ -39,7 +39,7 @@ Findings of the first review
      - The per-run times first planned add up to 115 core-minutes, not 50. AM at every corner adds about 29, and faults on one core each run 7 cold starts in series, 29 to 74 minutes at 25 to 10 ps steps.
      - high
      - The PCE window runs at 25 ps or less and everything else at 100 ps. AM runs at tt only. Per-run budgets are 40, 75, 120 and 10 s.
-     - Partly covered. The steady window runs at 25 ps and settling and startup at 100 ps. One extracted steady and one extracted startup run at ss_cold and a whole ``signoff run -j 2`` are timed in the user guide. Open until the am bench exists and its run is timed against 120 s.
+     - Partly covered. The steady window runs at 10 ps, since the extracted rectifier missed the 0.2% step bound at 25 ps (doc/studies/energy_balance.rst), and settling and startup at 100 ps. One extracted steady and one extracted startup run at ss_cold and a whole ``signoff run -j 2`` are timed in the user guide. Open until the am bench exists and its run is timed against 120 s.
    * - 5
      - The Dickson model cannot hold a factor-2 band with raw device values.
      - At tt equation 9 of the front-end paper predicts 4.7 V where the chain gives 1.545 V, and equations 10 to 15 of the semi-passive tag paper give 4 to 11% where the chain gives 22%, because the model has no reverse conduction and no body effect.
@@ -95,3 +95,49 @@ A second reading of the plan raised two cases, each checked by the short runs in
      - Fed through a 10 pF series capacitor, ``rf`` settles 0.66 V below ground and the output loses 118 mV at ss -40 C (1.029 V left, 2 pF storage, ideal capacitors). A native diode from ground to ``rf`` restores it.
      - ``rf`` needs a DC path to ``vss``, either from the matching network or from a native return outside the cell, and the steady bench also runs behind a series capacitor.
      - Fixed by the port table and a row. The cell keeps ``rf`` free of a return, because with the ideal source of the specification's benches a return inside the cell halves the efficiency (doc/studies/second_review.rst). The port table states that ``rf`` needs a DC path to ``vss`` outside the cell, and the project's own row vout_900_series runs the steady bench behind a 10 pF series capacitor with a native return from ``vss``, at every corner.
+
+Findings of the second round
+----------------------------
+
+The plan was read again after the rectifier landed. The findings on the rectifier's fault, on the CI budget and on the committed views are settled here. The detector's findings stand open until its benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 24 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 10
+     - No device family works at both ends of the detector's rail.
+     - Before release the detector is the rectifier's only load, and the rail reached 2.56 V at ff_hot, over the 1.95 V rating of the 1.8 V devices. At ss and -40 C the 5 V devices need 0.69 to 0.92 V of gate drive for 10 nA, so a PMOS-mirror comparator has no headroom at a 1.0 V rail.
+     - high
+     - Only 5 V-rated and native devices on the rail, or a 1.8 V core behind a clamped supply. The release bench ramps to the highest rail of the extracted rectifier with the detector as its only load.
+     - Open, rows rickl:cell:detector and detector:spec:* (detector issues).
+   * - 11
+     - The deeper pump cut would run every startup run to its stop time.
+     - A chain that never reaches 0.9 V ran each startup run to 60 us, after its warm run. The faults check runs the seven corners of pump_cap_cut_startup in series on one core, 17 minutes or more.
+     - high
+     - The startup bench runs the cold start first and stops it at 50.5 us, just past the row's limit. Only when the output reaches 0.9 V does it make the warm run for the final value.
+     - Covered. tests/test_benches.py runs the bench's driver on a stand-in chain that never reaches 0.9 V and requires 11 pieces, no warm run and a failing t90, and on one that does and requires the target of its own final value. The fault pump_cap_cut_startup is caught in CI (see finding 2).
+   * - 12
+     - The fast ramp cannot pass at the steepest slope of the cold start.
+     - Near a 0.1 V rail the cold start rises at 0.96 V/us at ff_cold, and the detector did not release by 1.5 V. At the slopes where the rail crosses 1.0 V it released at 1.038 V and 1.079 V with an ideal comparator.
+     - high
+     - The fast ramp uses the slope of the extracted cold start where it crosses the threshold, at each corner, and divider and comparator delay are budgeted against the margin.
+     - Open, project row release_fast (detector issues).
+   * - 13
+     - The offset gain is 8.0, not 7.4, and mismatch outside the comparator was not budgeted.
+     - The PNP's resistance at the crossing is R2 / ln 8, so the rail's gain into v(n) - v(p) is 0.1245. PNP mismatch adds 3 to 5 mV of sigma.
+     - medium
+     - Comparator, PNP and resistor error together within about 7 mV input-referred over the worst of 40 samples, with the PNP unit fixed first.
+     - Open, rows release_mc, release_mc_hot and the project's cold mismatch row (detector issues).
+   * - 14
+     - The rebuilt check compared a view with its own copy.
+     - ``make lef`` copied build/lef into lef/ before ``signoff run``, so a stale committed LEF still passed.
+     - low
+     - Every target that CI runs writes under build/ only. ``make views`` copies netlists and LEF abstracts into cells/ and lef/, and you run it before a commit.
+     - Covered. .ci/run runs scripts/committed_tree.sh after ``make`` and ``make test`` and fails when ``git status --porcelain`` shows any change. tests/test_committed_tree.py holds a clean tree, a refreshed view, a new file and a folder outside a work tree.

@@ -146,7 +146,7 @@ Layout
 
 The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. Magic's full DRC and the kit's KLayout deck, run outside CI on 22 December 2026, found no violation in the 5-stage and 21-stage cells. In CI only the 15-stage cell goes through the kit's DRC. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
 
-The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds three rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
+The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds four rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that ``Rectifier()`` gives it, to the database unit, which catches a unit that LVS's size tolerance lets through. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
 DC path through ``rf``
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -158,9 +158,9 @@ Benches
 
 The benches are commands that signoff runs for each corner: ``python3 -m rickl.benches.steady`` and ``python3 -m rickl.benches.startup``. Each writes the run's parameters, initial conditions and analysis to bench.spice in its run folder and runs benches/steady.sp or benches/startup.sp, plain ngspice decks with Gear integration on one thread.
 
-The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner and frequency (``make start-table`` regenerates it after a change to the layout). It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 25 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
+The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
 
-The startup bench takes the final value from a warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, then starts cold with every initial value scaled by 0 and runs at a 100 ps step limit in 5 us pieces until the output first reaches 90% of the larger of that final value and 1.0 V, or until 60 us. It prints ``vstart``, which must be 0 V or the bench fails, ``vfinal``, ``t90`` (us) and ``t90_reached``. Where the output never reaches the target, ``t90`` is the 60 us stop time and ``t90_reached`` is 0, so the row fails.
+The startup bench starts cold, with every initial value of the settled table scaled by 0, and runs at a 100 ps step limit in 5 us pieces. It first runs until the output reaches 0.9 V, the lowest target that the row allows, or until 50.5 us, just past the row's limit. Only when 0.9 V is reached does it make the warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, which gives the final value. The cold start then goes on until the output first reaches 90% of the larger of that final value and 1.0 V, again no later than 50.5 us. The bench prints ``vstart``, which must be 0 V or the bench fails, ``vfinal`` where the warm run was made, ``t90`` (us) and ``t90_reached``. Where the output never reaches its target, ``t90`` is the 50.5 us stop time and ``t90_reached`` is 0, so the row fails. A pump too weak to give 0.9 V therefore costs one cold run of 50.5 us and no warm run, which keeps the pump-cut fault within the CI budget (design review, finding 11).
 
 ``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row.
 
@@ -220,11 +220,11 @@ signoff/rectifier.toml plants these faults in a copy of the project on every run
      - capm spacing rule cut to 0.60 um in rickl/layout/rules.py
      - drc
    * - pump_cap_cut_vout
-     - pump capacitors cut to 5% (one 4.85 um unit) in the parameter set and the schematic
+     - pump capacitors cut to 2.7% (one 3.5 um unit) in the parameter set and the schematic
      - spec:vout_900
    * - pump_cap_cut_startup
      - the same patch
-     - spec:startup_t90, a listed miss (below)
+     - spec:startup_t90
    * - stage_open
      - the cathode strap of the eighth diode left out
      - lvs
@@ -235,12 +235,43 @@ signoff/rectifier.toml plants these faults in a copy of the project on every run
      - the ring's tap and implant removed
      - ``make check-layout``
 
-The 5% pump cut lowers the extracted output at ss_cold to 0.949 V, which fails vout_900. It does not fail startup_t90, because the weakened block still settles at 0.947 V, above the 0.9 V target, and reaches it in 11.5 us. The design review expected 0.833 V from a chain with ideal capacitors. The miss stands in signoff/pending as rectifier:faults:pump_cap_cut_startup.
+The depth of the pump cut was chosen from a sweep of the extracted rectifier at ss_cold, where the output is lowest. A weakened pump fails startup_t90 only when its output never reaches 0.9 V, because its target is then 90% of 1.0 V, so the cut must pull the settled output clearly under 0.9 V. Each size was run in its own copy of commit 90576cb with ``signoff sim signoff/rectifier.toml steady --corner ss_cold --at freq=900e6`` and ``signoff sim signoff/rectifier.toml startup --corner ss_cold`` on 23 December 2026 (ngspice-45, steady window at 25 ps, startup bench with its 60 us stop). The capacitance is the nominal value of one unit, and the full pump array is 994.6 fF.
+
+.. list-table:: Pump-cut sweep, extracted rectifier, ss_cold, 900 MHz, 350 mV
+   :header-rows: 1
+
+   * - Pump unit
+     - Pump capacitance
+     - vout
+     - Final value of the startup bench
+     - t90
+   * - 4.85 um (the first patch)
+     - 50.0 fF (5.0%)
+     - 0.949 V
+     - 0.947 V
+     - 11.5 us
+   * - 4.0 um
+     - 34.4 fF (3.5%)
+     - 0.899 V
+     - 0.896 V
+     - not reached
+   * - 3.5 um (the patch)
+     - 26.6 fF (2.7%)
+     - 0.861 V
+     - 0.859 V
+     - not reached
+   * - 3.0 um
+     - 19.8 fF (2.0%)
+     - 0.816 V
+     - 0.812 V
+     - not reached
+
+The 4.0 um cut stays only 4 mV under the target, which extraction noise can close. At 3.0 um the steady bench did not settle at ff_hot within its six windows, and a bench that ends in an error is no catch. The patch therefore cuts each pump to one 3.5 um unit. Its cold start stays under 0.858 V through 60 us, 42 mV under the target, and the steady bench settles at every corner in four or five windows. Both rows fail at ss_cold alone, and the cut also fails pce_900 at ff_hot (9.15%), which no fault entry asks for.
 
 Run times
 ~~~~~~~~~
 
-The plan allows 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The figures below were taken on 22 December 2026 on an 8-core machine, with the design sources of commit acccfca, which adds the rectifier layout. Each single run includes the extraction that ``signoff sim`` makes first.
+The project's budgets are 40 s for one extracted steady run at the worst corner and 75 s for one extracted startup run, each on one core. The single runs below were taken on 23 December 2026 on an 8-core machine shared with other runs, with the working tree that became the commit of the startup bench's early stop. Each includes the extraction that ``signoff sim`` makes first.
 
 .. list-table::
    :header-rows: 1
@@ -248,27 +279,26 @@ The plan allows 40 s for one extracted steady run at the worst corner and 75 s f
    * - Run
      - Time
      - Budget
-   * - steady, extracted, ss_cold, 900 MHz, one core, one window from the start table
-     - 8.5 s
+   * - steady, extracted, ss_cold, 900 MHz, one core, one window at 10 ps from the start table
+     - 15.0 s
+     - 40 s
+   * - steady, extracted, ss_cold, 900 MHz behind 10 pF (row vout_900_series), one core, one window
+     - 14.8 s
      - 40 s
    * - startup, extracted, ss_cold, one core, with its warm run
-     - 38.3 s
+     - 23.3 s
      - 75 s
-   * - steady, schematic, ss_cold, one core
-     - 3.9 s
-     -
-   * - ``signoff run signoff/rectifier.toml -j 2``, whole
-     - 11 min 39 s: spec 299 s, faults 399 s
-     - about 45 min for the whole of CI on 2 cores
 
-The start table holds the extracted layout's settled state, so a straight-fed steady run on the extracted netlist needs one window. The series-fed row of the project and the schematic runs start further from their own state and need two to four windows. The pump-cut faults need four to five, because the table holds the unfaulted state.
+The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need two to four windows. The pump-cut faults need four to five, because the table holds the unfaulted state.
+
+The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
 Checks beside the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make dickson`` compares every output voltage and efficiency that the schematic rows report with the Dickson model of the semi-passive tag paper (Analysis and design of power efficient semi-passive RFID tag, section 3, equations 10 to 15), with effective Vth, Rs and Cj fitted once at tt and 1 MOhm. It lists each point as PASS or MISS against bands of 15% on the output and 25% on the efficiency, and a miss is reported, not failed. The model has no reverse conduction and no body effect, so the cold corners (output too low in the model) and the hot corners (efficiency too high) fall outside the band. doc/studies/dickson.rst gives the fit, the band and the comparison over loads, stage counts and amplitudes.
 
-The energy balance (``make energy-balance``, and a test in tests/test_energy.py) runs one accepted steady window at tt and 900 MHz with every transistor terminal probed. The source power must match the load power, the storage term and the dissipation in every device within 2%, and the efficiency at 25 ps must lie within 0.2% of the same window at 10 ps. doc/studies/energy_balance.rst gives the figures.
+The energy balance (``make energy-balance``, and a test in tests/test_energy.py) runs one accepted steady window at tt and 900 MHz with every transistor terminal probed. The source power must match the load power, the storage term and the dissipation in every device within 2%, and the efficiency of the window must lie within 0.2% of the same window at half its step limit (10 ps against 5 ps, with reltol 1e-5 in the fine run). The bench ``step`` runs that comparison alone on the extracted netlist at any corner. doc/studies/energy_balance.rst gives the figures.
 
 Reference cells
 ---------------
@@ -290,7 +320,7 @@ Reference cells
 Schematics and netlists
 -----------------------
 
-The schematics and symbols are in xschem/. ``make netlists`` netlists them with xschem into build/netlist, and ``make cells`` copies the result to cells/, which LVS reads and which you commit. The sign-off's rebuilt check fails when the committed netlist differs from the one just built.
+The schematics and symbols are in xschem/. ``make netlists`` netlists them with xschem into build/netlist, and ``make lef`` writes the LEF abstracts into build/lef. Neither touches the committed folders. ``make views`` copies the built netlists to cells/, which LVS reads, and the LEF abstracts to lef/, which the lef check reads. Run it after a change to a schematic or a layout and commit what it copies. The sign-off's rebuilt check fails when a committed view differs from the one just built, and .ci/run fails when ``make`` or ``make test`` leaves any committed file changed (scripts/committed_tree.sh).
 
 Sign-off
 --------

@@ -28,13 +28,13 @@ def figures(text, bench):
 
 @pytest.fixture(scope="module")
 def reference(tmp_path_factory):
-    return simulate("steady", "tt", tmp_path_factory.mktemp("table"), extra=("--at", "freq=900e6"))
+    return simulate("steady", "tt", tmp_path_factory.mktemp("table"), extra=("--at", "freq=900e6", "--at", "cseries=0"))
 
 
 @pytest.mark.parametrize("scale", ["1.1", "0.9"])
 def test_steady_start_does_not_matter(tmp_path, reference, scale):
     shifted = simulate("steady", "tt", tmp_path / "shifted", {"RICKL_START_SCALE": scale},
-                       ("--at", "freq=900e6"))
+                       ("--at", "freq=900e6", "--at", "cseries=0"))
     assert reference.returncode == 0 and shifted.returncode == 0
     first, second = figures(reference.stdout, "steady"), figures(shifted.stdout, "steady")
     print(f"start at {scale} of the settled values: {second} against {first}")

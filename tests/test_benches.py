@@ -123,18 +123,40 @@ def test_storage_capacitance_hand_value():
     assert storage_capacitance(Rectifier()) == pytest.approx(25 * 2e-15 * 20.15 ** 2)
 
 
-def test_start_state_lookup(tmp_path):
-    table = tmp_path / "start.csv"
-    table.write_text("# test table\ncorner,freq,n1,out\ntt,8.6e8,0.1,1.4\ntt,9.6e8,0.2,1.6\nss_cold,9e8,0.3,1.1\n")
-    print("frequencies between the rows pick the nearer one, in both orders")
-    assert start_state("tt", 8.7e8, ["n1", "out"], table) == {"n1": 0.1, "out": 1.4}
-    assert start_state("tt", 9.5e8, ["n1", "out"], table) == {"n1": 0.2, "out": 1.6}
-    with pytest.raises(BenchError):
-        start_state("ff_hot", 9e8, ["n1", "out"], table)
-    with pytest.raises(BenchError):
-        start_state("tt", 9e8, ["n2", "out"], table)
-    with pytest.raises(BenchError):
-        start_state("tt", 9e8, ["n1"], tmp_path / "none.csv")
+NODES = ["n1", "out", "rf", "return"]
+
+
+@pytest.mark.parametrize("name", ["straight_first.csv", "series_first.csv"])
+def test_start_state_picks_the_feed_then_the_frequency(name):
+    table = f"{CASES}/start_table/{name}"
+    print(f"{name}: straight and series rows at tt 900 MHz hold unequal values")
+    assert start_state("tt", 9e8, NODES, 0.0, table) == {"n1": 0.15, "out": 1.5, "rf": 0.0, "return": 0.0}
+    assert start_state("tt", 9e8, NODES, 1e-11, table) == {"n1": 0.12, "out": 1.45, "rf": -0.31, "return": -0.32}
+    print("frequencies between the straight rows pick the nearer one; the only series row fits every frequency")
+    assert start_state("tt", 8.7e8, ["n1", "out"], 0.0, table) == {"n1": 0.1, "out": 1.4}
+    assert start_state("tt", 8.9e8, ["n1", "out"], 0.0, table) == {"n1": 0.15, "out": 1.5}
+    assert start_state("tt", 8.6e8, NODES, 10e-12, table)["rf"] == -0.31
+
+
+def test_start_state_refuses_what_no_row_fits(tmp_path):
+    table = f"{CASES}/start_table/straight_first.csv"
+    for corner, series, nodes in [("ss_cold", 1e-11, NODES), ("tt", 2e-11, NODES), ("ff_hot", 0.0, NODES),
+                                  ("tt", 0.0, ["n2", "out"])]:
+        print(f"{corner} at cseries {series:g} for {nodes} must fail")
+        with pytest.raises(BenchError):
+            start_state(corner, 9e8, nodes, series, table)
+    with pytest.raises(BenchError, match="no start table"):
+        start_state("tt", 9e8, NODES, 0.0, tmp_path / "none.csv")
+    print("a table without the cseries column must fail, not fall back to the straight rows")
+    with pytest.raises(BenchError, match="cseries"):
+        start_state("tt", 9e8, ["n1", "out"], 0.0, f"{CASES}/start_table/no_cseries.csv")
+
+
+@pytest.mark.parametrize("series, node", [(0.0, "out"), (1e-11, "rf")])
+def test_start_state_refuses_a_garbled_value(series, node):
+    print(f"a garbled {node} at cseries {series:g} must fail, not start at 0 V")
+    with pytest.raises(BenchError, match=node):
+        start_state("tt", 9e8, NODES, series, f"{CASES}/start_table/garbled.csv")
 
 
 @pytest.mark.parametrize("final, level", [(0.95, 0.9), (1.2, 1.08), (1.0, 0.9)])
@@ -152,18 +174,137 @@ def test_first_crossing():
 
 
 def test_start_table_parse():
-    text = ("settle tt freq=900000000.0: n1=0.1, out=1.5\n"
+    text = ("settle tt cseries=0.0 freq=900000000.0: n1=0.1, out=1.5, rf=0.2, return=-1.1\n"
             "noise\n"
-            "settle ss_cold freq=860000000.0: n1=0.05, out=1.1\n")
+            "settle ss_cold freq=860000000.0: n1=0.05, out=1.1\n"
+            "settle ss_cold cseries=1e-11 freq=900000000.0: n1=0.04, out=1.09, rf=-0.33, return=-0.34\n"
+            "row vout_900_series, met: 1.09 V (at least 1) at ss_cold cseries=1e-11 freq=900000000.0\n")
     rows = start_table.parse(text, ["n1", "out"])
-    assert rows == [("tt", 9e8, [0.1, 1.5]), ("ss_cold", 8.6e8, [0.05, 1.1])]
+    print(f"parsed {rows}")
+    assert rows == [("tt", 9e8, 0.0, {"n1": 0.1, "out": 1.5}),
+                    ("ss_cold", 8.6e8, 0.0, {"n1": 0.05, "out": 1.1}),
+                    ("ss_cold", 9e8, 1e-11, {"n1": 0.04, "out": 1.09, "rf": -0.33, "return": -0.34})]
+
+
+@pytest.mark.parametrize("line", [
+    "settle tt freq=9e8: n1=0.1",
+    "settle tt freq=9e8: n1=0.1, out=high",
+    "settle tt cseries=1e-11 freq=9e8: n1=0.1, out=1.5, rf=-0.3",
+    "settle tt cseries=1e-11 freq=fast: n1=0.1, out=1.5, rf=-0.3, return=-0.3",
+    "settle tt cseries=1e-11: n1=0.1, out=1.5, rf=-0.3, return=-0.3",
+    "settle tt freq=9e8: the bench exited 2; see build/signoff/start_table/run1/settle.log",
+])
+def test_start_table_parse_refuses(line):
+    print(f"{line!r} must fail")
     with pytest.raises(start_table.TableError):
-        start_table.parse("settle tt freq=9e8: n1=0.1\n", ["n1", "out"])
-    with pytest.raises(start_table.TableError):
-        start_table.parse("settle tt freq=9e8: n1=0.1, out=high\n", ["n1", "out"])
+        start_table.parse(line + "\n", ["n1", "out"])
 
 
 def test_start_table_reads_the_specification():
-    corners, frequencies = start_table.corners_and_frequencies()
-    assert "ss_cold" in corners and "ff_hot" in corners
-    assert frequencies == [8.6e8, 9e8, 9.6e8]
+    wanted = start_table.steady_conditions()
+    print(f"{len(wanted)} conditions")
+    assert ("ss_cold", 9e8, 1e-11) in wanted and ("ff_hot", 9.6e8, 0.0) in wanted
+    assert {freq for _, freq, series in wanted if series == 0} == {8.6e8, 9e8, 9.6e8}
+    assert {freq for _, freq, series in wanted if series > 0} == {9e8}
+    assert len(wanted) == 7 * 3 + 7
+    groups = start_table.groups(wanted)
+    print(f"settling commands: {groups}")
+    assert [(series, frequencies) for series, _, frequencies in groups] == [(0.0, [8.6e8, 9e8, 9.6e8]),
+                                                                         (1e-11, [9e8])]
+
+
+def test_start_table_follows_includes_and_row_corners():
+    wanted = start_table.steady_conditions("tests/cases/start_table/two_rows.toml")
+    print(f"conditions {sorted(wanted)}")
+    assert wanted == {("tt", 8.6e8, 0.0), ("tt", 9.6e8, 0.0), ("ss_cold", 8.6e8, 0.0), ("ss_cold", 9.6e8, 0.0),
+                      ("tt", 9e8, 1e-11)}
+    assert start_table.groups(wanted) == [(0.0, ["ss_cold", "tt"], [8.6e8, 9.6e8]), (1e-11, ["tt"], [9e8])]
+    with pytest.raises(start_table.TableError, match="freq"):
+        start_table.steady_conditions("tests/cases/start_table/no_freq.toml")
+
+
+class RisingChain:
+    """Stand-in for ngspice: the output rises at a fixed rate from the chunk's start state."""
+
+    def __init__(self, rate, start=None):
+        self.rate = rate
+        self.start = start
+        self.labels = []
+
+    def __call__(self, run, deck, label):
+        self.labels.append(label)
+        begin = run.state["out"] if self.start is None or self.labels[1:] else self.start
+        times = [index * 1e-6 for index in range(6)]
+        return {"time": times, "v(out)": [begin + self.rate * time for time in times]}
+
+
+def startup_stubs(monkeypatch, chain, final=None):
+    run = type("Run", (), {"period": 1e-6, "nodes": ["out"], "corner": "tt", "freq": 9e8})()
+    run.state = {}
+
+    def write_bench(conditions, state, step, stop, start):
+        conditions.state = state
+
+    def warm_final(conditions, state):
+        if final is None:
+            raise AssertionError("the warm run must be skipped")
+        return final
+
+    monkeypatch.setattr(startup, "conditions", lambda freq: run)
+    monkeypatch.setattr(startup, "start_state", lambda corner, freq, nodes: {"out": 1.5})
+    monkeypatch.setattr(startup, "write_bench", write_bench)
+    monkeypatch.setattr(startup, "simulate", chain)
+    monkeypatch.setattr(startup, "warm_final", warm_final)
+
+
+def printed(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line and not line.startswith("*"))
+
+
+def test_startup_stops_just_past_the_limit_without_a_warm_run(monkeypatch, capsys):
+    print("a chain that rises 10 mV/us never reaches 0.9 V; the warm run must not start")
+    chain = RisingChain(1e4)
+    startup_stubs(monkeypatch, chain)
+    assert startup.main() == 0
+    figures = printed(capsys.readouterr().out)
+    print(f"printed {figures} after {len(chain.labels)} chunks")
+    assert figures["t90_reached"] == "0"
+    assert 50.0 < float(figures["t90"]) <= 51.0
+    assert "vfinal" not in figures
+    assert len(chain.labels) == 11
+
+
+def test_startup_runs_on_to_the_target_of_its_own_final_value(monkeypatch, capsys):
+    print("40 mV/us reaches 0.9 V at 22.5 us; a final of 1.5 V moves the target to 1.35 V at 33.75 us")
+    chain = RisingChain(4e4)
+    startup_stubs(monkeypatch, chain, final=1.5)
+    assert startup.main() == 0
+    figures = printed(capsys.readouterr().out)
+    print(f"printed {figures}")
+    assert figures["t90_reached"] == "1"
+    assert float(figures["t90"]) == pytest.approx(33.75)
+    assert float(figures["vfinal"]) == pytest.approx(1.5)
+    assert len(chain.labels) == 7
+
+
+@pytest.mark.parametrize("final, t90", [(0.95, 22.5), (1.05, 23.625)])
+def test_startup_target_just_either_side_of_the_floor(monkeypatch, capsys, final, t90):
+    print(f"final {final} V: t90 at {t90} us")
+    startup_stubs(monkeypatch, RisingChain(4e4), final=final)
+    assert startup.main() == 0
+    assert float(printed(capsys.readouterr().out)["t90"]) == pytest.approx(t90)
+
+
+def test_startup_refuses_a_warm_cold_start(monkeypatch, capsys):
+    print("a cold start that begins at 0.5 V fails before any warm run")
+    startup_stubs(monkeypatch, RisingChain(1e4, start=0.5))
+    assert startup.main() == 1
+    output = capsys.readouterr()
+    assert "not at 0 V" in output.err
+
+
+def test_startup_fails_on_a_garbled_run(monkeypatch, capsys):
+    print("a run with no output vector is an error, not a figure")
+    startup_stubs(monkeypatch, lambda run, deck, label: {"time": [0.0, 1e-6]})
+    assert startup.main() == 2
+    assert "t90" not in capsys.readouterr().out

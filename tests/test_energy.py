@@ -1,5 +1,6 @@
 """Energy balance check of the rectifier."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -7,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from rickl.benches import raw
-from rickl.benches.run import START_TABLE, BenchError
+from rickl.benches import raw, steady
+from rickl.benches.run import START_TABLE, BenchError, Conditions, write_bench
 from rickl.checks import energy
 
 CASES = Path("tests/cases/energy")
@@ -22,7 +23,7 @@ def test_balance_hand_example():
     print("10 uW in, 2.4 uW load, 0.05 uW storage, 7.4 uW devices: 0.15 uW or 1.5% unaccounted")
     balance = energy.Balance(source=10e-6, load=2.4e-6, storage=0.05e-6, devices=7.4e-6)
     assert balance.percent == pytest.approx(1.5)
-    print("pce 23.0% at 25 ps against 23.2% at 10 ps: +0.862%")
+    print("pce 23.0% at the bench's step against 23.2% at the fine step: +0.862%")
     assert energy.step_percent(23.0, 23.2) == pytest.approx(100 * 0.2 / 23.2)
 
 
@@ -116,10 +117,103 @@ def test_garbled_raw_is_refused():
         raw.read(CASES / "garbled.raw")
 
 
+def window(pce, drift=0.0):
+    """An accepted window of 10 uW input at the given PCE."""
+    return steady.Window(vout=1.1, load_power=pce * 1e-7, input_power=1e-5, storage_power=0.0,
+                         drift=drift, slope=0.0)
+
+
+def step_run(monkeypatch, tmp_path, coarse, fine):
+    """Run the step check on made-up windows; the window start is read from a real bench.spice."""
+    shutil.copy(CASES / "window_start.spice", tmp_path / "bench.spice")
+    run = Conditions(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 900e6,
+                     nodes=["n1", "out", "rf", "return"])
+    monkeypatch.setattr(energy, "conditions", lambda: run)
+    monkeypatch.setattr(energy, "start_state", lambda corner, freq, nodes: {node: 0.0 for node in nodes})
+    monkeypatch.setattr(steady, "steady", lambda run_, state, report, step: (coarse, 1))
+
+    def fine_window(run_, state, step, label, options):
+        assert state == {"n1": 0.52, "out": 1.1, "rf": 0.0, "return": 0.0}
+        assert (step, options) == (steady.WINDOW_STEP / 2, energy.FINE_OPTIONS)
+        if isinstance(fine, Exception):
+            raise fine
+        return fine, None
+
+    monkeypatch.setattr(energy, "run_window", fine_window)
+    code = energy.main(["--step-only"])
+    return code, (tmp_path / energy.VERDICT).read_text().strip()
+
+
+@pytest.mark.parametrize("scale", [0.995, 1.005])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_only_limit(monkeypatch, tmp_path, capsys, scale, sign):
+    step_pct = sign * scale * energy.STEP_LIMIT
+    fine = 22.0
+    coarse = fine * (1 - step_pct / 100)
+    print(f"pce {coarse:.4f}% at the bench's step against {fine}% at half of it: {step_pct:+.4f}%")
+    code, verdict = step_run(monkeypatch, tmp_path, window(coarse), window(fine))
+    out = capsys.readouterr().out
+    print(out, verdict)
+    assert f"pce_step_pct = {step_pct:.6g}" in out
+    assert f"fine_step_ps = {steady.WINDOW_STEP * 1e12 / 2:.6g}" in out
+    assert (code, verdict.split(":")[0]) == ((0, "pass") if scale < 1 else (1, "fail"))
+
+
+@pytest.mark.parametrize("case", ["fine run fails", "no accepted window", "no pce"])
+def test_step_only_cannot_decide(monkeypatch, tmp_path, case):
+    print(f"{case}: exit 2")
+    coarse, fine = window(22.0), window(22.0)
+    if case == "fine run fails":
+        fine = BenchError("fine: ngspice failed")
+    elif case == "no accepted window":
+        coarse = window(22.0, drift=1e-3)
+    else:
+        fine = window(math.nan)
+    code, verdict = step_run(monkeypatch, tmp_path, coarse, fine)
+    print(verdict)
+    assert code == 2 and verdict.startswith("error:")
+
+
+def test_step_only_without_signoff(monkeypatch):
+    print("outside signoff the run folder and netlist are unknown: exit 2")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_FREQ"):
+        monkeypatch.delenv(name, raising=False)
+    assert energy.main(["--step-only"]) == 2
+
+
+def test_fine_bench_carries_its_options(tmp_path):
+    print("the fine run's bench.spice holds reltol ahead of .tran, and its start reads back")
+    run = Conditions(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 900e6,
+                     nodes=["n1", "out", "rf", "return"])
+    state = {"n1": 0.52, "out": 1.1, "rf": 0.0, "return": 0.0}
+    write_bench(run, state, energy.FINE_STEP, 1e-7, 0.0, options=energy.FINE_OPTIONS)
+    lines = (tmp_path / "bench.spice").read_text().splitlines()
+    print("\n".join(lines))
+    step = f"{energy.FINE_STEP:.6g}"
+    assert lines[-2:] == [f".option {energy.FINE_OPTIONS}", f".tran {step} 1e-07 0 {step} uic"]
+    assert energy.window_start(tmp_path, run.nodes) == state
+
+
+def test_window_start_reads_the_ic_cards(tmp_path):
+    shutil.copy(CASES / "window_start.spice", tmp_path / "bench.spice")
+    state = energy.window_start(tmp_path, ["n1", "out", "rf", "return"])
+    print(state)
+    assert state == {"n1": 0.52, "out": 1.1, "rf": 0.0, "return": 0.0}
+
+
+@pytest.mark.parametrize("name", ["window_start_garbled.spice", "window_start_short.spice", "none.spice"])
+def test_window_start_refuses_bad_benches(tmp_path, name):
+    print(f"{name} as the window's bench.spice must stop the check")
+    if (CASES / name).is_file():
+        shutil.copy(CASES / name, tmp_path / "bench.spice")
+    with pytest.raises(BenchError):
+        energy.window_start(tmp_path, ["n1", "out", "rf", "return"])
+
+
 @pytest.mark.skipif(not (shutil.which("signoff") and shutil.which("ngspice") and START_TABLE.is_file()),
                     reason="needs signoff, ngspice and the steady start table")
 def test_check_at_tt_900_mhz(tmp_path):
-    print("signoff sim of the energy bench at tt, 900 MHz; about 30 s")
+    print("signoff sim of the energy bench at tt, 900 MHz; about 90 s")
     result = subprocess.run(["signoff", "sim", "signoff/rectifier.toml", "energy", "--schematic",
                              "--corner", "tt", "--at", "freq=900e6", "--out", str(tmp_path)],
                             capture_output=True, text=True, timeout=300)

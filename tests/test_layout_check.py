@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from rickl.build import build_mim_array
 from rickl.checks import layout as check
 from rickl.layout import rules
 from rickl.layout.draw import box, label, layer, new_layout, nm
@@ -21,6 +22,8 @@ VIA = (68, 44)
 VIA2 = (69, 44)
 SECOND_DIODE_X = 8.0
 ARRAY_Y = 7.5
+CHAIN_ARRAY = "mim_array=5,5,1,1"
+REFERENCE_ARRAY = MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2)
 
 
 def rect(cell, pair, x0, y0, x1, y1):
@@ -89,11 +92,14 @@ def write_chain(path, **options):
     return layout, ring
 
 
-def run(path, *extra):
-    print(f"checking {path.name} {' '.join(extra)}".rstrip())
+def run(path, *extra, arrays=(CHAIN_ARRAY,)):
+    options = [*extra]
+    for array in arrays:
+        options += ["--array", array]
+    print(f"checking {path.name} {' '.join(options)}".rstrip())
     output = io.StringIO()
     with contextlib.redirect_stdout(output):
-        code = check.main([str(path), *extra])
+        code = check.main([str(path), *options])
     print(f"exit {code}")
     return code, output.getvalue()
 
@@ -113,7 +119,7 @@ def test_clean_chain_passes(tmp_path):
 
 def test_device_cells_found_by_their_shapes(tmp_path):
     write_chain(tmp_path / "renamed.gds", names=("stage_diode", "stage_cap"))
-    code, text = run(tmp_path / "renamed.gds")
+    code, text = run(tmp_path / "renamed.gds", arrays=("stage_cap=5,5,1,1",))
     assert code == 0, text
     assert "device cells: stage_cap, stage_diode (3 placements)" in text
 
@@ -122,7 +128,8 @@ def test_command_line(tmp_path):
     write_chain(tmp_path / "chain.gds")
     print("running python -m rickl.checks.layout")
     result = subprocess.run([sys.executable, "-m", "rickl.checks.layout",
-                             str(tmp_path / "chain.gds"), "--cell", "chain_ring"],
+                             str(tmp_path / "chain.gds"), "--cell", "chain_ring",
+                             "--array", CHAIN_ARRAY],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "checking cell chain_ring" in result.stdout
@@ -260,3 +267,160 @@ def test_no_device(tmp_path):
     code, text = run(tmp_path / "bare.gds")
     assert code == 2
     assert "no device" in text
+
+
+def test_chain_array_needs_its_parameter_set(tmp_path):
+    print("without --array, rule 4 looks for the arrays of Rectifier() and finds none")
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", arrays=())
+    found = violations(text, 4)
+    assert code == 1
+    assert len(found) == 3, found
+    assert "mim_array at (0.000, 7.500)-(5.000, 12.500) um draws 1 capm shape(s)" in found[2]
+    assert "no placement of the array cell chain_ring_capacitor" in text
+    assert "no placement of the array cell chain_ring_storage" in text
+    assert "rule 4 mim unit size: FAIL, 3 violation(s)" in text
+
+
+@pytest.mark.parametrize("array, message", [
+    ("mim_array=5.005,5,1,1", "is 5.000 x 5.000 um, the unit is 5.005 x 5.000 um"),
+    ("mim_array=4.995,5,1,1", "is 5.000 x 5.000 um, the unit is 4.995 x 5.000 um"),
+    ("mim_array=5,5.005,1,1", "is 5.000 x 5.000 um, the unit is 5.000 x 5.005 um"),
+    ("mim_array=5,5,1,2", "holds 1 capm unit(s), not 1 x 2 = 2"),
+    ("mim_array=5,5,2,1", "holds 1 capm unit(s), not 2 x 1 = 2"),
+])
+def test_chain_array_against_another_parameter_set(tmp_path, array, message):
+    print(f"the chain's 5 x 5 um unit checked as {array}")
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", arrays=(array,))
+    found = violations(text, 4)
+    assert code == 1
+    assert len(found) == 1 and message in found[0], found
+    assert not violations(text, 1) and not violations(text, 2) and not violations(text, 3)
+
+
+@pytest.mark.parametrize("array", [
+    "mim_array=5,5,1", "mim_array", "=5,5,1,1", "mim_array=5,5,1.5,1", "mim_array=5,5,0,1",
+    "mim_array=5.001,5,1,1", "mim_array=x,5,1,1", "mim_array=nan,5,1,1", "mim_array=1,5,1,1",
+])
+def test_garbled_array_option(tmp_path, array):
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", arrays=(array,))
+    assert code == 2, text
+    assert "ERROR --array" in text
+
+
+def test_array_given_twice_differently(tmp_path):
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", arrays=(CHAIN_ARRAY, "mim_array=5,5,1,2"))
+    assert code == 2
+    assert "gives mim_array twice" in text
+
+
+def lone_array(tmp_path, edit=None):
+    layout = new_layout()
+    top = build_mim_array(layout)
+    if edit:
+        edit(layout, top)
+    path = tmp_path / "mim_array.gds"
+    layout.write(str(path))
+    return check.load(path)
+
+
+def test_lone_reference_array_passes_rule_4(tmp_path):
+    print("the mim_array reference cell, checked as the array itself")
+    layout, top = lone_array(tmp_path)
+    lines = []
+    found = check.check_units(layout, top, {"mim_array": REFERENCE_ARRAY}, lines.append)
+    print("\n".join(lines))
+    assert found == []
+    assert "rule 4 checks 4 capm unit(s) in 1 placement(s)" in lines[0]
+
+
+def test_lone_reference_array_with_a_short_unit(tmp_path):
+    print("the reference cell with one unit 5 nm short in y")
+
+    def shorten(layout, top):
+        shapes = top.shapes(layer(layout, rules.CAPM))
+        unit = next(shape for shape in shapes.each() if shape.bbox().p1 == db.Point(0, 0))
+        shapes.replace(unit, db.Box(0, 0, nm(11.0), nm(10.995)))
+
+    layout, top = lone_array(tmp_path, shorten)
+    found = check.check_units(layout, top, {"mim_array": REFERENCE_ARRAY}, print)
+    print("\n".join(message for _, message in found))
+    assert len(found) == 1
+    assert "at (5.500, 5.497) um in mim_array at" in found[0][1]
+    assert "is 11.000 x 10.995 um, the unit is 11.000 x 11.000 um" in found[0][1]
+
+
+def test_lone_reference_array_without_a_map(tmp_path):
+    print("the reference cell with no parameter set: its capm lies outside every known array")
+    layout, top = lone_array(tmp_path)
+    found = check.check_units(layout, top, {}, print)
+    assert len(found) == 4
+    assert all("drawn in mim_array itself, outside every MiM array" in message for _, message in found)
+
+
+def test_lone_reference_array_with_a_notched_unit(tmp_path):
+    print("the reference cell with a 1 um corner cut from one unit, inside the unit's own box")
+
+    def notch(layout, top):
+        shapes = top.shapes(layer(layout, rules.CAPM))
+        unit = next(shape for shape in shapes.each() if shape.bbox().p1 == db.Point(0, 0))
+        shapes.erase(unit)
+        cut = db.Region(db.Box(0, 0, nm(11.0), nm(11.0))) - db.Region(db.Box(0, 0, nm(1.0), nm(1.0)))
+        shapes.insert(cut)
+
+    layout, top = lone_array(tmp_path, notch)
+    found = check.check_units(layout, top, {"mim_array": REFERENCE_ARRAY}, print)
+    print("\n".join(message for _, message in found))
+    assert len(found) == 1
+    assert "is not a rectangle (its box is 11.000 x 11.000 um)" in found[0][1]
+
+
+def placed_array(transformation):
+    """An 11 x 6 um, 2 x 3 array placed once in a wrapper cell."""
+    layout = new_layout()
+    array = mim_array(layout, MimArray(unit_w=11.0, unit_l=6.0, rows=2, columns=3), name="flat_cap")
+    top = layout.create_cell("wrapper")
+    top.insert(db.CellInstArray(array.cell_index(), transformation))
+    return layout, top
+
+
+@pytest.mark.parametrize("transformation", [
+    db.ICplxTrans(db.Trans(db.Trans.R0, 0, 0)),
+    db.ICplxTrans(db.Trans(db.Trans.R90, nm(50.0), 0)),
+    db.ICplxTrans(db.Trans(db.Trans.R270, 0, nm(50.0))),
+    db.ICplxTrans(db.Trans(db.Trans.M90, nm(50.0), 0)),
+    db.ICplxTrans(db.Trans(db.Trans.M45, 0, 0)),
+])
+def test_turned_and_mirrored_array_passes(transformation):
+    print(f"11 x 6 um units placed with {transformation}")
+    layout, top = placed_array(transformation)
+    arrays = {"flat_cap": MimArray(unit_w=11.0, unit_l=6.0, rows=2, columns=3)}
+    assert check.check_units(layout, top, arrays, print) == []
+
+    print("the same placement against 6 x 11 um units")
+    arrays = {"flat_cap": MimArray(unit_w=6.0, unit_l=11.0, rows=2, columns=3)}
+    assert len(check.check_units(layout, top, arrays, print)) == 6
+
+
+def test_magnified_array_fails():
+    print("the array placed at magnification 1.001, so each unit is 11 nm wider and 6 nm longer")
+    layout, top = placed_array(db.ICplxTrans(1.001, 0, False, 0, 0))
+    arrays = {"flat_cap": MimArray(unit_w=11.0, unit_l=6.0, rows=2, columns=3)}
+    found = check.check_units(layout, top, arrays, print)
+    print("\n".join(message for _, message in found))
+    assert len(found) == 6
+    assert all("is 11.011 x 6.006 um, the unit is 11.000 x 6.000 um" in message for _, message in found)
+
+
+def test_unit_side_off_the_database_unit_cannot_be_checked():
+    print("a layout on a 10 nm database unit against 11.005 um units")
+    layout = db.Layout()
+    layout.dbu = 0.01
+    top = layout.create_cell("coarse")
+    top.shapes(layout.layer(*rules.CAPM)).insert(db.Box(0, 0, 1100, 1100))
+    with pytest.raises(check.CheckError, match="not a whole number of database units"):
+        arrays = {"coarse": MimArray(unit_w=11.005, unit_l=11.0, rows=1, columns=1)}
+        check.check_units(layout, top, arrays, print)

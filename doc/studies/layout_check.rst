@@ -1,10 +1,10 @@
 Layout check of the rectifier
 =============================
 
-The rectifier's natives and MiM arrays sit inside one p-tap guard ring on ``vss``, and the ``rf`` net that feeds the first diode and the coupling arrays has to keep clear of the chain's internal nodes. ``python -m rickl.checks.layout`` reads a GDS with klayout.db and checks three rules of the project on it. These are not kit DRC rules. The kit's DRC and LVS run elsewhere, and this check assumes nothing about their results.
+The rectifier's natives and MiM arrays sit inside one p-tap guard ring on ``vss``, and the ``rf`` net that feeds the first diode and the coupling arrays has to keep clear of the chain's internal nodes. ``python -m rickl.checks.layout`` reads a GDS with klayout.db and checks four rules of the project on it. These are not kit DRC rules. The kit's DRC and LVS run elsewhere, and this check assumes nothing about their results.
 
-The three rules
----------------
+The four rules
+--------------
 
 Rule 1, guard ring. A device is any diffusion (65/20) or capm (89/44) polygon of the flattened cell. A ring is a merged tap (65/44) polygon that has at least one hole and lies on the net of the ``vss`` label. Every device must lie completely inside the hole of such a ring. The small tap strips under each native_diode have no hole, so they are neither rings nor devices. If you cut a ring anywhere, it has no hole left and every device fails. A device inside a closed ring that is not on ``vss`` fails as well, and its line says so.
 
@@ -16,12 +16,26 @@ Rule 2, rf spacing. On each of li1 (67/20), met1 (68/20), met2 (69/20), met3 (70
 
 Rule 3, MiM bottom plate. The met3 under each capm polygon is the bottom plate, and it must not be on the rf net. The check reports every capm polygon that overlaps met3 of the rf net.
 
+Rule 4, MiM unit size. Every MiM array placed below the checked cell must hold exactly rows x columns units, and every unit must be a rectangle of exactly unit_w by unit_l, to the database unit, as its parameter set gives them. LVS compares the capacitance of a whole array within a size tolerance, so a single storage unit 2.18 um short in x, which makes the 25-unit storage array 0.44 % smaller, passes DRC and LVS. Rule 4 catches it.
+
+The arrays are found by cell name. By default the check takes the parameter set ``Rectifier()`` of rickl/params.py, which is the one that ``make gds`` builds, and asks rickl.layout.rectifier for the names that rectifier() gives its array cells under a top cell of the checked cell's name. For the rectifier these are ``rectifier_capacitor`` for the pump and coupling arrays, which share one cell while their parameter sets are equal (``rectifier_pump`` and ``rectifier_coupling`` otherwise), and ``rectifier_storage``. The layout and the check take the names from the same function, array_names(). For any other layout, you name each array cell and its parameter set with ``--array CELL=UNIT_W,UNIT_L,ROWS,COLUMNS``, for example ``--array mim_array=11,11,2,2``, and then only the cells that you name count.
+
+The capm (89/44) of each placement is flattened into the checked cell's coordinates and merged, so each unit is compared as it will be on the mask. A placement turned by 90 degrees has its unit_w along y. A magnified placement fails, because its units are no longer the size of the parameter set. The rule reports:
+
+- a unit that is not a rectangle or not exactly the unit size, at its centre;
+- a placement that holds more or fewer units than rows x columns, with its extent (units that touch merge into one shape, so they fail the count as well);
+- an array cell of the parameter set that is never placed;
+- a cell that draws capm itself but is none of the array cells, once per placement with the extent of its capm;
+- capm drawn in the checked cell itself, at its centre.
+
 What is left out, and why
 -------------------------
 
 The first diode has ``rf`` on its drain straps and anode bus and ``n1`` on its source straps. With the default diode (w = 3 um, l = 0.9 um, two fingers) the drain and source straps are 0.96 um apart, and a route that lands on the anode bus comes within about 0.75 um of the source straps. Likewise, a route that lands on a coupling array's top-plate feed passes close to the array's bottom-plate met3, which is on an internal node. These distances are set by the devices, not by the routing, so the rule would fail on every correct layout if it saw them. That is why device shapes never count as rf routing, and why other nets inside the box of a device on ``rf`` are not checked.
 
 You should know what this costs. Anything of another net that you draw inside the box of the first diode or of a coupling array is not checked against ``rf``, and the check prints each such box. The check prints the device cells that it found, and you should read that line. A routing cell that also draws a diffusion or capm shape becomes a device cell, and so does a cell named, for example, ``native_diode_ring`` when you place it below the checked cell. All routing inside such a cell then drops out of the rf side. The substrate is not a conductor in this check, so separate taps join only through metal. The kit's DRC, antenna and density rules are not checked here.
+
+Rule 4 checks the size and count of the units only. It does not check where a unit sits in its array, its via3 field or its plates, or how many arrays are placed, since that depends on the number of stages. Two placements that overlap are each checked on their own.
 
 How the nets are found
 ----------------------
@@ -38,16 +52,22 @@ You run the check on a GDS file. Without ``--cell`` it checks the single top cel
     python -m rickl.checks.layout build/gds/rectifier.gds
     python -m rickl.checks.layout build/gds/rectifier.gds --cell rectifier
 
-Each line starts with ``layout:``. The check first prints which cell it read, where the ``rf`` label sits, which device cells it found, how many devices and rings rule 1 saw, each box that rule 2 leaves out, how many rf routing polygons rule 2 checked on each metal, and how many capm shapes rule 3 saw. It then prints one line per violation with the rule, the layer and the location in um, for example::
+Each line starts with ``layout:``. The check first prints which cell it read, where the ``rf`` label sits, which device cells it found, how many devices and rings rule 1 saw, each box that rule 2 leaves out, how many rf routing polygons rule 2 checked on each metal, how many capm shapes rule 3 saw, which array cells rule 4 maps to which parameter set, and how many units rule 4 checked. It then prints one line per violation with the rule, the layer and the location in um, for example::
 
     layout: VIOLATION rule 2 rf spacing: met1 (68/20) at (2.150, 5.082) um: rf routing is 0.900 um from net n1, limit 1.0 um
 
-A rule 2 location is the middle of the offending gap. A rule 1 or rule 3 location is the centre of the device or capm polygon. A summary line for each rule and an overall PASS or FAIL follow.
+A rule 2 location is the middle of the offending gap. A rule 1 or rule 3 location is the centre of the device or capm polygon. A rule 4 line gives the unit's centre, its size and the unit size. The storage unit at (241.76, 42.64) um made 2.18 um short in x, as test_drawn_fault_fails_on_the_command_line in tests/test_rectifier_layout.py draws it (run on 2026-12-23), gives::
+
+    layout: VIOLATION rule 4 mim unit size: capm (89/44) at (240.670, 42.640) um in rectifier_storage at (205.260, -50.920)-(316.760, 53.840) um is 17.820 x 20.000 um, the unit is 20.000 x 20.000 um
+
+A summary line for each rule and an overall PASS or FAIL follow.
 
 The exit code is:
 
-- 0 when all three rules hold;
+- 0 when all four rules hold;
 - 1 when at least one rule is broken;
-- 2 when the check cannot run. This happens for a missing file, a layout that klayout cannot read, a ``--cell`` that the file does not hold, several top cells without ``--cell``, no ``rf`` label on metal in the checked cell or no ``vss`` label, or a cell without any diffusion or capm.
+- 2 when the check cannot run. This happens for a missing file, a layout that klayout cannot read, a ``--cell`` that the file does not hold, several top cells without ``--cell``, no ``rf`` label on metal in the checked cell or no ``vss`` label, a cell without any diffusion or capm, an ``--array`` value that is garbled, outside the MimArray ranges or given twice with different values, or a unit side that is not a whole number of database units.
 
-tests/test_layout_check.py builds small chains from native_diode, mim_array and guard_ring: two diodes and one coupling array, routed on met1 to met4. It checks a clean chain, an ``n1`` strap at 0.9, 0.995, 1.0 and 1.05 um from the rf route, a ring with one gap, a diode outside the ring, an array with its bottom plate on ``rf``, and the cases that end with exit code 2. It also shows that device cells under other names are found, and that the first diode's own straps, 0.96 um apart, do not trip rule 2. The whole file runs in about a second.
+tests/test_layout_check.py builds small chains from native_diode, mim_array and guard_ring: two diodes and one coupling array, routed on met1 to met4. It checks a clean chain, an ``n1`` strap at 0.9, 0.995, 1.0 and 1.05 um from the rf route, a ring with one gap, a diode outside the ring, an array with its bottom plate on ``rf``, and the cases that end with exit code 2. It also shows that device cells under other names are found, and that the first diode's own straps, 0.96 um apart, do not trip rule 2. For rule 4 it checks the chain's 5 um array against unit sides 5 nm off and other unit counts, the chain without ``--array``, garbled ``--array`` values, the mim_array reference cell on its own, with one unit 5 nm short and with a notched unit, and an array placed turned, mirrored and magnified. The whole file runs in about two seconds.
+
+tests/test_rectifier_layout.py runs rule 4 on the rectifier. The clean cell passes, and so does one with separate pump and coupling cells when it is checked against its own parameter set. The storage unit centred at (241.76, 42.64) um made 2.18 um or 5 nm short in x, 5 nm or 1 nm long in x, 5 nm short or long in y, or grown into its neighbour fails, and so do a missing storage unit, a fifth unit in the capacitor cell, capm outside every array and the storage cell under another name.

@@ -1,6 +1,7 @@
 """Rectifier runs under signoff."""
 
 import csv
+import math
 import os
 import re
 import shutil
@@ -99,8 +100,8 @@ def conditions(environ=os.environ, params=Rectifier(), freq=None):
     return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series)
 
 
-def start_state(corner, freq, nodes, table=START_TABLE):
-    """Settled node voltages of the nearest tabled frequency at this corner; the feed starts at 0 V."""
+def start_state(corner, freq, nodes, series=0.0, table=START_TABLE):
+    """Settled node voltages at this corner and cseries, nearest frequency; an empty feed node starts at 0 V."""
     if not Path(table).is_file():
         raise BenchError(f"no start table {table}")
     with open(table, newline="") as handle:
@@ -108,21 +109,38 @@ def start_state(corner, freq, nodes, table=START_TABLE):
                 if row.get("corner") == corner]
     if not rows:
         raise BenchError(f"start table {table} has no row for corner {corner}")
-    row = min(rows, key=lambda row: abs(float(row["freq"]) - freq))
     try:
-        return {node: 0.0 if node in FEED_NODES else float(row[node]) for node in nodes}
+        fitting = [row for row in rows if math.isclose(float(row["cseries"]), series, rel_tol=1e-6, abs_tol=1e-18)]
+        row = min(fitting, key=lambda row: abs(float(row["freq"]) - freq)) if fitting else None
     except (KeyError, TypeError, ValueError):
-        raise BenchError(f"start table row for {corner} lacks a node voltage") from None
+        raise BenchError(f"start table {table} has no readable cseries or freq at {corner}") from None
+    if row is None:
+        raise BenchError(f"start table {table} has no row for {corner} at cseries {series:g}; "
+                         "run make start-table after adding a steady row")
+    state = {}
+    for node in nodes:
+        text = row.get(node)
+        if node in FEED_NODES and not text:
+            state[node] = 0.0
+            continue
+        try:
+            state[node] = float(text)
+        except (TypeError, ValueError):
+            raise BenchError(f"start table row for {corner} at cseries {series:g} has no voltage for {node}: "
+                             f"{text!r}") from None
+    return state
 
 
-def write_bench(conditions, state, step, stop, start, name="bench.spice"):
-    """Write the run's parameters, initial conditions and analysis."""
+def write_bench(conditions, state, step, stop, start, name="bench.spice", options=""):
+    """Write the run's parameters, initial conditions, simulator options and analysis."""
     feed = " ".join(f"{name}={value:.6g}" for name, value in conditions.feed.items())
     lines = [
         f".param freq={conditions.freq:.9g} amp={conditions.amplitude:.6g} rload={conditions.load:.6g} {feed}",
         ".save v(src) v(return) i(vsrc) " + " ".join(probe(node) for node in conditions.nodes),
     ]
     lines += [f".ic {probe(node)}={value:.9g}" for node, value in state.items()]
+    if options:
+        lines.append(f".option {options}")
     lines.append(f".tran {step:.6g} {stop:.12g} {start:.12g} {step:.6g} uic")
     (conditions.folder / name).write_text("\n".join(lines) + "\n")
 

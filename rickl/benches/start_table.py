@@ -8,85 +8,150 @@ import sys
 import tomllib
 from pathlib import Path
 
-from rickl.benches.run import ROOT, START_TABLE, chain_nodes
+from rickl.benches.run import FEED_NODES, ROOT, START_TABLE, chain_nodes
 
-LIMITS = ROOT / "signoff" / "rectifier.limits.toml"
-LINE = re.compile(r"^settle (\S+) freq=(\S+): (.*)$")
+CONFIG = "signoff/rectifier.toml"
+LINE = re.compile(r"^settle (\S+)((?: \w+=\S+)*): (.*)$")
+COMMAND = "python -m rickl.benches.start_table"
 
 
 class TableError(Exception):
     """The settling runs did not give a full table."""
 
 
-def corners_and_frequencies(limits=LIMITS):
-    """Every corner, and every frequency that a steady row asks for."""
-    spec = tomllib.loads(Path(limits).read_text())
-    corners = [corner["name"] for corner in spec["corner"]]
-    frequencies = set()
-    for row in spec["spec"]:
-        if row.get("figure", "").startswith("steady."):
-            value = row.get("at", {}).get("freq")
-            frequencies.update(value if isinstance(value, list) else [value] if value else [])
-    if not corners or not frequencies:
-        raise TableError(f"{limits} names no corner or no steady frequency")
-    return corners, sorted(frequencies)
+def rounded(value):
+    return float(f"{value:.6g}")
+
+
+def specification(config=CONFIG):
+    """Corners and rows of a configuration and every file that it includes."""
+    corners, rows = [], []
+    pending = [config]
+    while pending:
+        path = ROOT / pending.pop(0)
+        spec = tomllib.loads(path.read_text())
+        include = spec.get("include", [])
+        pending += include if isinstance(include, list) else [include]
+        corners += [corner["name"] for corner in spec.get("corner", [])]
+        rows += spec.get("spec", [])
+    return corners, rows
+
+
+def steady_conditions(config=CONFIG):
+    """Every (corner, frequency, cseries) that a steady row asks for; cseries 0 is the straight feed."""
+    corners, rows = specification(config)
+    wanted = set()
+    for row in rows:
+        if not row.get("figure", "").startswith("steady."):
+            continue
+        at = {name.lower(): value if isinstance(value, list) else [value]
+              for name, value in row.get("at", {}).items()}
+        if "freq" not in at:
+            raise TableError(f"steady row {row.get('name')} gives no freq")
+        row_corners = row.get("corners", corners)
+        if unknown := sorted(set(row_corners) - set(corners)):
+            raise TableError(f"steady row {row.get('name')} names unknown corners {', '.join(unknown)}")
+        for corner in row_corners:
+            for freq in at["freq"]:
+                for series in at.get("cseries", [0.0]):
+                    wanted.add((corner, rounded(number(freq, f"freq of {row.get('name')}")),
+                                rounded(number(series, f"cseries of {row.get('name')}"))))
+    if not wanted:
+        raise TableError(f"{config} and its includes hold no steady row at any corner")
+    return wanted
+
+
+def groups(wanted):
+    """One settling command for each cseries and set of corners, with its frequencies."""
+    corners_of = {}
+    for corner, freq, series in wanted:
+        corners_of.setdefault((series, freq), set()).add(corner)
+    grouped = {}
+    for (series, freq), corners in sorted(corners_of.items()):
+        grouped.setdefault((series, tuple(sorted(corners))), []).append(freq)
+    return [(series, list(corners), frequencies) for (series, corners), frequencies in grouped.items()]
+
+
+def number(text, what):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise TableError(f"garbled {what}: {text!r}") from None
 
 
 def parse(text, nodes):
-    """Rows of node voltages from what `signoff sim ... settle` printed."""
+    """Rows (corner, freq, cseries, node voltages) from what `signoff sim ... settle` printed."""
     rows = []
     for line in text.splitlines():
         match = LINE.match(line.strip())
         if not match:
             continue
-        corner, freq, figures = match.groups()
+        corner, changes, figures = match.groups()
+        at = {}
+        for word in changes.split():
+            name, _, value = word.partition("=")
+            at[name] = number(value, f"{name} at {corner}")
+        if "freq" not in at:
+            raise TableError(f"settle line at {corner} gives no freq")
+        series = at.get("cseries", 0.0)
         values = {}
         for item in figures.split(","):
             name, _, value = item.strip().partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise TableError(f"garbled figure {item.strip()!r} at {corner}") from None
-        missing = [node for node in nodes if node not in values]
-        if missing:
-            raise TableError(f"{corner} {freq}: no value for {', '.join(missing)}")
-        rows.append((corner, float(freq), [values[node] for node in nodes]))
+            values[name] = number(value, f"figure {item.strip()} at {corner}")
+
+        # Keep the feed nodes only behind a series capacitor; a straight feed's rf is just the source
+        wanted = nodes + list(FEED_NODES) if series > 0 else nodes
+        if missing := [node for node in wanted if node not in values]:
+            raise TableError(f"{corner} {changes.strip()}: no value for {', '.join(missing)}")
+        rows.append((corner, rounded(at["freq"]), rounded(series), {node: values[node] for node in wanted}))
     return rows
 
 
+def settle(corners, frequencies, series, jobs, out):
+    """Run the settle bench once over these corners and frequencies; returns what signoff printed."""
+    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(corners),
+               "--at", "freq=" + ",".join(f"{freq:g}" for freq in frequencies),
+               "--at", f"cseries={series:g}", "-j", str(jobs), "--out", out]
+    print("start_table: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, flush=True)
+    if result.returncode != 0:
+        raise TableError(f"signoff sim failed:\n{result.stderr}")
+    return result.stdout
+
+
 def write(rows, nodes, path, command):
+    columns = nodes + list(FEED_NODES)
     lines = [f"# generated by {command} on {datetime.date.today().isoformat()}; "
-             "coarse 100 ps runs of the extracted layout from 0 V",
-             ",".join(["corner", "freq"] + nodes)]
-    for corner, freq, values in sorted(rows):
-        lines.append(",".join([corner, f"{freq:.6g}"] + [f"{value:.6f}" for value in values]))
+             "coarse 100 ps runs of the extracted layout from 0 V, feed nodes only behind a series capacitor",
+             ",".join(["corner", "freq", "cseries"] + columns)]
+    for corner, freq, series, values in sorted(rows, key=lambda row: row[:3]):
+        cells = [f"{values[node]:.6f}" if node in values else "" for node in columns]
+        lines.append(",".join([corner, f"{freq:.6g}", f"{series:.6g}"] + cells))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m rickl.benches.start_table")
+    parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("-j", "--jobs", default="8")
     parser.add_argument("--out", default=str(START_TABLE))
     args = parser.parse_args(argv)
     nodes = chain_nodes()
     try:
-        corners, frequencies = corners_and_frequencies()
-        command = ["signoff", "sim", "signoff/rectifier.toml", "settle",
-                   "--corner", ",".join(corners), "--at", "freq=" + ",".join(f"{f:g}" for f in frequencies),
-                   "-j", args.jobs, "--out", "build/signoff/start_table"]
-        print("start_table: " + " ".join(command))
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        print(result.stdout)
-        if result.returncode != 0:
-            raise TableError(f"signoff sim failed:\n{result.stderr}")
-        rows = parse(result.stdout, nodes)
-        expected = {(corner, frequency) for corner in corners for frequency in frequencies}
-        if {(corner, freq) for corner, freq, _ in rows} != expected:
-            raise TableError(f"{len(rows)} rows for {len(expected)} corner and frequency pairs")
+        wanted = steady_conditions()
+        rows = []
+        for index, (series, corners, frequencies) in enumerate(groups(wanted), 1):
+            text = settle(corners, frequencies, series, args.jobs, f"build/signoff/start_table/run{index}")
+            rows += parse(text, nodes)
+
+        # Check the set of rows against the conditions, one row each
+        found = [row[:3] for row in rows]
+        if len(found) != len(set(found)) or set(found) != wanted:
+            raise TableError(f"{len(rows)} rows for {len(wanted)} conditions")
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"start_table: ERROR {error}", file=sys.stderr)
         return 1
-    write(rows, nodes, args.out, "python -m rickl.benches.start_table")
+    write(rows, nodes, args.out, COMMAND)
     print(f"start_table: wrote {len(rows)} rows to {args.out}")
     return 0
 

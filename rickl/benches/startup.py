@@ -10,11 +10,17 @@ from rickl.benches.steady import steady
 
 STEP = 100e-12
 CHUNK = 5e-6
-STOP = 60e-6
 TARGET_FRACTION = 0.9
 TARGET_FLOOR = 1.0
 COLD_LIMIT = 1e-3
 DEFAULT_FREQ = 900e6
+
+# The row's limit is 50 us; the cold start stops just past it, so an unreached target fails the row
+STOP = 50.5e-6
+
+
+class WarmStart(BenchError):
+    """The cold start did not begin at 0 V."""
 
 
 def target(final):
@@ -41,49 +47,83 @@ def warm_final(run, state, report=print):
     return window.vout
 
 
-def cold_start(run, state, level, report=print):
-    """Run from state in chunks until the output reaches level; returns (vstart, t90 or None)."""
-    elapsed = 0.0
-    vstart = None
-    while elapsed < STOP - 1e-12:
-        length = min(CHUNK, STOP - elapsed)
-        cycles = max(1, round(length / run.period))
-        stop = cycles * run.period
-        write_bench(run, state, STEP, stop, 0.0)
-        data = simulate(run, BENCHES / "startup.sp", f"cold{int(round(elapsed / CHUNK)) + 1}")
-        if vstart is None:
-            vstart = data["v(out)"][0]
-        crossing = first_crossing(data["time"], data["v(out)"], level)
-        report(f"* {1e6 * (elapsed + stop):.1f} us: vout {data['v(out)'][-1]:.4f} V")
-        if crossing is not None:
-            return vstart, elapsed + crossing
-        state = final_state(data, run.nodes)
-        elapsed += stop
-    return vstart, None
+class ColdStart:
+    """Output trace of a cold start, run in chunks from 0 V and extended on demand."""
+
+    def __init__(self, run, state, report=print):
+        self.run = run
+        self.state = state
+        self.report = report
+        self.times = []
+        self.values = []
+        self.elapsed = 0.0
+        self.chunks = 0
+        self.vstart = None
+
+    @property
+    def finished(self):
+        return self.elapsed >= STOP - 1e-12
+
+    def extend(self):
+        """Simulate the next chunk and append its output to the trace."""
+        length = min(CHUNK, STOP - self.elapsed)
+        cycles = max(1, round(length / self.run.period))
+        stop = cycles * self.run.period
+        write_bench(self.run, self.state, STEP, stop, 0.0)
+        self.chunks += 1
+        data = simulate(self.run, BENCHES / "startup.sp", f"cold{self.chunks}")
+        if self.vstart is None:
+            self.vstart = data["v(out)"][0]
+            if abs(self.vstart) > COLD_LIMIT:
+                raise WarmStart(f"the cold start began at {self.vstart:.4f} V, not at 0 V")
+        self.times += [self.elapsed + time for time in data["time"]]
+        self.values += data["v(out)"]
+        self.state = final_state(data, self.run.nodes)
+        self.elapsed += stop
+        self.report(f"* {1e6 * self.elapsed:.1f} us: vout {data['v(out)'][-1]:.4f} V")
+
+    def reach(self, level):
+        """First time the output reaches level, running on until then or the stop time; None if never."""
+        while True:
+            crossing = first_crossing(self.times, self.values, level)
+            if crossing is not None or self.finished:
+                return crossing
+            self.extend()
 
 
 def main(argv=None):
     try:
         run = conditions(freq=DEFAULT_FREQ)
         settled = start_state(run.corner, run.freq, run.nodes)
-        final = warm_final(run, settled)
-        level = target(final)
-        print(f"* final {final:.5f} V, target {level:.5f} V")
 
         # Every .ic value is scaled; the cold start scales them by 0
         scale = float(os.environ.get("RICKL_COLD_SCALE", "0"))
-        vstart, t90 = cold_start(run, {node: value * scale for node, value in settled.items()}, level)
+        cold = ColdStart(run, {node: value * scale for node, value in settled.items()})
+
+        # Run cold first: a pump that never reaches the floor of the target fails without a warm run
+        floor = target(0.0)
+        t90 = cold.reach(floor)
+        final = None
+        if t90 is not None:
+            final = warm_final(run, settled)
+            level = target(final)
+            print(f"* final {final:.5f} V, target {level:.5f} V")
+            t90 = cold.reach(level)
+        else:
+            print(f"* the output did not reach {floor:.3f} V by {1e6 * cold.elapsed:.1f} us; no warm run")
+    except WarmStart as error:
+        print(f"startup: ERROR {error}", file=sys.stderr)
+        print(f"vstart = {cold.vstart:.6f}")
+        return 1
     except (BenchError, raw.RawError, KeyError) as error:
         print(f"startup: ERROR {error}", file=sys.stderr)
         return 2
-    print(f"vstart = {vstart:.6f}")
-    print(f"vfinal = {final:.6f}")
-    if abs(vstart) > COLD_LIMIT:
-        print(f"startup: ERROR the cold start began at {vstart:.4f} V, not at 0 V", file=sys.stderr)
-        return 1
+    print(f"vstart = {cold.vstart:.6f}")
+    if final is not None:
+        print(f"vfinal = {final:.6f}")
     if t90 is None:
-        # Reported as the stop time, which the row's limit is below; t90_reached says which it is
-        print(f"t90 = {1e6 * STOP:.3f}")
+        # Reported as the stop time, which lies past the row's limit; t90_reached says which it is
+        print(f"t90 = {1e6 * cold.elapsed:.3f}")
         print("t90_reached = 0")
     else:
         print(f"t90 = {1e6 * t90:.3f}")

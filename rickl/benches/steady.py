@@ -9,7 +9,9 @@ from rickl.benches import raw
 from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, simulate,
                                start_state, storage_capacitance, write_bench)
 
-WINDOW_STEP = 25e-12
+# At 25 ps the extracted chain's PCE read 0.79% low at ss_cold against half that step;
+# 10 ps holds it within 0.06% of 5 ps at ss_cold, tt and ff_hot
+WINDOW_STEP = 10e-12
 SETTLE_STEP = 100e-12
 WINDOW_CYCLES = 500
 LEAD_CYCLES = 100
@@ -137,7 +139,8 @@ def main(argv=None):
             for node, value in state.items():
                 print(f"{node} = {value:.6f}")
             return 0
-        state = {node: value * scale for node, value in start_state(run.corner, run.freq, run.nodes).items()}
+        settled = start_state(run.corner, run.freq, run.nodes, run.series)
+        state = {node: value * scale for node, value in settled.items()}
         window, attempts = steady(run, state)
     except BenchError as error:
         print(f"steady: ERROR {error}", file=sys.stderr)

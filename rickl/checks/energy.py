@@ -1,6 +1,8 @@
 """Energy balance of the rectifier."""
 
+import argparse
 import dataclasses
+import math
 import re
 import sys
 import time
@@ -16,7 +18,12 @@ BALANCE_LIMIT = 2.0
 # dominate the figure
 STEP_LIMIT = 0.2
 CLOSURE_LIMIT = 0.01
-FINE_STEP = 10e-12
+FINE_STEP = steady.WINDOW_STEP / 2
+
+# Tighten reltol in the fine run only. At the default 1e-3 the output sags over a window at 5 ps and below,
+# the more the smaller the step, and that error works against the step error being measured.
+FINE_OPTIONS = "reltol=1e-5"
+
 CELL = "rectifier"
 TOP_NETS = ("rf", "out", "0")
 KIT_PREFIX = "sky130_fd_pr__"
@@ -65,8 +72,12 @@ def step_percent(pce_coarse, pce_fine):
     return 100 * (pce_fine - pce_coarse) / pce_fine
 
 
+def step_holds(step_pct):
+    return abs(step_pct) <= STEP_LIMIT
+
+
 def passes(balance_pct, step_pct):
-    return abs(balance_pct) <= BALANCE_LIMIT and abs(step_pct) <= STEP_LIMIT
+    return abs(balance_pct) <= BALANCE_LIMIT and step_holds(step_pct)
 
 
 # Netlist
@@ -254,10 +265,18 @@ def window_start(folder, nodes):
     steady() returns no state, so read the .ic cards it left in bench.spice.
     """
     state = {}
-    for line in (folder / "bench.spice").read_text().splitlines():
+    try:
+        lines = (folder / "bench.spice").read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the window's start: {error}") from None
+    for line in lines:
         match = re.match(r"\.ic v\((?:xdut\.)?(\w+)\)=(\S+)$", line.strip())
-        if match:
+        if not match:
+            continue
+        try:
             state[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{folder / 'bench.spice'} holds an unreadable start: {line.strip()}") from None
     if set(state) != set(nodes):
         raise BenchError(f"{folder / 'bench.spice'} does not hold the start of every chain node")
     return state
@@ -274,12 +293,45 @@ def source_power(data, start, stop):
         raise BenchError(str(error)) from None
 
 
-def run_window(run, state, step, label):
+def run_window(run, state, step, label, options=""):
     """The steady bench's window from a state at one step limit; returns its figures and raw data."""
     start, stop = window_bounds(run.period)
-    write_bench(run, state, step, stop, 0.0)
+    write_bench(run, state, step, stop, 0.0, options=options)
     data = simulate(run, BENCHES / "steady.sp", label)
     return steady.measure(data, start, stop, run.period, run.load, storage_capacitance()), data
+
+
+def accepted_window(run, report=print):
+    """The steady bench's accepted window at its own step, and the node voltages it started from."""
+    window, attempts = steady.steady(run, start_state(run.corner, run.freq, run.nodes), report=report,
+                                     step=steady.WINDOW_STEP)
+    if not window.accepted:
+        raise BenchError(f"no window settled within {attempts} attempts")
+    return window, attempts, window_start(run.folder, run.nodes)
+
+
+def step_figures(window, fine):
+    """PCE of the window at the bench's step and at the fine step, and their difference."""
+    if not all(math.isfinite(pce) and pce > 0 for pce in (window.pce, fine.pce)):
+        raise BenchError(f"no step difference from pce {window.pce} and {fine.pce}")
+    return {
+        "step_ps": steady.WINDOW_STEP * 1e12,
+        "fine_step_ps": FINE_STEP * 1e12,
+        "pce": window.pce,
+        "pce_fine": fine.pce,
+        "pce_step_pct": step_percent(window.pce, fine.pce),
+    }
+
+
+def step_check(run, report=print):
+    """PCE of the accepted window at the bench's step and again at the fine step; returns the figures."""
+    window, attempts, state = accepted_window(run, report)
+
+    # Rerun the window from the same start at the fine step
+    report(f"* same window at {FINE_STEP * 1e12:g} ps")
+    fine, _ = run_window(run, state, FINE_STEP, "fine", FINE_OPTIONS)
+    report(f"* fine window: vout {fine.vout:.5f} V, pce {fine.pce:.3f}%")
+    return {"vout": window.vout, "vout_fine": fine.vout, **step_figures(window, fine), "attempts": attempts}
 
 
 def check(run, report=print):
@@ -292,10 +344,7 @@ def check(run, report=print):
            f"{sum(p.capacitor for p in found)} capacitors to probe")
 
     # Find the steady bench's accepted window
-    window, attempts = steady.steady(run, start_state(run.corner, run.freq, run.nodes), report=report)
-    if not window.accepted:
-        raise BenchError(f"no window settled within {attempts} attempts")
-    state = window_start(run.folder, run.nodes)
+    window, attempts, state = accepted_window(run, report)
 
     # Probe the same window; the saves and sense .ic cards ride in the netlist so that the deck stays steady.sp
     probed = run.folder / "probed.spice"
@@ -314,8 +363,8 @@ def check(run, report=print):
                          "a device is missing from the sums")
 
     # Rerun the window from the same start at the fine step
-    report(f"* same window at {FINE_STEP * 1e12:.0f} ps")
-    fine, data = run_window(run, state, FINE_STEP, "fine")
+    report(f"* same window at {FINE_STEP * 1e12:g} ps")
+    fine, data = run_window(run, state, FINE_STEP, "fine", FINE_OPTIONS)
     return {
         "vout": window.vout,
         "p_source": balance.source,
@@ -326,10 +375,8 @@ def check(run, report=print):
         "p_capacitors": capacitors,
         "p_storage_probed": stored,
         "closure_pct": closure,
-        "pce_25ps": window.pce,
-        "pce_10ps": fine.pce,
-        "pce_step_pct": step_percent(window.pce, fine.pce),
-        "p_source_10ps": source_power(data, start, stop),
+        **step_figures(window, fine),
+        "p_source_fine": source_power(data, start, stop),
         "attempts": attempts,
     }
 
@@ -341,31 +388,40 @@ def write_verdict(folder, text):
         pass
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.checks.energy")
+    parser.add_argument("--step-only", action="store_true",
+                        help="compare the PCE at the bench's step and at half of it, on any netlist and corner")
+    args = parser.parse_args(argv)
+    name = "step" if args.step_only else "energy"
     began = time.monotonic()
     try:
         run = conditions()
     except BenchError as error:
-        print(f"energy: ERROR {error}", file=sys.stderr)
+        print(f"{name}: ERROR {error}", file=sys.stderr)
         return 2
     try:
-        figures = check(run)
-    except BenchError as error:
+        figures = step_check(run) if args.step_only else check(run)
+    except (BenchError, OSError) as error:
         write_verdict(run.folder, f"error: {error}")
-        print(f"energy: ERROR {error}", file=sys.stderr)
+        print(f"{name}: ERROR {error}", file=sys.stderr)
         return 2
 
     # Report and judge
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     print(f"run_time_s = {time.monotonic() - began:.0f}")
-    if passes(figures["balance_pct"], figures["pce_step_pct"]):
+    reason = f"step {figures['pce_step_pct']:+.3f}% against {STEP_LIMIT}%"
+    if args.step_only:
+        holds = step_holds(figures["pce_step_pct"])
+    else:
+        holds = passes(figures["balance_pct"], figures["pce_step_pct"])
+        reason = f"balance {figures['balance_pct']:+.3f}% against {BALANCE_LIMIT}%, {reason}"
+    if holds:
         write_verdict(run.folder, "pass")
         return 0
-    reason = (f"balance {figures['balance_pct']:+.3f}% against {BALANCE_LIMIT}%, "
-              f"step {figures['pce_step_pct']:+.3f}% against {STEP_LIMIT}%")
     write_verdict(run.folder, f"fail: {reason}")
-    print(f"energy: FAIL {reason}", file=sys.stderr)
+    print(f"{name}: FAIL {reason}", file=sys.stderr)
     return 1
 
 

@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 
 from rickl.layout import rules
+from rickl.layout.rectifier import ARRAYS, array_names
+from rickl.params import MimArray, Rectifier
 
 # Port labels may sit on the pin datatype (68/16 and so on), so texts there count as well
 LABEL_DATATYPES = (5, 16)
@@ -25,7 +27,7 @@ DEVICE_CELLS = ("native_diode*", "mim_array*")
 RF = "rf"
 VSS = "vss"
 SPACING = 1.0
-RULES = {1: "guard ring", 2: "rf spacing", 3: "mim bottom plate"}
+RULES = {1: "guard ring", 2: "rf spacing", 3: "mim bottom plate", 4: "mim unit size"}
 
 
 class CheckError(Exception):
@@ -71,6 +73,26 @@ def load(path, cell_name=None):
         names = ", ".join(cell.name for cell in tops)
         raise CheckError(f"{path} has several top cells ({names}); choose one with --cell")
     return layout, tops[0]
+
+
+def rectifier_arrays(name, params=Rectifier()):
+    """MiM array cells that rectifier() draws below the top cell `name`, with their parameter sets."""
+    names = array_names(params, name)
+    return {names[role]: getattr(params, role) for role in ARRAYS}
+
+
+def parse_array(text):
+    """One --array value, CELL=UNIT_W,UNIT_L,ROWS,COLUMNS, as (cell name, MimArray)."""
+    name, _, values = text.partition("=")
+    fields = values.split(",")
+    if not name or len(fields) != 4:
+        raise CheckError(f"--array {text!r} is not CELL=UNIT_W,UNIT_L,ROWS,COLUMNS")
+    try:
+        params = MimArray(unit_w=float(fields[0]), unit_l=float(fields[1]),
+                          rows=int(fields[2]), columns=int(fields[3]))
+    except ValueError as error:
+        raise CheckError(f"--array {text!r}: {error}") from None
+    return name, params
 
 
 def is_device(cell):
@@ -323,8 +345,98 @@ def check_plates(flat, nets, rf, out):
     return violations
 
 
-def run(path, cell_name=None, out=print):
-    """Check one cell; return the violations as (rule, message) pairs."""
+def array_placements(top, arrays, capm):
+    """Placements of the cells named in `arrays`, and of the other cells that draw capm themselves."""
+    placed = []
+    loose = []
+
+    def walk(cell, trans):
+        if cell.name in arrays:
+            placed.append((cell, trans))
+            return
+        if not cell.shapes(capm).is_empty():
+            loose.append((cell, trans))
+        for instance in cell.each_inst():
+            for step in instance.cell_inst.each_cplx_trans():
+                walk(instance.cell, trans * step)
+
+    walk(top, db.ICplxTrans())
+    return placed, loose
+
+
+def database_units(owner, value, dbu):
+    steps = value / dbu
+    if abs(steps - round(steps)) > 1e-6:
+        raise CheckError(f"{owner} = {value} um is not a whole number of database units ({dbu} um)")
+    return int(round(steps))
+
+
+def size(box, dbu):
+    return f"{box.width() * dbu:.3f} x {box.height() * dbu:.3f} um"
+
+
+def check_units(layout, top, arrays, out):
+    dbu = layout.dbu
+    capm = layout.find_layer(*rules.CAPM)
+    if capm is None:
+        capm = layout.layer(*rules.CAPM)
+    placed, loose = array_placements(top, arrays, capm)
+    violations = []
+
+    # Compare every unit of each placed array with its parameter set
+    units = 0
+    for cell, trans in placed:
+        params = arrays[cell.name]
+        width = database_units(f"{cell.name} unit_w", params.unit_w, dbu)
+        length = database_units(f"{cell.name} unit_l", params.unit_l, dbu)
+        if trans.is_ortho() and round(trans.angle) % 180 == 90:
+            width, length = length, width
+        expected = db.Box(0, 0, width, length)
+        shapes = db.Region(cell.begin_shapes_rec(capm)).transformed(trans).merged()
+        where = f"{cell.name} at {span(cell.bbox().transformed(trans), dbu)}"
+        units += shapes.count()
+        for polygon in shapes.each():
+            box = polygon.bbox()
+            if not polygon.is_box():
+                found = f"not a rectangle (its box is {size(box, dbu)})"
+            elif (box.width(), box.height()) != (width, length):
+                found = size(box, dbu)
+            else:
+                continue
+            violations.append((4, f"{layer_name(rules.CAPM)} at {point(box, dbu)} in {where} is "
+                                  f"{found}, the unit is {size(expected, dbu)}"))
+        if shapes.count() != params.units:
+            violations.append((4, f"{where} holds {shapes.count()} capm unit(s), not "
+                                  f"{params.rows} x {params.columns} = {params.units}"))
+
+    # Flag array cells that are never placed
+    names = {cell.name for cell, _ in placed}
+    for name, params in arrays.items():
+        if name not in names:
+            violations.append((4, f"no placement of the array cell {name} "
+                                  f"({params.rows} x {params.columns} units) in {top.name}"))
+
+    # Report capm outside every known array
+    for cell, trans in loose:
+        shapes = db.Region(cell.shapes(capm)).transformed(trans).merged()
+        if cell.cell_index() == top.cell_index():
+            for polygon in shapes.each():
+                violations.append((4, f"{layer_name(rules.CAPM)} at {point(polygon.bbox(), dbu)} "
+                                      f"is drawn in {top.name} itself, outside every MiM array"))
+        else:
+            violations.append((4, f"{cell.name} at {span(shapes.bbox(), dbu)} draws "
+                                  f"{shapes.count()} capm shape(s) but is no known MiM array"))
+    out(f"rule 4 checks {units} capm unit(s) in {len(placed)} placement(s) of the array cells "
+        f"against their unit size and count")
+    return violations
+
+
+def run(path, cell_name=None, out=print, arrays=None):
+    """Check one cell; return the violations as (rule, message) pairs.
+
+    `arrays` maps MiM array cell names to their MimArray. Without it, the cells that
+    rectifier() names below the checked cell are taken with the parameter set Rectifier().
+    """
     layout, top = load(path, cell_name)
     out(f"checking cell {top.name} of {path}")
     flat = Flat(layout, top)
@@ -355,6 +467,16 @@ def run(path, cell_name=None, out=print):
     violations = check_rings(flat, nets, vss, out)
     violations += check_spacing(flat, nets, rf, names, out)
     violations += check_plates(flat, nets, rf, out)
+
+    # Take the array parameter sets from Rectifier() unless they are given
+    source = "as given"
+    if arrays is None:
+        arrays = rectifier_arrays(top.name)
+        source = "of Rectifier(), by the cell names that rickl.layout.rectifier gives"
+    listed = [f"{name} {params.unit_w:.3f} x {params.unit_l:.3f} um, "
+              f"{params.rows} x {params.columns} units" for name, params in arrays.items()]
+    out(f"rule 4 array cells {source}: {'; '.join(listed) or 'none'}")
+    violations += check_units(layout, top, arrays, out)
     out("left out: rf shapes inside device cells (device terminals and MiM plates) as the rf "
         "side of rule 2, other-net shapes inside the boxes listed above, and the substrate, "
         "so taps join only through metal")
@@ -365,13 +487,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.checks.layout")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the top cell)")
+    parser.add_argument("--array", action="append", metavar="CELL=UNIT_W,UNIT_L,ROWS,COLUMNS",
+                        help="MiM array cell and its parameter set for rule 4, repeated for each "
+                             "array (default: the arrays of Rectifier())")
     args = parser.parse_args(argv)
 
     def out(line):
         print(f"layout: {line}")
 
     try:
-        violations = run(args.gds, args.cell, out)
+        arrays = None
+        if args.array is not None:
+            arrays = {}
+            for text in args.array:
+                name, params = parse_array(text)
+                if arrays.setdefault(name, params) != params:
+                    raise CheckError(f"--array gives {name} twice with different parameter sets")
+        violations = run(args.gds, args.cell, out, arrays)
     except (CheckError, OSError, RuntimeError) as error:
         out(f"ERROR {error}")
         return 2

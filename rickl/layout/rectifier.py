@@ -21,17 +21,28 @@ OUT_WIDTH = 1.5
 STORAGE_GAP = 3.0         # last strap to the storage feed
 CAP_SPACING = 2.0         # between neighbouring arrays, over capm to unrelated met3 (capm.11)
 
+ARRAYS = ("pump", "coupling", "storage")
+
+
+def array_names(params=Rectifier(), name="rectifier"):
+    """Cell name of the pump, coupling and storage array; equal pump and coupling share one cell."""
+    if params.coupling == params.pump:
+        return {"pump": f"{name}_capacitor", "coupling": f"{name}_capacitor",
+                "storage": f"{name}_storage"}
+    return {role: f"{name}_{role}" for role in ARRAYS}
+
 
 def rectifier(layout, params=Rectifier(), name="rectifier"):
     """Draw the chain; ports rf (met4), out (met4) and vss (met1 on the ring)."""
     core = layout.create_cell(f"{name}_core")
     diode = native_diode(layout, params.diode, name=f"{name}_diode", ports=False)
-    if params.coupling == params.pump:
-        pump = coupling = mim_array(layout, params.pump, name=f"{name}_capacitor", ports=False)
-    else:
-        pump = mim_array(layout, params.pump, name=f"{name}_pump", ports=False)
-        coupling = mim_array(layout, params.coupling, name=f"{name}_coupling", ports=False)
-    storage = mim_array(layout, params.storage, name=f"{name}_storage", ports=False)
+    names = array_names(params, name)
+    arrays = {}
+    for role in ARRAYS:
+        if names[role] not in arrays:
+            arrays[names[role]] = mim_array(layout, getattr(params, role), name=names[role],
+                                            ports=False)
+    pump, coupling, storage = (arrays[names[role]] for role in ARRAYS)
 
     width = nm(params.diode.w)
     diode_width = diffusion_length(params.diode)

@@ -18,7 +18,7 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the rectifier's own layout check (`make check-layout`), the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`), the comparison with the Dickson model (`make dickson`) and then `signoff run` on every configuration in signoff/. Run `make cells` after you change a schematic and `make lef` after you change a layout, and commit what they copy to cells/ and lef/.
+`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the rectifier's own layout check (`make check-layout`), the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`), the comparison with the Dickson model (`make dickson`) and then `signoff run` on every configuration in signoff/. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic or a layout, run `make views`, which copies the built netlists into cells/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
 
 ## Tools
 
