@@ -8,16 +8,6 @@ import klayout.db as db
 
 from rickl.layout import rules
 
-# Tech LEF name, drawn metal and label layer, from the bottom up
-METALS = (
-    ("li1", rules.LI, rules.LI_LABEL),
-    ("met1", rules.MET1, rules.MET1_LABEL),
-    ("met2", rules.MET2, rules.MET2_LABEL),
-    ("met3", rules.MET3, rules.MET3_LABEL),
-    ("met4", rules.MET4, rules.MET4_LABEL),
-    ("met5", rules.MET5, rules.MET5_LABEL),
-)
-
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT", "FEEDTHRU")
 USES = ("SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK")
 SUPPLIES = {"vss": "GROUND", "vdd": "POWER"}
@@ -82,7 +72,7 @@ def collect(cell, mapping=None):
     pins, rest = {}, {}
 
     # Take the metal under each top-cell label
-    for lef, drawn, label_layer in METALS:
+    for lef, (drawn, label_layer, _) in rules.METALS.items():
         metal = flat(cell, drawn, scale)
         taken = db.Region()
         for text in labels(cell, label_layer, scale):
@@ -123,7 +113,7 @@ def shapes(region):
 
 def layer_block(metal, indent):
     lines = []
-    for lef, _, _ in METALS:
+    for lef in rules.METALS:
         region = metal.get(lef)
         if region is None or region.is_empty():
             continue

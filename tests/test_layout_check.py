@@ -17,9 +17,6 @@ from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
 from rickl.params import GuardRing, MimArray, NativeDiode
 
-MET2 = (69, 20)
-VIA = (68, 44)
-VIA2 = (69, 44)
 SECOND_DIODE_X = 8.0
 ARRAY_Y = 7.5
 CHAIN_ARRAY = "mim_array=5,5,1,1"
@@ -47,9 +44,9 @@ def draw_chain(layout, strap_gap=1.5, bottom_on_rf=False, rf_label=True,
 
     # Route rf up from the first anode bus to a via stack
     rect(chain, rules.MET1, 1.0, 3.13, 1.7, 6.0)
-    cut(chain, VIA, 1.35, 5.6, 0.15)
-    rect(chain, MET2, 1.1, 5.35, 1.6, 5.85)
-    cut(chain, VIA2, 1.35, 5.6, 0.2)
+    cut(chain, rules.VIA, 1.35, 5.6, 0.15)
+    rect(chain, rules.MET2, 1.1, 5.35, 1.6, 5.85)
+    cut(chain, rules.VIA2, 1.35, 5.6, 0.2)
     if bottom_on_rf:
         rect(chain, rules.MET3, 1.1, 5.35, 1.6, ARRAY_Y)
     else:
@@ -61,23 +58,23 @@ def draw_chain(layout, strap_gap=1.5, bottom_on_rf=False, rf_label=True,
 
     # Take n1 from the first cathode bus over to the second anode bus on met2
     rect(chain, rules.MET1, 2.0, -0.5, 4.5, -0.2)
-    cut(chain, VIA, 4.25, -0.35, 0.15)
-    rect(chain, MET2, 4.0, -0.5, 4.5, 5.0)
-    rect(chain, MET2, 4.0, 3.0, SECOND_DIODE_X + 1.5, 3.5)
-    cut(chain, VIA, SECOND_DIODE_X + 1.25, 3.28, 0.15)
+    cut(chain, rules.VIA, 4.25, -0.35, 0.15)
+    rect(chain, rules.MET2, 4.0, -0.5, 4.5, 5.0)
+    rect(chain, rules.MET2, 4.0, 3.0, SECOND_DIODE_X + 1.5, 3.5)
+    cut(chain, rules.VIA, SECOND_DIODE_X + 1.25, 3.28, 0.15)
     label(chain, rules.MET1_LABEL, "n1", nm(3.5), nm(-0.35))
 
     # Strap of n1 beside the rf route, strap_gap away
     left = 1.7 + strap_gap
     rect(chain, rules.MET1, left, 4.6, left + 0.3, 6.0)
-    cut(chain, VIA, left + 0.15, 4.75, 0.15)
-    rect(chain, MET2, left, 4.6, 4.5, 4.9)
+    cut(chain, rules.VIA, left + 0.15, 4.75, 0.15)
+    rect(chain, rules.MET2, left, 4.6, 4.5, 4.9)
 
     # Take n2 from the second cathode bus up to the bottom-plate spine on met3
     x = SECOND_DIODE_X + 2.35
-    cut(chain, VIA, x, -0.35, 0.15)
-    rect(chain, MET2, x - 0.35, -0.6, x + 0.35, 0.0)
-    cut(chain, VIA2, x, -0.3, 0.2)
+    cut(chain, rules.VIA, x, -0.35, 0.15)
+    rect(chain, rules.MET2, x - 0.35, -0.6, x + 0.35, 0.0)
+    cut(chain, rules.VIA2, x, -0.3, 0.2)
     spine_reach = 8.0 if bottom_on_rf else 6.0
     rect(chain, rules.MET3, x - 0.35, -0.6, x + 0.35, ARRAY_Y + 1.0)
     rect(chain, rules.MET3, spine_reach, ARRAY_Y + 0.5, x + 0.35, ARRAY_Y + 1.0)
@@ -102,6 +99,10 @@ def run(path, *extra, arrays=(CHAIN_ARRAY,)):
         code = check.main([str(path), *options])
     print(f"exit {code}")
     return code, output.getvalue()
+
+
+def layer_name(name, pair):
+    return f"{name} ({pair[0]}/{pair[1]})"
 
 
 def violations(text, rule):
@@ -174,7 +175,7 @@ def test_strap_near_rf_route(tmp_path, gap, expected):
     assert code == expected
     if expected:
         assert len(found) == 1
-        assert "met1 (68/20)" in found[0] and f"is {gap:.3f} um from net n1" in found[0]
+        assert layer_name("met1", rules.MET1) in found[0] and f"is {gap:.3f} um from net n1" in found[0]
 
 
 def test_ring_with_gap_fails(tmp_path):
@@ -205,7 +206,7 @@ def test_device_outside_ring_fails(tmp_path):
     code, text = run(tmp_path / "outside.gds")
     found = violations(text, 1)
     assert code == 1
-    assert len(found) == 1 and "diff (65/20)" in found[0]
+    assert len(found) == 1 and layer_name("diff", rules.DIFF) in found[0]
 
 
 def test_bottom_plate_on_rf_fails(tmp_path):
@@ -213,7 +214,7 @@ def test_bottom_plate_on_rf_fails(tmp_path):
     code, text = run(tmp_path / "bottom.gds")
     assert code == 1
     found = violations(text, 3)
-    assert len(found) == 1 and "met3 (70/20) under capm" in found[0]
+    assert len(found) == 1 and f"{layer_name('met3', rules.MET3)} under capm" in found[0]
     assert not violations(text, 1) and not violations(text, 2)
 
 

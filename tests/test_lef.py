@@ -12,7 +12,6 @@ from rickl.layout import rules
 from rickl.layout.draw import box, label, new_layout
 
 CASES = Path(__file__).parent / "cases" / "lef"
-MET2 = (69, 20)
 
 
 def pair_gds(folder, off_metal=False):
@@ -21,7 +20,7 @@ def pair_gds(folder, off_metal=False):
     cell = layout.create_cell("pair")
     box(cell, rules.MET1, 0, 0, 1000, 400)
     box(cell, rules.MET1, 0, 1000, 1000, 1400)
-    box(cell, MET2, 1500, -200, 1800, 1600)
+    box(cell, rules.MET2, 1500, -200, 1800, 1600)
     label(cell, rules.MET1_LABEL, "a", 500, 200)
     label(cell, rules.MET1_LABEL, "b", 500, 1200 if not off_metal else 700)
     path = Path(folder) / "pair.gds"

@@ -11,17 +11,7 @@ from rickl.layout import rules
 from rickl.layout.rectifier import ARRAYS, array_names
 from rickl.params import MimArray, Rectifier
 
-# Port labels may sit on the pin datatype (68/16 and so on), so texts there count as well
-LABEL_DATATYPES = (5, 16)
-
-METALS = {
-    "li1": rules.LI,
-    "met1": rules.MET1,
-    "met2": rules.MET2,
-    "met3": rules.MET3,
-    "met4": rules.MET4,
-    "met5": rules.MET5,
-}
+METALS = {name: drawn for name, (drawn, _, _) in rules.METALS.items()}
 
 DEVICE_CELLS = ("native_diode*", "mim_array*")
 RF = "rf"
@@ -156,9 +146,10 @@ class Flat:
     def texts(self):
         """Labels drawn in the top cell itself, with the metal each one names."""
         found = []
-        for name, pair in METALS.items():
-            for datatype in LABEL_DATATYPES:
-                index = self.index((pair[0], datatype))
+        # Port labels may sit on the pin layer as well as the label layer
+        for name, (_, *text_layers) in rules.METALS.items():
+            for pair in text_layers:
+                index = self.index(pair)
                 if index is None:
                     continue
                 for shape in self.top.shapes(index).each(db.Shapes.STexts):

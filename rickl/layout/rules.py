@@ -8,6 +8,7 @@ LICON = (66, 44)
 NPC = (95, 20)
 LI = (67, 20)
 LI_LABEL = (67, 5)
+LI_PIN = (67, 16)
 MCON = (67, 44)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
@@ -15,15 +16,19 @@ MET1_PIN = (68, 16)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
 VIA3 = (70, 44)
 MET4 = (71, 20)
 MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
 VIA4 = (71, 44)
 MET5 = (72, 20)
 MET5_LABEL = (72, 5)
+MET5_PIN = (72, 16)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -31,6 +36,16 @@ LVTN = (125, 44)
 HVNTM = (125, 20)
 HVI = (75, 20)
 LVID = (81, 60)
+
+# Routing layers by tech LEF name, from the bottom up, as (drawn, label, pin)
+METALS = {
+    "li1": (LI, LI_LABEL, LI_PIN),
+    "met1": (MET1, MET1_LABEL, MET1_PIN),
+    "met2": (MET2, MET2_LABEL, MET2_PIN),
+    "met3": (MET3, MET3_LABEL, MET3_PIN),
+    "met4": (MET4, MET4_LABEL, MET4_PIN),
+    "met5": (MET5, MET5_LABEL, MET5_PIN),
+}
 
 # Manufacturing grid (x.1b)
 GRID = 0.005
