@@ -6,7 +6,7 @@ import pytest
 from rickl.layout import rules
 from rickl.layout.draw import box, layer, new_layout, nm
 from rickl.layout.guard_ring import guard_ring
-from rickl.layout.mim_array import mim_array
+from rickl.layout.mim_array import MIM_BOTTOM_ENCLOSURE, MIM_FEED_CLEARANCE, mim_array
 from rickl.layout.native_diode import native_diode
 from rickl.params import GuardRing, MimArray, NativeDiode
 
@@ -156,10 +156,10 @@ def test_mim_array_feed_clears_bottom_plates(rows, columns):
     capm = merged(cell, rules.CAPM)
     top = merged(cell, rules.MET4)
     bottom = merged(cell, rules.MET3)
-    feed = top - bottom.sized(nm(rules.MIM_FEED_CLEARANCE) - 1)
+    feed = top - bottom.sized(nm(MIM_FEED_CLEARANCE) - 1)
     feed_label = labels(cell, rules.MET4_LABEL)["top"]
     assert any(polygon.inside(db.Point(feed_label.x, feed_label.y)) for polygon in feed.each())
 
     # The bottom spine never runs under the top metal
-    spine = bottom - capm.sized(nm(rules.MIM_BOTTOM_ENCLOSURE))
+    spine = bottom - capm.sized(nm(MIM_BOTTOM_ENCLOSURE))
     assert (spine & top).is_empty()

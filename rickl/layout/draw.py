@@ -66,6 +66,9 @@ def cut_row(cell, pair, y_centre, x_low, x_high, size, space, margin=0):
             for x in positions(x_low, x_high, size, space, margin)]
 
 
+# Metal around any via, above the two-sided rules (via.5a, via2.5, via3.5)
+VIA_PAD = 0.1
+
 # Cuts and pads of each step up the metal stack
 STACK = (
     (rules.MET1, rules.VIA, rules.VIA_1A, rules.VIA_2),
@@ -79,7 +82,7 @@ def via_stack(cell, x0, y0, x1, y1, bottom, top):
     """Pads on every metal from bottom to top over one rectangle, with via arrays between them."""
     metals = [step[0] for step in STACK]
     first, last = metals.index(bottom), metals.index(top)
-    margin = nm(rules.VIA_PAD)
+    margin = nm(VIA_PAD)
     for index in range(first, last + 1):
         box(cell, metals[index], x0, y0, x1, y1)
         if index == last:

@@ -4,9 +4,15 @@ from rickl.layout import rules
 from rickl.layout.draw import box, label, nm, positions
 from rickl.params import MimArray
 
+# Plates, spine and feed, in um
+MIM_BOTTOM_ENCLOSURE = 0.2   # met3 around capm, as the kit's generator draws it
+MIM_FEED_CLEARANCE = 1.2     # top-plate feed to bottom-plate met3, in plan
+MIM_FEED_WIDTH = 3.5         # over 3 um, so that wide-metal rules see one shape
+MIM_SPINE_WIDTH = 1.0
+
 VIA = nm(rules.VIA3_1)
 VIA_SPACE = nm(rules.VIA3_2)
-BOTTOM = nm(rules.MIM_BOTTOM_ENCLOSURE)
+BOTTOM = nm(MIM_BOTTOM_ENCLOSURE)
 TOP_INSET = nm(rules.CAPM_4 - rules.M4_3)
 
 # Rows keep separate bottom plates, columns share theirs
@@ -21,7 +27,7 @@ def units_right(params):
 
 def spine_centre(params):
     """x of the bottom-plate spine's centre, in database units."""
-    return units_right(params) + BOTTOM + nm(rules.MIM_SPINE_WIDTH) // 2
+    return units_right(params) + BOTTOM + nm(MIM_SPINE_WIDTH) // 2
 
 
 def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
@@ -32,10 +38,10 @@ def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
     pitch_x = width + COLUMN_GAP
     pitch_y = length + ROW_GAP
     right = units_right(params)
-    spine = right + BOTTOM + nm(rules.MIM_SPINE_WIDTH)
+    spine = right + BOTTOM + nm(MIM_SPINE_WIDTH)
     top_plate = (params.rows - 1) * pitch_y + length + BOTTOM
-    feed_bottom = top_plate + nm(rules.MIM_FEED_CLEARANCE)
-    feed_top = feed_bottom + nm(rules.MIM_FEED_WIDTH)
+    feed_bottom = top_plate + nm(MIM_FEED_CLEARANCE)
+    feed_top = feed_bottom + nm(MIM_FEED_WIDTH)
 
     # Units with their via3 fields
     for row in range(params.rows):

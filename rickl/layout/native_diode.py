@@ -28,6 +28,10 @@ TAP_CENTRE = -nm(0.85)
 TAP_HALF = CONTACT // 2 + nm(rules.LICON_7)
 TAP_STRAP_HALF = MCON // 2 + nm(rules.M1_5)
 
+# Thick-oxide and native markers, as Magic writes them
+HVI_ENCLOSURE = nm(0.185)
+LVID_ENCLOSURE = nm(0.10)
+
 
 def diffusion_length(params):
     """Length of the shared diffusion across every finger, in database units."""
@@ -110,13 +114,13 @@ def native_diode(layout, params=NativeDiode(), name="native_diode", ports=True):
         right + nm(rules.PSD_5A), TAP_CENTRE + TAP_HALF + nm(rules.PSD_5A))
     box(cell, rules.HVNTM, -nm(rules.HVNTM_3), -nm(rules.HVNTM_3),
         right + nm(rules.HVNTM_3), width + nm(rules.HVNTM_3))
-    box(cell, rules.HVI, -nm(rules.HVI_ENCLOSURE), TAP_CENTRE - TAP_HALF - nm(rules.HVI_ENCLOSURE),
-        right + nm(rules.HVI_ENCLOSURE), width + nm(rules.HVI_ENCLOSURE))
+    box(cell, rules.HVI, -HVI_ENCLOSURE, TAP_CENTRE - TAP_HALF - HVI_ENCLOSURE,
+        right + HVI_ENCLOSURE, width + HVI_ENCLOSURE)
     box(cell, rules.LVTN, bar_left - nm(rules.LVTN_4B), -nm(rules.LVTN_4B),
         bar_right + nm(rules.LVTN_4B), width + nm(rules.LVTN_4B))
     for left, gate_right in gates:
-        box(cell, rules.LVID, left - nm(rules.LVID_ENCLOSURE), -nm(rules.LVID_ENCLOSURE),
-            gate_right + nm(rules.LVID_ENCLOSURE), width + nm(rules.LVID_ENCLOSURE))
+        box(cell, rules.LVID, left - LVID_ENCLOSURE, -LVID_ENCLOSURE,
+            gate_right + LVID_ENCLOSURE, width + LVID_ENCLOSURE)
 
     # Port labels on met1
     if not ports:

@@ -5,7 +5,8 @@ import klayout.db as db
 from rickl.layout import rules
 from rickl.layout.draw import box, label, nm, snap, via_stack
 from rickl.layout.guard_ring import guard_ring
-from rickl.layout.mim_array import mim_array, spine_centre, units_right
+from rickl.layout.mim_array import (MIM_BOTTOM_ENCLOSURE, MIM_FEED_WIDTH, mim_array, spine_centre,
+                                    units_right)
 from rickl.layout.native_diode import (ANODE_BOTTOM, ANODE_TOP, CATHODE_BOTTOM, CATHODE_TOP,
                                        diffusion_length, native_diode)
 from rickl.params import Rectifier
@@ -104,7 +105,7 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     rf_x = -nm(RF_SIDE)
     rf_width = nm(RF_WIDTH)
     feed_top = coupling_y + coupling_box.top
-    feed_bottom = feed_top - nm(rules.MIM_FEED_WIDTH)
+    feed_bottom = feed_top - nm(MIM_FEED_WIDTH)
     box(core, rules.MET1, rf_x, a_low, 0, a_high)
     via_stack(core, rf_x, a_low - pad, rf_x + rf_width, a_high, rules.MET1, rules.MET4)
     box(core, rules.MET4, rf_x, a_low - pad, rf_x + rf_width, feed_top)
@@ -114,7 +115,7 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     # Storage turned so that its feed faces the last strap
     out_x = strap_x(params.stages - 1)
     storage_box = db.Box(storage.bbox())
-    coupling_east = last_coupling + coupling_spine + nm(rules.MIM_BOTTOM_ENCLOSURE)
+    coupling_east = last_coupling + coupling_spine + nm(MIM_BOTTOM_ENCLOSURE)
     storage_left = max(out_x + pad // 2, coupling_east) + nm(STORAGE_GAP)
     storage_trans = db.Trans(db.Trans.R90, storage_left + storage_box.top,
                              (CATHODE_BOTTOM + a_high) // 2 - (storage_box.left + storage_box.right) // 2)

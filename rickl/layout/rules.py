@@ -51,14 +51,9 @@ METALS = {
 GRID = 0.005
 
 # Diffusion and tap
-DIFFTAP_1 = 0.15      # tap width
 DIFFTAP_3 = 0.27      # diffusion and tap spacing
-DIFFTAP_14 = 0.29     # thick-oxide diffusion width
-DIFFTAP_15B = 0.37    # thick-oxide n diffusion to p tap
 
 # Poly
-POLY_4 = 0.075        # field poly to diffusion
-POLY_7 = 0.25         # diffusion past the gate
 POLY_8 = 0.13         # poly endcap past the diffusion
 
 # Local interconnect contact
@@ -66,54 +61,37 @@ LICON_1 = 0.17        # contact size
 LICON_2 = 0.17        # contact spacing
 LICON_5C = 0.06       # diffusion around a contact, in the narrow direction
 LICON_7 = 0.12        # tap around a contact, in one direction
-LICON_8 = 0.05        # poly around a contact
 LICON_8A = 0.08       # poly around a contact, in one direction
-LICON_11 = 0.055      # diffusion contact to gate
 LICON_14 = 0.19       # poly contact to diffusion
 NPC_LICON = 0.10      # nitride cut around a poly contact (licon.8 companion in the NPC section)
 
 # Local interconnect and first metal
-LI_1 = 0.17           # width
-LI_3 = 0.17           # spacing
 LI_5 = 0.08           # li around a contact, two adjacent sides
 CT_1 = 0.17           # mcon size
 CT_2 = 0.19           # mcon spacing
-M1_1 = 0.14           # width
-M1_2 = 0.14           # spacing
 M1_4 = 0.03           # met1 around mcon
 M1_5 = 0.06           # met1 around mcon, two adjacent sides
-M1_6 = 0.083          # met1 area
 
 # Implants and markers
 NSD_5A = 0.125        # n implant around n diffusion
 PSD_5A = 0.125        # p implant around p tap
-NSDM_1 = 0.38         # implant spacing (also psdm.1)
 LVTN_4B = 0.18        # low-Vt implant around the gate
 HVNTM_3 = 0.185       # thick-oxide n tip implant around n diffusion
-HVI_ENCLOSURE = 0.185 # thick oxide around diffusion and tap, as Magic writes it
-LVID_ENCLOSURE = 0.10 # native marker around the gate, as Magic writes it
 
 # Vias between the metals
 VIA_1A = 0.15         # via size
 VIA_2 = 0.17          # via spacing
 VIA2_1A = 0.2         # via2 size
 VIA2_2 = 0.2          # via2 spacing
-VIA_PAD = 0.1         # metal around any via, above the two-sided rules (via.5a, via2.5, via3.5)
 
 # MiM capacitor and the metals around it
 CAPM_2A = 0.84        # capm spacing
 CAPM_2B = 1.2         # bottom plate to bottom plate
-CAPM_3 = 0.14         # met3 around capm
 CAPM_4 = 0.14         # capm around via3
 CAPM_11 = 1.34        # capm to unrelated met3, as Magic checks it
 VIA3_1 = 0.2          # via3 size
 VIA3_2 = 0.2          # via3 spacing
-M3_1 = 0.3            # met3 width
 M4_3 = 0.065          # met4 around via3
-MIM_BOTTOM_ENCLOSURE = 0.2   # met3 around capm, as the kit's generator draws it
-MIM_FEED_CLEARANCE = 1.2    # top-plate feed to bottom-plate met3, in plan
-MIM_FEED_WIDTH = 3.5   # over 3 um, so that wide-metal rules see one shape
-MIM_SPINE_WIDTH = 1.0
 MIM_UNIT_MIN = 2.0    # unit side range of the kit's MiM generator
 MIM_UNIT_MAX = 30.0
 
