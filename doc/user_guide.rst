@@ -33,7 +33,7 @@ The device is recognised by the kit's Magic extraction from diffusion under poly
      - at least 0.42 um
    * - ``l``
      - gate length
-     - 0.5 to 0.908 um, the model bins of the device
+     - 0.5 to 0.905 um, the model bins of the device on the 5 nm grid
    * - ``fingers``
      - number of gates
      - a whole number, at least 1

@@ -35,7 +35,7 @@ def test_native_diode_garbled(field, value):
 
 
 def test_native_diode_range_named():
-    with pytest.raises(ValueError, match=r"0\.5 to 0\.908 um"):
+    with pytest.raises(ValueError, match=r"0\.5 to 0\.905 um"):
         NativeDiode(l=0.4)
     with pytest.raises(ValueError, match=r"at least 0\.42 um"):
         NativeDiode(w=0.4)

@@ -97,7 +97,7 @@ MIM_UNIT_MAX = 30.0
 
 # Model bins of sky130_fd_pr__nfet_03v3_nvt
 NVT_L_MIN = 0.5
-NVT_L_MAX = 0.908
+NVT_L_MAX = 0.905     # the bin ends at 0.908 um, which is off the grid
 NVT_W_MIN = 0.42
 
 # Guard ring: one row of contacts across the ring
