@@ -1,4 +1,4 @@
-"""Native diode, guard ring and MiM array drawings."""
+"""Native diode, guard ring, MiM array and rectifier drawings."""
 
 import klayout.db as db
 import pytest
@@ -8,7 +8,8 @@ from rickl.layout.draw import box, layer, new_layout, nm
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import MIM_BOTTOM_ENCLOSURE, MIM_FEED_CLEARANCE, mim_array
 from rickl.layout.native_diode import native_diode
-from rickl.params import GuardRing, MimArray, NativeDiode
+from rickl.layout.rectifier import rectifier
+from rickl.params import GuardRing, MimArray, NativeDiode, Rectifier
 
 
 def merged(cell, pair):
@@ -27,6 +28,35 @@ def polygon_under(region, point):
     hits = [polygon for polygon in region.each() if polygon.inside(db.Point(point.x, point.y))]
     assert len(hits) == 1, f"label at {point} is not on exactly one shape"
     return hits[0]
+
+
+def off_grid(cell, own=False):
+    """Shape vertices off the 5 nm grid, by layer; own=True skips the subcells."""
+    layout = cell.layout()
+    step = nm(rules.GRID)
+    found = {}
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        if own:
+            shapes.max_depth = 0
+
+        # Take every vertex of every shape, not of the merged layer
+        region = db.Region(shapes)
+        region.merged_semantics = False
+        points = sorted((pair.first.p1 for pair in region.grid_check(step, step).each()),
+                        key=lambda point: (point.x, point.y))
+        if points:
+            info = layout.get_info(index)
+            found[(info.layer, info.datatype)] = points
+    return found
+
+
+def plates_off_feed(cell):
+    """capm units with no via3 under the met4 polygon that carries the top label."""
+    feed = db.Region(polygon_under(merged(cell, rules.MET4), labels(cell, rules.MET4_LABEL)["top"]))
+    contacts = merged(cell, rules.VIA3).inside(feed)
+    return [unit for unit in merged(cell, rules.CAPM).each()
+            if contacts.inside(db.Region(unit)).is_empty()]
 
 
 @pytest.mark.parametrize("fingers", [1, 2, 5])
@@ -57,15 +87,14 @@ def test_native_diode_markers_cover_gates():
         assert (gates - merged(cell, marker)).is_empty()
 
 
-def test_native_diode_on_grid():
+@pytest.mark.parametrize("length", [0.5, 0.505, 0.905])
+def test_native_diode_on_grid(length):
+    print(f"native diode with l={length} um on the grid")
     layout = new_layout()
-    cell = native_diode(layout, NativeDiode(w=1.005, l=0.505, fingers=3))
-    step = nm(rules.GRID)
-    for index in layout.layer_indexes():
-        for shape in cell.shapes(index).each():
-            if shape.is_box():
-                edges = (shape.box.left, shape.box.bottom, shape.box.right, shape.box.top)
-                assert all(value % step == 0 for value in edges), layout.get_info(index)
+    cell = native_diode(layout, NativeDiode(w=1.005, l=length, fingers=3))
+    assert off_grid(cell) == {}
+    gates = merged(cell, rules.POLY) & merged(cell, rules.DIFF)
+    assert {gate.bbox().width() for gate in gates.each()} == {nm(length)}
 
 
 def odd_cell(layout):
@@ -113,6 +142,30 @@ def test_guard_ring_spacing_and_contacts():
     assert (contacts - tap).is_empty()
 
 
+def test_guard_ring_on_grid():
+    print("ring around a cell with off-grid edges, then around an odd diode")
+    layout = new_layout()
+    top = guard_ring(odd_cell(layout), GuardRing(spacing=0.505, width=0.415))
+    assert off_grid(top, own=True) == {}
+    diode = native_diode(layout, NativeDiode(w=1.005, l=0.505, fingers=3))
+    assert off_grid(guard_ring(diode, GuardRing(spacing=0.505, width=0.415))) == {}
+
+
+def test_off_grid_shapes_found():
+    print("a box 1 nm off the grid, then a placement 3 nm off the grid")
+    layout = new_layout()
+    inner = layout.create_cell("inner")
+    box(inner, rules.MET1, 0, 0, 500, 500)
+    top = layout.create_cell("top")
+    box(top, rules.MET2, 0, 0, 501, 500)
+    assert off_grid(top) == {rules.MET2: [db.Point(501, 0), db.Point(501, 500)]}
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans(1000, 3)))
+    assert set(off_grid(top)) == {rules.MET1, rules.MET2}
+    assert off_grid(top)[rules.MET1] == [db.Point(1000, 3), db.Point(1000, 503),
+                                         db.Point(1500, 3), db.Point(1500, 503)]
+    assert set(off_grid(top, own=True)) == {rules.MET2}
+
+
 def test_guard_ring_ports():
     layout = new_layout()
     diode = native_diode(layout, NativeDiode())
@@ -143,7 +196,7 @@ def test_mim_array_units_and_ports(rows, columns):
     polygon_under(merged(cell, rules.MET3), bottom["bot"])
 
     # Every top plate reaches the feed, and every via3 lands on capm
-    assert (merged(cell, rules.CAPM) - merged(cell, rules.MET4)).area() > 0
+    assert plates_off_feed(cell) == []
     assert (merged(cell, rules.VIA3) - capm).is_empty()
     assert (capm - merged(cell, rules.MET3)).is_empty()
 
@@ -163,3 +216,48 @@ def test_mim_array_feed_clears_bottom_plates(rows, columns):
     # The bottom spine never runs under the top metal
     spine = bottom - capm.sized(nm(MIM_BOTTOM_ENCLOSURE))
     assert (spine & top).is_empty()
+
+
+@pytest.mark.parametrize("rows, columns, column, row", [(2, 2, 0, 0), (1, 2, 1, 0)])
+def test_mim_array_plate_cut_off_found(rows, columns, column, row):
+    print(f"met4 of column {column} cut above row {row} of a {rows} x {columns} array, "
+          f"so that unit alone loses the feed")
+    layout = new_layout()
+    cell = mim_array(layout, MimArray(unit_w=5.0, unit_l=7.0, rows=rows, columns=columns))
+    units = sorted(merged(cell, rules.CAPM).each(), key=lambda unit: (unit.bbox().left, unit.bbox().bottom))
+    cut_unit = units[rows * column + row].bbox()
+    assert plates_off_feed(cell) == []
+
+    # Cut the column's met4 across its width, just above the unit
+    index = layer(layout, rules.MET4)
+    metal = db.Region(cell.shapes(index))
+    gap = db.Box(cut_unit.left, cut_unit.top + nm(0.3), cut_unit.right, cut_unit.top + nm(0.6))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(metal - db.Region(gap))
+
+    assert [unit.bbox() for unit in plates_off_feed(cell)] == [cut_unit]
+
+
+@pytest.mark.parametrize("params", [
+    MimArray(),
+    MimArray(unit_w=5.005, unit_l=7.015, rows=3, columns=2),
+    MimArray(unit_w=2.0, unit_l=30.0, rows=1, columns=3),
+], ids=["reference", "odd", "extremes"])
+def test_mim_array_on_grid(params):
+    print(f"MiM array {params} on the grid")
+    layout = new_layout()
+    assert off_grid(mim_array(layout, params)) == {}
+
+
+@pytest.mark.parametrize("params", [
+    Rectifier(),
+    Rectifier(stages=5, diode=NativeDiode(w=1.005, l=0.905, fingers=3),
+              pump=MimArray(unit_w=4.995, unit_l=6.005, rows=1, columns=2),
+              coupling=MimArray(unit_w=7.005, unit_l=5.0, rows=2, columns=1),
+              storage=MimArray(unit_w=9.995, unit_l=10.005, rows=2, columns=3),
+              ring=GuardRing(spacing=0.505, width=0.415)),
+], ids=["reference", "odd"])
+def test_rectifier_on_grid(params):
+    print(f"rectifier of {params.stages} stages on the grid")
+    layout = new_layout()
+    assert off_grid(rectifier(layout, params)) == {}

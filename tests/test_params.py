@@ -1,5 +1,6 @@
 """Parameter set limits."""
 
+import dataclasses
 import math
 
 import pytest
@@ -64,7 +65,7 @@ def test_guard_ring_garbled(field, value):
 
 def test_parameter_sets_are_frozen():
     diode = NativeDiode()
-    with pytest.raises(Exception):
+    with pytest.raises(dataclasses.FrozenInstanceError, match=r"cannot assign to field 'w'"):
         diode.w = 4.0
 
 
