@@ -86,7 +86,7 @@ signoff: netlists gds lef
 	done; exit $$status
 
 test: netlists gds lef
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -s tests
 	$(MAKE) check-layout
 	$(MAKE) characterise
 	$(MAKE) schematic-rows

@@ -48,7 +48,7 @@ Findings of the first review
      - Covered on the schematic. tests/test_dickson.py works one point through equations 11 to 15 and holds a load just inside and just past the band, both orders of two loads, a swapped load sense, a factor of 2 and a garbled input. ``make dickson`` compares every output and efficiency that the schematic rows report and lists the misses, which doc/studies/dickson.rst explains.
    * - 6
      - A 1.0 um spacing rule on the RF net fails on the first diode.
-     - At l = 0.9 um the first diode's RF drain strap and its n1 source strap lie 0.95 um apart on met1.
+     - At l = 0.9 um the first diode's RF drain strap and its n1 source strap lie 0.96 um apart on met1.
      - high
      - The spacing rule applies to RF routing only. Device terminals and MiM plates are left out, and the check says so.
      - Covered. ``make check-layout`` leaves device terminals and MiM plates out of the spacing rule. tests/test_rectifier_layout.py runs it on the rectifier: the clean cell passes, a strap 0.9 um and 0.995 um from the RF riser fails and one at 1.0 um passes, a ring with a gap fails and a bottom plate on the RF net fails. The fault guard_ring_removed is caught by the check in CI.

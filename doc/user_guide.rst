@@ -144,7 +144,7 @@ Layout
 
 ``rectifier(layout, Rectifier())`` builds the cell from ``native_diode``, ``mim_array`` and ``guard_ring`` alone. The diodes form one row, and a met1 strap in each gap joins the cathode bus of one diode to the anode bus of the next. The pump arrays sit below the row with their met4 feed towards it, and a via stack takes each odd node down to its feed. The coupling arrays sit above the row, mirrored so that their met3 bottom-plate spine lies over the node strap, which a via stack takes up to met3. Their met4 feeds join into the RF feed, which runs on met4 along the top of the coupling arrays and down a riser west of the first diode to its anode. The storage array is turned by 90 degrees east of the row, so that its feed faces the last strap, and ``out`` runs to it on met4. One guard ring wraps everything, and met3 straps with via stacks tie the bottom plates of the pump and storage arrays to it. The diodes are spaced so that every two of them carry one array on each side, with 2 um between arrays, over the 1.34 um that Magic keeps between capm and unrelated met3.
 
-The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. Magic's full DRC and the kit's KLayout deck, run outside CI on 22 December 2026, found no violation in the 5-stage and 21-stage cells. In CI only the 15-stage cell goes through the kit's DRC. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
+The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. Only the 15-stage cell goes through the kit's DRC and LVS, in CI. The other stage counts have no schematic yet (row rickl:view:parameter_sets in signoff/pending), so they have not been signed off. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
 
 The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds four rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that ``Rectifier()`` gives it, to the database unit, which catches a unit that LVS's size tolerance lets through. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
@@ -203,7 +203,7 @@ The startup bench starts cold, with every initial value of the settled table sca
      -
      -
 
-The extracted netlist carries 1811 fF of wiring capacitance, most of it the met4 over met3 that Magic counts inside every MiM array (see the MiM array's characterisation). The cost of the real parasitics is about 40 mV of output at ss_cold.
+The extracted netlist carries 1811 fF of wiring capacitance (figure rectifier.wiring_fF of ``signoff run signoff/rectifier.toml -j 8`` at commit 90576cb, 23 December 2026), most of it the met4 over met3 that Magic counts inside every MiM array (see the MiM array's characterisation). The real parasitics cost about 40 mV of output at ss_cold, the difference between the extracted and the schematic columns above.
 
 Faults
 ~~~~~~
@@ -325,4 +325,4 @@ The schematics and symbols are in xschem/. ``make netlists`` netlists them with 
 Sign-off
 --------
 
-``make test`` runs the unit tests, ``make characterise`` and then ``signoff run`` on signoff/rectifier.toml and signoff/detector.toml. Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.
+``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) and then ``signoff run`` on signoff/rectifier.toml and signoff/detector.toml. Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.

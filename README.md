@@ -18,13 +18,19 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the rectifier's own layout check (`make check-layout`), the characterisation of the extracted reference cells (`make characterise`), the rectifier's rows on its schematic at every corner (`make schematic-rows`), the comparison with the Dickson model (`make dickson`) and then `signoff run` on every configuration in signoff/. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic or a layout, run `make views`, which copies the built netlists into cells/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
+`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the project's own checks and then `signoff run` on every configuration in signoff/. The user guide's Sign-off section lists its steps. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic or a layout, run `make views`, which copies the built netlists into cells/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
 
 ## Tools
 
 The flow needs the SKY130 PDK under `$PDK_ROOT` (sky130A), xschem, Magic, Netgen, ngspice, KLayout with its Python module, and `signoff`. `signoff` is the project's sign-off: it runs DRC, LVS, extraction and the specification table over corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in signoff/pending, which CI prints.
 
-The Python package depends on `klayout` from PyPI, and the tests on `pytest`.
+The Python package depends on `klayout` from PyPI, and the tests on `pytest`. Install it from the checkout, with the test dependencies:
+
+```
+python3 -m pip install -e ".[test]"
+```
+
+The benches, the Makefile and the signoff configurations read files relative to the project root (benches/, cells/, signoff/), so they run from a checkout, not from an installed copy of the package.
 
 ## Documents
 
