@@ -119,8 +119,8 @@ def test_next_state_moves_towards_the_fixed_point():
 
 
 def test_storage_capacitance_hand_value():
-    print("25 units of 20 um: 25 x 2 fF/um2 x 20.15 um x 20.15 um")
-    assert storage_capacitance(Rectifier()) == pytest.approx(25 * 2e-15 * 20.15 ** 2)
+    print("25 units of 20 um: 25 x 2.0 fF/um2 x 20.15 um x 20.15 um = 25 x 812.045 fF = 20.301125 pF")
+    assert storage_capacitance(Rectifier()) == pytest.approx(20.301125e-12)
 
 
 NODES = ["n1", "out", "rf", "return"]

@@ -6,12 +6,21 @@ from rickl.checks import mim_cap
 from rickl.checks.mim_cap import CheckError
 from rickl.layout import rules
 from rickl.layout.draw import box, new_layout
+from rickl.layout.mim_array import capacitance
 from rickl.params import MimArray
 
+HAND_FF = 994.58
 
-def test_hand_capacitance_worked_point():
-    print("four 11 um units: 4 x (2.00 x 121 + 0.19 x 44) fF")
-    assert mim_cap.hand_capacitance(MimArray()) == pytest.approx(1001.44)
+
+def test_capacitance_worked_point():
+    print(f"four 11 um units: 4 x 2.0 fF/um2 x 11.15 um x 11.15 um = 4 x 248.645 fF = {HAND_FF} fF")
+    assert capacitance(MimArray()) == pytest.approx(HAND_FF * 1e-15)
+
+
+def test_capacitance_of_unequal_sides_in_both_orders():
+    print("one 2 x 30 um unit: 2.0 fF/um2 x 2.15 um x 30.15 um = 129.645 fF, turned or not")
+    assert capacitance(MimArray(2.0, 30.0, 1, 1)) == pytest.approx(129.645e-15)
+    assert capacitance(MimArray(30.0, 2.0, 1, 1)) == pytest.approx(129.645e-15)
 
 
 def test_solve_splits_the_three_drives():
@@ -33,8 +42,7 @@ def test_solve_refuses_negative_parts():
 @pytest.mark.parametrize("scale, ok", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
 def test_report_limit(scale, ok):
     print(f"plate-to-plate capacitance at {scale} of the hand value")
-    expected = mim_cap.hand_capacitance(MimArray())
-    between = expected * scale
+    between = HAND_FF * scale
     figures = {"c_top": between + 5.0, "c_bottom": between + 11.0, "c_both": 16.0}
     lines, passed = mim_cap.report(MimArray(), figures, 11.0)
     assert passed is ok
@@ -43,8 +51,7 @@ def test_report_limit(scale, ok):
 
 @pytest.mark.parametrize("scale, ok", [(1.24, True), (1.26, False), (0.5, False)])
 def test_report_parasitic_limit(scale, ok):
-    expected = mim_cap.hand_capacitance(MimArray())
-    figures = {"c_top": expected + 5.0, "c_bottom": expected + 11.0 * scale,
+    figures = {"c_top": HAND_FF + 5.0, "c_bottom": HAND_FF + 11.0 * scale,
                "c_both": 5.0 + 11.0 * scale}
     _, passed = mim_cap.report(MimArray(), figures, 11.0)
     assert passed is ok
@@ -81,9 +88,9 @@ def test_bottom_plate_estimate_of_a_square(tmp_path):
 
 
 def test_missing_inputs_fail(tmp_path):
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match=r"missing input .*none\.spice"):
         mim_cap.simulate(mim_cap.ROOT / "benches" / "mim_array_ac.sp", tmp_path / "none.spice", tmp_path)
-    with pytest.raises(Exception):
+    with pytest.raises(CheckError, match=r"missing input .*none\.gds"):
         mim_cap.bottom_plate_estimate(tmp_path / "none.gds", "mim_array")
 
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rickl.benches import raw
+from rickl.layout.mim_array import capacitance
 from rickl.params import Rectifier
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,10 +19,6 @@ START_TABLE = BENCHES / "steady_start.csv"
 
 SHORT = 1e-3
 OPEN = 1e12
-
-# MiM model at its nominal corner, for the storage term
-MIM_CA = 2.0e-15      # F/um2
-MIM_DW = 0.15         # um
 
 
 class BenchError(Exception):
@@ -56,8 +53,7 @@ class Conditions:
 
 def storage_capacitance(params=Rectifier()):
     """Nominal capacitance of the storage array in farads."""
-    array = params.storage
-    return array.units * MIM_CA * (array.unit_w + MIM_DW) * (array.unit_l + MIM_DW)
+    return capacitance(params.storage)
 
 
 # Nodes of the deck itself; the rest lie inside the rectifier

@@ -11,11 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 from rickl.layout import rules
+from rickl.layout.mim_array import capacitance
 from rickl.params import MimArray
-
-# Kit values: MiM area and perimeter capacitance as the kit's Magic generator states them
-MIM_AREA_FF_PER_UM2 = 2.00
-MIM_PERIMETER_FF_PER_UM = 0.19
 
 # Kit values: met3 to substrate, from the Magic extraction rules
 MET3_AREA_FF_PER_UM2 = 12.37e-3
@@ -31,15 +28,10 @@ class CheckError(Exception):
     """The check could not reach a verdict."""
 
 
-def hand_capacitance(params):
-    """Unit count times area and perimeter capacitance, in fF."""
-    area = params.unit_w * params.unit_l
-    perimeter = 2 * (params.unit_w + params.unit_l)
-    return params.units * (MIM_AREA_FF_PER_UM2 * area + MIM_PERIMETER_FF_PER_UM * perimeter)
-
-
 def bottom_plate_estimate(gds, cell):
     """Met3 of the cell to substrate by the extraction coefficients, in fF."""
+    if not Path(gds).is_file():
+        raise CheckError(f"missing input {gds}")
     layout = db.Layout()
     layout.read(str(gds))
     if not layout.has_cell(cell):
@@ -117,7 +109,7 @@ def simulate(deck, netlist, folder):
 def report(params, figures, gds_estimate):
     """Return the verdict lines and whether every figure holds."""
     between, top_substrate, bottom_substrate = solve(*(figures[name] for name in FIGURES))
-    expected = hand_capacitance(params)
+    expected = 1e15 * capacitance(params)
     lines = [
         f"units = {params.units} of {params.unit_w} um x {params.unit_l} um",
         f"c_hand_fF = {expected:.2f}",

@@ -71,3 +71,11 @@ def mim_array(layout, params=MimArray(), name="mim_array", ports=True):
     label(cell, rules.MET4_LABEL, "top", right // 2, (feed_bottom + feed_top) // 2)
     label(cell, rules.MET3_LABEL, "bot", (right + BOTTOM + spine) // 2, top_plate // 2)
     return cell
+
+
+def capacitance(params):
+    """Nominal plate-to-plate capacitance of the array in farads."""
+    # Follows sky130_fd_pr__cap_mim_m3_1 of libs.tech/combined, sw_cap_mim_ca and sw_cap_mim_dw at nominal
+    farads_per_um2 = 2.0e-15
+    growth = 0.15
+    return params.units * farads_per_um2 * (params.unit_w + growth) * (params.unit_l + growth)
