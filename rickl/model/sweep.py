@@ -12,6 +12,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from rickl.benches.steady import STORAGE_LIMIT
+
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "doc" / "studies" / "dickson"
 CHAIN_CSV = "chain_figures.csv"
@@ -27,11 +29,9 @@ SETTLE_CYCLES = 7200
 EXTENSION_CYCLES = 3600
 EXTENSIONS = 6
 SETTLE_DRIFT = 1e-3
-STORAGE_LIMIT = 1e-2
 
 WINDOW_STEP = 25e-12
 WINDOW_CYCLES = 500
-WINDOW_DRIFT = 2e-4
 AVERAGE_CYCLES = 10
 
 DIODE_CURRENTS = (1e-6, 10e-6)
