@@ -103,6 +103,11 @@ class Rectifier:
         _part("Rectifier", "ring", self.ring, GuardRing)
 
     @property
+    def chain_nodes(self):
+        """Cathode node of each diode in chain order, n1 to n(stages - 1) and then out."""
+        return [f"n{index}" for index in range(1, self.stages)] + ["out"]
+
+    @property
     def pumped_nodes(self):
         """Odd nodes below the output, each with a pump capacitor to vss."""
         return [f"n{index}" for index in range(1, self.stages, 2)]

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from rickl.benches import raw, start_table, startup, steady
-from rickl.benches.run import BenchError, start_state, storage_capacitance
+from rickl.benches.run import BenchError, chain_nodes, start_state, storage_capacitance
 from rickl.params import Rectifier
 
 CASES = "tests/cases"
@@ -116,6 +116,11 @@ def test_next_state_moves_towards_the_fixed_point():
     state = steady.next_state({"out": 1.50, "n1": 0.1}, second, history, 1e6, 20e-12)
     assert state["out"] == pytest.approx(1.45)
     assert state["n1"] == pytest.approx(0.1 * 1.45 / 1.50)
+
+
+def test_chain_nodes_of_five_stages():
+    print("five stages: the cathodes n1 to n4 and out")
+    assert chain_nodes(Rectifier(stages=5)) == ["n1", "n2", "n3", "n4", "out"]
 
 
 def test_storage_capacitance_hand_value():

@@ -182,3 +182,10 @@ def test_chain_netlist_of_three_stages():
                          f"xd3 n2 n2 out 0 {sweep.DEVICE}"]
     assert "cp1 n1 0 1e-12" in lines and "cc2 n2 rf 1e-12" in lines
     assert "cstore out 0 2e-12" in lines and "rload out 0 1e+06" in lines
+
+
+def test_chain_netlist_capacitors_alternate():
+    print("five stages: pump capacitors on n1 and n3, coupling capacitors on n2 and n4")
+    lines = sweep.chain_netlist(sweep.Point("tt", 5, 1e6, 0.35))
+    capacitors = [line for line in lines if line.startswith(("cp", "cc"))]
+    assert capacitors == ["cp1 n1 0 1e-12", "cc2 n2 rf 1e-12", "cp3 n3 0 1e-12", "cc4 n4 rf 1e-12"]

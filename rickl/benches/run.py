@@ -62,7 +62,7 @@ DECK_NODES = ("out",) + FEED_NODES
 
 
 def chain_nodes(params=Rectifier()):
-    return [f"n{index}" for index in range(1, params.stages)] + ["out"]
+    return list(params.chain_nodes)
 
 
 def probe(node):

@@ -65,6 +65,10 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
         """Centre of the strap right of diode index (0-based), which is node n(index + 1)."""
         return snap(index * pitch + (diode_width + pitch) // 2)
 
+    def node_x(node):
+        """Centre of the strap of a chain node."""
+        return strap_x(params.chain_nodes.index(node))
+
     # Node straps: cathode of one diode to the anode of the next, on met1
     for index in range(params.stages):
         x = strap_x(index)
@@ -82,10 +86,9 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     pump_y = diode_bottom - nm(CAP_CLEARANCE) - pad - pump_box.top
     coupling_spine = spine_centre(params.coupling)
     feed_middle = units_right(params.pump) // 2
-    for index in range(params.stages - 1):
-        x = strap_x(index)
-        node = index + 1
-        if node % 2 == 0:
+    for node in params.chain_nodes:
+        x = node_x(node)
+        if node in params.coupled_nodes:
             # Coupling array mirrored, so its bottom-plate spine sits over the strap
             core.insert(db.CellInstArray(coupling.cell_index(),
                                          db.Trans(db.Trans.M90, x + coupling_spine, coupling_y)))
@@ -93,7 +96,7 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
             via_stack(core, x - pad // 2, low, x + pad // 2, low + pad, rules.MET1, rules.MET3)
             box(core, rules.MET1, x - strap // 2, a_low, x + strap // 2, low + pad)
             box(core, rules.MET3, x - pad // 2, low, x + pad // 2, coupling_y + coupling_box.bottom + pad)
-        else:
+        elif node in params.pumped_nodes:
             # Pump array with its top-plate feed towards the row
             core.insert(db.CellInstArray(pump.cell_index(), db.Trans(x - feed_middle, pump_y)))
             high = diode_bottom - nm(CAP_CLEARANCE) // 2
@@ -109,11 +112,11 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     box(core, rules.MET1, rf_x, a_low, 0, a_high)
     via_stack(core, rf_x, a_low - pad, rf_x + rf_width, a_high, rules.MET1, rules.MET4)
     box(core, rules.MET4, rf_x, a_low - pad, rf_x + rf_width, feed_top)
-    last_coupling = strap_x(params.stages - 2 - (params.stages - 1) % 2)
+    last_coupling = node_x(params.coupled_nodes[-1])
     box(core, rules.MET4, rf_x, feed_bottom, last_coupling + coupling_spine, feed_top)
 
     # Storage turned so that its feed faces the last strap
-    out_x = strap_x(params.stages - 1)
+    out_x = node_x("out")
     storage_box = db.Box(storage.bbox())
     coupling_east = last_coupling + coupling_spine + nm(MIM_BOTTOM_ENCLOSURE)
     storage_left = max(out_x + pad // 2, coupling_east) + nm(STORAGE_GAP)
@@ -128,8 +131,8 @@ def rectifier(layout, params=Rectifier(), name="rectifier"):
     top = guard_ring(core, params.ring, name=name)
     ring = db.Box(core.bbox()).enlarged(nm(params.ring.spacing), nm(params.ring.spacing))
     ring_width = nm(params.ring.width)
-    for index in range(0, params.stages - 1, 2):
-        spine = strap_x(index) - feed_middle + spine_centre(params.pump)
+    for node in params.pumped_nodes:
+        spine = node_x(node) - feed_middle + spine_centre(params.pump)
         via_stack(top, spine - pad // 2, ring.bottom - ring_width, spine + pad // 2, ring.bottom,
                   rules.MET1, rules.MET3)
         box(top, rules.MET3, spine - pad // 2, ring.bottom - ring_width, spine + pad // 2,

@@ -13,6 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from rickl.benches.steady import STORAGE_LIMIT
+from rickl.params import Rectifier
 
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "doc" / "studies" / "dickson"
@@ -92,19 +93,20 @@ def library(process):
 
 
 def chain_nodes(stages):
-    return ["rf"] + [f"n{index}" for index in range(1, stages)] + ["out"]
+    return ["rf"] + Rectifier(stages=stages).chain_nodes
 
 
 def chain_netlist(point):
     """Diodes, pump and coupling capacitors, storage, load and source of one point."""
+    params = Rectifier(stages=point.stages)
     nodes = chain_nodes(point.stages)
     lines = [f"xd{index} {anode} {anode} {cathode} 0 {DEVICE}"
              for index, (anode, cathode) in enumerate(zip(nodes, nodes[1:]), start=1)]
-    for index in range(1, point.stages):
-        if index % 2:
-            lines.append(f"cp{index} n{index} 0 {PUMP:g}")
-        else:
-            lines.append(f"cc{index} n{index} rf {PUMP:g}")
+    for index, node in enumerate(params.chain_nodes, start=1):
+        if node in params.pumped_nodes:
+            lines.append(f"cp{index} {node} 0 {PUMP:g}")
+        elif node in params.coupled_nodes:
+            lines.append(f"cc{index} {node} rf {PUMP:g}")
     lines.append(f"cstore out 0 {STORAGE:g}")
     lines.append(f"rload out 0 {point.load:g}")
     lines.append(f"vsrc rf 0 sin(0 {point.amplitude:g} {point.freq:g})")
