@@ -3,13 +3,11 @@
 import csv
 import math
 import os
-import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from rickl.benches import raw
+from rickl.benches import ngspice, raw
 from rickl.layout.mim_array import capacitance
 from rickl.params import Rectifier
 
@@ -145,27 +143,16 @@ def simulate(conditions, deck, label, timeout=600):
     """Run one deck in the run folder and return its raw data."""
     folder = conditions.folder
     folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     shutil.copy(deck, folder / "deck.sp")
     for source, name in ((conditions.header, "header.spice"), (conditions.netlist, "cells.spice")):
         if Path(source).resolve() != (folder / name).resolve():
             shutil.copy(source, folder / name)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result_file = folder / "result.raw"
     result_file.unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{label}: ngspice did not finish in {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{label}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise BenchError(f"{label}: ngspice failed, see {folder / (label + '.log')}")
-    try:
+        ngspice.run(folder, log=f"{label}.log", timeout=timeout)
         return raw.read(result_file)
-    except raw.RawError as error:
+    except (ngspice.NgspiceError, raw.RawError) as error:
         raise BenchError(f"{label}: {error}") from None
 
 

@@ -4,12 +4,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from rickl.benches import ngspice
 from rickl.layout import rules
 from rickl.layout.mim_array import capacitance
 from rickl.params import MimArray
@@ -85,8 +85,6 @@ def within(measured, expected, tolerance):
 
 def simulate(deck, netlist, folder):
     """Run the AC deck on one extracted netlist and return what ngspice printed."""
-    if shutil.which("ngspice") is None:
-        raise CheckError("ngspice is not on PATH")
     for path in (deck, netlist):
         if not Path(path).is_file():
             raise CheckError(f"missing input {path}")
@@ -94,16 +92,10 @@ def simulate(deck, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(deck, folder / "deck.sp")
     shutil.copy(netlist, folder / "mim_array.spice")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=300)
-    except subprocess.TimeoutExpired:
-        raise CheckError("ngspice did not finish in 300 s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise CheckError(f"ngspice failed, see {folder / 'ngspice.log'}")
-    return result.stdout
+        return ngspice.run(folder, timeout=300)
+    except ngspice.NgspiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def report(params, figures, gds_estimate):

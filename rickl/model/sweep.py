@@ -12,6 +12,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from rickl.benches import ngspice
 from rickl.benches.steady import STORAGE_LIMIT
 from rickl.params import Rectifier
 
@@ -49,7 +50,7 @@ CORNERS = {
     "ff_cold": ("ff", -40),
 }
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset rndseed=1\n"
+SETTINGS = ("set ng_nomodcheck", "set rndseed=1")
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)")
 
 
@@ -197,13 +198,13 @@ def diode_deck(process, temp):
 def simulate(folder, deck, names):
     """Run one deck in its own folder and return the named figures."""
     folder.mkdir(parents=True, exist_ok=False)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck)
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+    try:
+        text = ngspice.run(folder, settings=SETTINGS)
+    except ngspice.NgspiceError as error:
+        raise SweepError(str(error)) from None
     figures = {}
-    for line in (folder / "ngspice.log").read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if match and match.group(1) in names:
             try:
@@ -211,8 +212,8 @@ def simulate(folder, deck, names):
             except ValueError:
                 raise SweepError(f"{folder}: {match.group(1)} is not a number") from None
     missing = [name for name in names if name not in figures]
-    if result.returncode or missing:
-        raise SweepError(f"{folder}: ngspice exit {result.returncode}, missing {', '.join(missing) or 'nothing'}")
+    if missing:
+        raise SweepError(f"{folder}: ngspice printed no {', '.join(missing)}")
     return figures
 
 

@@ -1,0 +1,46 @@
+"""Batch runs of ngspice."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa")
+ERROR_LINE = re.compile(r"^\s*Error", re.MULTILINE)
+
+
+class NgspiceError(Exception):
+    """ngspice could not run the deck to its end."""
+
+
+def run(folder, deck="deck.sp", log="ngspice.log", timeout=600, settings=()):
+    """Run one deck in batch mode in its folder and return what ngspice printed.
+
+    settings are extra .spiceinit lines after the project's own.
+    """
+    if shutil.which("ngspice") is None:
+        raise NgspiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    log_file = folder / log
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT + tuple(settings)) + "\n")
+
+    # Run, keeping what a killed run printed
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        log_file.write_text(printed(expired.stdout) + printed(expired.stderr))
+        raise NgspiceError(f"ngspice did not finish {folder / deck} in {timeout} s, see {log_file}") from None
+    text = result.stdout + result.stderr
+    log_file.write_text(text)
+
+    # Judge the exit and the log; ngspice can exit 0 after an error in the deck
+    if result.returncode != 0 or ERROR_LINE.search(text):
+        raise NgspiceError(f"ngspice failed on {folder / deck} (exit {result.returncode}), see {log_file}")
+    return text
+
+
+def printed(output):
+    if output is None:
+        return ""
+    return output.decode(errors="replace") if isinstance(output, bytes) else output
