@@ -96,17 +96,17 @@ The reference cell ``mim_array`` has four units of 11 um by 11 um in two rows an
 Characterisation of the MiM array
 ---------------------------------
 
-``make characterise`` extracts the reference array with ``signoff extract`` and runs benches/mim_array_ac.sp on it at tt and 27 C. Three 1 MHz AC drives (top plate alone, bottom plate alone, both plates together) separate the plate-to-plate capacitance from each plate's capacitance to the substrate. The plate-to-plate value must lie within 5% of the hand value, which is the unit count times 2.00 fF/um2 of area and 0.19 fF/um of perimeter (the kit's MiM figures). The bottom plate's capacitance to the substrate is reported and must lie within 25% of the met3 area and perimeter of the drawn cell times the met3 coefficients of the kit's extraction rules (12.37 aF/um2 and 40.99 aF/um).
+``make characterise`` extracts the reference array with ``signoff extract`` and runs benches/mim_array_ac.sp on it at tt and 27 C. Three 1 MHz AC drives (top plate alone, bottom plate alone, both plates together) separate the plate-to-plate capacitance from each plate's capacitance to the substrate. The plate-to-plate value must lie within 5% of the hand value, which is the unit count times 2.0 fF/um2 over each unit's sides grown by 0.15 um, the nominal sky130_fd_pr__cap_mim_m3_1 model of the kit's combined library that the benches simulate. ``capacitance()`` in rickl/layout/mim_array.py computes it, and the steady bench's storage term uses the same function. The bottom plate's capacitance to the substrate is reported and must lie within 25% of the met3 area and perimeter of the drawn cell times the met3 coefficients of the kit's extraction rules (12.37 aF/um2 and 40.99 aF/um).
 
-.. list-table:: Reference array, from ``make characterise`` on 22 December 2026 (ngspice-45, tt, 27 C)
+.. list-table:: Reference array, from ``make characterise`` on 23 December 2026 (ngspice-45, tt, 27 C, the sources of the commit that moved the capacitance into one function)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - hand value, 4 x (2.00 x 121 + 0.19 x 44)
-     - 1001.44 fF
+   * - hand value, 4 x 2.0 x 11.15 x 11.15
+     - 994.58 fF
    * - plate to plate, extracted
-     - 1042.00 fF (+4.05%)
+     - 1042.00 fF (+4.77%)
    * - top plate to substrate
      - 4.69 fF
    * - bottom plate to substrate
@@ -114,7 +114,7 @@ Characterisation of the MiM array
    * - bottom plate to substrate, met3 estimate
      - 12.71 fF
 
-Note that 47.4 fF of the extracted plate-to-plate value is wiring capacitance, not device capacitance. Almost all of it is met4 over met3 inside the capm outline, which the kit's Magic rules count at 84 aF/um2 although the capm, tied to the met4, lies between the two. The devices alone give 994.6 fF. Circuits that are simulated on the extracted netlist therefore see about 4.8% more MiM capacitance than the units provide, and you should keep that much margin on any row that depends on the pump or coupling capacitance.
+Note that 47.4 fF of the extracted plate-to-plate value is wiring capacitance, not device capacitance. Almost all of it is met4 over met3 inside the capm outline, which the kit's Magic rules count at 84 aF/um2 although the capm, tied to the met4, lies between the two. The devices alone give the hand value, so the wiring leaves the check 0.23% under its 5% limit. Circuits that are simulated on the extracted netlist therefore see about 4.8% more MiM capacitance than the units provide, and you should keep that much margin on any row that depends on the pump or coupling capacitance.
 
 Rectifier
 ---------
