@@ -108,7 +108,7 @@ def test_bottom_plate_on_rf_fails(tmp_path):
 
 
 def test_missing_gds_cannot_be_checked(tmp_path):
-    with pytest.raises((layout_check.CheckError, OSError, RuntimeError)):
+    with pytest.raises(layout_check.CheckError, match="no such file"):
         layout_check.run(str(tmp_path / "none.gds"))
     assert layout_check.main([str(tmp_path / "none.gds")]) == 2
 
