@@ -291,7 +291,7 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need two to four windows. The pump-cut faults need four to five, because the table holds the unfaulted state.
 
-The whole of ``.ci/run`` on a clean clone of commit 334b725 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 26 min 41 s on 23 December 2026, against the 60 minute limit. Other simulations shared the machine for part of that time. Within it, the unit tests took 4 min 22 s, the rectifier's spec check 273 s and its faults check 536 s. Before the window moved to 10 ps and the pump cut deepened, the same run took 19.1 minutes.
+The whole of ``.ci/run`` on a clean clone of commit 334b725 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 26 min 41 s on 23 December 2026, against the 60 minute limit. Other simulations shared the machine for part of that time. Within it, the unit tests took 4 min 22 s, the rectifier's spec check 273 s and its faults check 536 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
 
 The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
