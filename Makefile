@@ -1,7 +1,7 @@
 # Rickl build
 
 PYTHON ?= python3
-CELLS := native_diode native_diode_ring mim_array rectifier
+CELLS := native_diode native_diode_ring mim_array rectifier poly_string
 SCHEMATICS := $(CELLS)
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)

@@ -8,8 +8,9 @@ from rickl.layout.draw import new_layout
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
+from rickl.layout.poly_string import poly_string
 from rickl.layout.rectifier import rectifier
-from rickl.params import GuardRing, MimArray, NativeDiode, Rectifier
+from rickl.params import GuardRing, MimArray, NativeDiode, PolyString, Rectifier
 
 
 def build_native_diode(layout):
@@ -24,6 +25,12 @@ def build_mim_array(layout):
     return mim_array(layout, MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2))
 
 
+def build_poly_string(layout):
+    string = poly_string(layout, PolyString(width=0.35, length=58.75, segments=60, taps=(10,)),
+                         name="poly_string_core")
+    return guard_ring(string, GuardRing(), name="poly_string")
+
+
 def build_rectifier(layout):
     return rectifier(layout, Rectifier())
 
@@ -33,6 +40,7 @@ CELLS = {
     "native_diode_ring": build_native_diode_ring,
     "mim_array": build_mim_array,
     "rectifier": build_rectifier,
+    "poly_string": build_poly_string,
 }
 
 

@@ -24,6 +24,13 @@ def _length(owner, field, value, low, high=None):
         raise ValueError(f"{owner}.{field} = {value} um is off the {rules.GRID} um grid")
 
 
+def _width(owner, field, value, allowed):
+    value = _number(owner, field, value)
+    if not any(abs(value - width) < 1e-9 for width in allowed):
+        listed = ", ".join(f"{width}" for width in allowed)
+        raise ValueError(f"{owner}.{field} = {value} um is not one of the kit's widths, {listed} um")
+
+
 def _count(owner, field, value, low):
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{owner}.{field} must be a whole number, got {value!r}")
@@ -75,6 +82,46 @@ class MimArray:
     @property
     def units(self):
         return self.rows * self.columns
+
+
+@dataclass(frozen=True)
+class PolyString:
+    """Equal sky130_fd_pr__res_xhigh_po segments in series; taps count segments from the first end."""
+
+    width: float = 0.35
+    length: float = 58.75
+    segments: int = 60
+    taps: tuple = (10,)
+
+    def __post_init__(self):
+        _width("PolyString", "width", self.width, rules.XHIGH_PO_WIDTHS)
+        _length("PolyString", "length", self.length, rules.XHIGH_PO_L_MIN)
+        _count("PolyString", "segments", self.segments, 1)
+        if isinstance(self.taps, list):
+            object.__setattr__(self, "taps", tuple(self.taps))
+        if not isinstance(self.taps, tuple):
+            raise ValueError(f"PolyString.taps must be a tuple of whole numbers, got {self.taps!r}")
+        high = self.segments - 1
+        for tap in self.taps:
+            if isinstance(tap, bool) or not isinstance(tap, int):
+                raise ValueError(f"PolyString.taps must hold whole numbers, got {tap!r}")
+            if tap < 1 or tap > high:
+                raise ValueError(f"PolyString.taps holds {tap}, outside its range, 1 to {high} "
+                                 f"(the boundaries between {self.segments} segments)")
+        repeated = sorted({tap for tap in self.taps if self.taps.count(tap) > 1})
+        if repeated:
+            raise ValueError(f"PolyString.taps repeats {', '.join(map(str, repeated))}; "
+                             f"each boundary from 1 to {high} may be named once")
+
+    @property
+    def tap_names(self):
+        """Port name of each tap, in the order given."""
+        return [f"t{tap}" for tap in self.taps]
+
+    @property
+    def ports(self):
+        """Ports in schematic order: the first end, the last end, then the taps."""
+        return ["p", "n"] + self.tap_names
 
 
 def _part(owner, field, value, kind):

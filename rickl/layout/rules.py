@@ -30,6 +30,8 @@ MET5 = (72, 20)
 MET5_LABEL = (72, 5)
 MET5_PIN = (72, 16)
 CAPM = (89, 44)
+POLYRES = (66, 13)
+URPM = (79, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
@@ -99,6 +101,20 @@ MIM_UNIT_MAX = 30.0
 NVT_L_MIN = 0.5
 NVT_L_MAX = 0.905     # the bin ends at 0.908 um, which is off the grid
 NVT_W_MIN = 0.42
+
+# sky130_fd_pr__res_xhigh_po, as the kit's Magic rules and its generator draw it
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+XHIGH_PO_L_MIN = 0.5
+LICON_1B = 0.19       # resistor contact slot width
+LICON_1C = 2.0        # resistor contact slot length
+LICON_2C = 0.51       # slot to slot across the long edges
+XPC_HEAD = 2.08       # poly head past the body marker, licon.1c plus the 0.08 surround
+POLY_RES_8 = 0.08     # poly around a resistor contact slot
+POLY_9 = 0.48         # poly resistor to other poly
+URPM_1A = 1.27        # urpm width
+URPM_3 = 0.2          # urpm around the resistor poly
+RPM_4 = 0.11          # psdm around the resistor poly
+RPM_5 = 0.095         # npc around the resistor poly
 
 # Guard ring: one row of contacts across the ring
 RING_WIDTH_MIN = LICON_1 + 2 * LICON_5C
