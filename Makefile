@@ -60,6 +60,13 @@ check-layout: build/gds/rectifier.gds
 characterise: netlists gds
 	signoff extract signoff/rectifier.toml mim_array
 	$(PYTHON) -m rickl.checks.mim_cap
+	$(MAKE) characterise-poly-string
+
+# Resistance of the extracted poly string at tt over temperature
+.PHONY: characterise-poly-string
+characterise-poly-string: netlists gds
+	signoff extract signoff/detector.toml poly_string
+	$(PYTHON) -m rickl.checks.poly_string
 
 # Rectifier rows on the schematic at every corner; signoff sim exits non-zero on a missed row
 schematic-rows: netlists

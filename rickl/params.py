@@ -91,7 +91,7 @@ class PolyString:
     width: float = 0.35
     length: float = 58.75
     segments: int = 60
-    taps: tuple = (10,)
+    taps: tuple = ()
 
     def __post_init__(self):
         _width("PolyString", "width", self.width, rules.XHIGH_PO_WIDTHS)
@@ -102,6 +102,8 @@ class PolyString:
         if not isinstance(self.taps, tuple):
             raise ValueError(f"PolyString.taps must be a tuple of whole numbers, got {self.taps!r}")
         high = self.segments - 1
+        if high < 1 and self.taps:
+            raise ValueError(f"PolyString.taps must be empty for one segment, got {self.taps!r}")
         for tap in self.taps:
             if isinstance(tap, bool) or not isinstance(tap, int):
                 raise ValueError(f"PolyString.taps must hold whole numbers, got {tap!r}")
