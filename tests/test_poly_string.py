@@ -291,3 +291,46 @@ def test_deck_fails_on_a_broken_netlist(tmp_path):
     print("a netlist whose subcircuit has the wrong name must stop the deck")
     with pytest.raises(CheckError, match="ngspice failed"):
         check.simulate(check.ROOT / "benches" / "poly_string_dc.sp", CASES / "misnamed.spice", tmp_path / "run")
+
+
+# Extracted sizes
+
+EXTRACTED = """* poly_string, extracted by Magic
+.subckt poly_string p n t10 vss
+X0 a p vss sky130_fd_pr__res_xhigh_po_0p35 l=58.75
+X1 a t10 vss sky130_fd_pr__res_xhigh_po_0p35 l=58.75
+X2 n t10 vss sky130_fd_pr__res_xhigh_po w=0.35
++ l=58.75
+C0 p vss 1.0f
+.ends
+"""
+
+
+def test_device_sizes_read_name_and_parameters():
+    assert check.device_sizes(EXTRACTED) == [(0.35, 58.75)] * 3
+
+
+@pytest.mark.parametrize("segments, length, ok", [(3, 58.75, True), (4, 58.75, False), (2, 58.75, False),
+                                                  (3, 58.755, False), (3, 58.745, False)])
+def test_check_sizes(segments, length, ok):
+    print(f"three extracted segments of 58.75 um against {segments} drawn of {length} um")
+    params = PolyString(width=0.35, length=length, segments=segments, taps=())
+    line, passed = check.check_sizes(params, check.device_sizes(EXTRACTED))
+    assert passed is ok
+    assert line.startswith("extracted segments PASS" if ok else "extracted segments FAIL")
+
+
+def test_check_sizes_wrong_width():
+    params = PolyString(width=0.69, length=58.75, segments=3, taps=())
+    assert check.check_sizes(params, check.device_sizes(EXTRACTED))[1] is False
+
+
+@pytest.mark.parametrize("line", [
+    "X0 a p vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35",
+    "X0 a p vss sky130_fd_pr__res_xhigh_po_0p35 l=long",
+    "X0 a p vss sky130_fd_pr__res_xhigh_po l=58.75",
+])
+def test_device_sizes_refuse_garbled(line):
+    print(f"reading {line!r}")
+    with pytest.raises(CheckError, match="no readable w and l"):
+        check.device_sizes(line + "\n")

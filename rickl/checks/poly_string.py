@@ -15,6 +15,8 @@ TOLERANCE = 0.05
 TEMPERATURES = (-40, 27, 125)
 ROOM = 27
 DRIVES = ("whole", "short", "long")
+MODEL = "sky130_fd_pr__res_xhigh_po"
+SIZE_TOLERANCE_UM = 0.0005
 FIGURES = tuple(f"r_{drive}_{temp}" for temp in TEMPERATURES for drive in DRIVES)
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
@@ -45,6 +47,38 @@ def parse_figures(text):
     if missing:
         raise CheckError(f"missing figures: {', '.join(missing)}")
     return found
+
+
+def device_sizes(text):
+    """(w, l) in um of every res_xhigh_po in a netlist; w comes from the model name or a w parameter."""
+    joined = re.sub(r"\n\+", " ", text)
+    sizes = []
+    for line in joined.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0].startswith(("*", ".")):
+            continue
+        models = [token for token in tokens if token.lower().startswith(MODEL)]
+        if not models:
+            continue
+        values = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+        suffix = re.fullmatch(rf"{MODEL}_(\d)p(\d+)", models[0].lower())
+        try:
+            width = float(f"{suffix.group(1)}.{suffix.group(2)}") if suffix else float(values["w"])
+            length = float(values["l"])
+        except (KeyError, ValueError):
+            raise CheckError(f"no readable w and l in: {line.strip()}") from None
+        sizes.append((width, length))
+    return sizes
+
+
+def check_sizes(params, sizes):
+    """Return the verdict line and whether the netlist holds exactly the drawn segments."""
+    wrong = [size for size in sizes
+             if abs(size[0] - params.width) > SIZE_TOLERANCE_UM or abs(size[1] - params.length) > SIZE_TOLERANCE_UM]
+    ok = len(sizes) == params.segments and not wrong
+    line = (f"extracted segments {'PASS' if ok else 'FAIL'}: {len(sizes)} of {params.segments}, "
+            f"{len(wrong)} not {params.width} um x {params.length} um")
+    return line, ok
 
 
 def segment_counts(params):
@@ -119,6 +153,9 @@ def main(argv=None):
         print(f"poly_string: simulating {args.netlist} in {args.run}")
         figures = parse_figures(simulate(args.deck, args.netlist, args.run))
         lines, ok = report(REFERENCE, figures)
+        size_line, sizes_ok = check_sizes(REFERENCE, device_sizes(Path(args.netlist).read_text()))
+        lines.append(size_line)
+        ok = ok and sizes_ok
     except (CheckError, OSError, RuntimeError) as error:
         print(f"poly_string: ERROR {error}")
         return 2
