@@ -116,6 +116,95 @@ Characterisation of the MiM array
 
 Note that 47.4 fF of the extracted plate-to-plate value is wiring capacitance, not device capacitance. Almost all of it is met4 over met3 inside the capm outline, which the kit's Magic rules count at 84 aF/um2 although the capm, tied to the met4, lies between the two. The devices alone give the hand value, so the wiring leaves the check 0.23% under its 5% limit. Circuits that are simulated on the extracted netlist therefore see about 4.8% more MiM capacitance than the units provide, and you should keep that much margin on any row that depends on the pump or coupling capacitance.
 
+Poly resistor string
+--------------------
+
+``poly_string(layout, PolyString(width, length, segments, taps))`` draws sky130_fd_pr__res_xhigh_po segments of one size in series. Each segment is a straight vertical poly bar with a contact head at each end, and the segments stand side by side, 0.48 um apart (poly.9). Met1 jumpers join the heads of neighbouring segments at alternate ends, so the current runs up one segment and down the next. Every segment has the same body and the same two heads, so the resistance between two nodes of the string is the segment resistance times the number of segments between them, and a ratio follows from segment counts alone. No segment is bent, because a bent resistor that no kit PCell drew may be extracted up to 2 w longer at each bend.
+
+Each head is 2.08 um of poly past the body marker and holds a 0.19 um by 2.0 um contact slot (licon.1b and licon.1c), with li1 over it, a column of mcon and a met1 pad. Wider segments get more slots, 0.52 um apart. The body marker (66/13) runs from slot edge to slot edge, so its length is the kit's ``l``. URPM (79/20), PSDM and NPC cover the whole string, 0.2, 0.11 and 0.095 um past its poly, and URPM is at least 1.27 um wide. Magic recognises each body as the 2 kOhm/sq resistor from the poly under the marker, URPM and NPC, and each head from the poly under URPM outside the marker.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``p``
+     - met1
+     - first end, the bottom head of the first segment
+   * - ``n``
+     - met1
+     - last end, the free head of the last segment (at the top for an odd segment count)
+   * - ``t<k>``
+     - met1
+     - the jumper after ``k`` segments from ``p``, one for each entry of ``taps``
+
+The device's third terminal is the substrate under the string. The cell draws no tap of its own, so place it inside a guard ring, whose ``vss`` becomes that terminal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Allowed values
+   * - ``width``
+     - segment width
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um, the kit's fixed-width devices
+   * - ``length``
+     - body length between the contact slots, the kit's ``l``
+     - at least 0.5 um, on the 5 nm grid
+   * - ``segments``
+     - number of segments
+     - a whole number, at least 1
+   * - ``taps``
+     - boundaries brought out as ports, counted in segments from ``p``
+     - a tuple of whole numbers from 1 to ``segments`` - 1, each at most once (default none)
+
+A value outside its range raises ``ValueError`` that names the field and the range.
+
+The reference cell ``poly_string`` is one R1 of the detector's divider, ``PolyString(width=0.35, length=58.75, segments=60, taps=(10,))`` inside ``GuardRing()``, with the ports ``p``, ``n``, ``t10`` and ``vss``. It measures 51.8 um by 65.4 um (3,386 um2, ring included) and is signed off by ``signoff run signoff/detector.toml``.
+
+The divider is two R1 and one R2 with R1/R2 about 5.95, and finding 8 of the design review puts R1 near 26 MOhm and R2 near 4.4 MOhm for the 100 nA quiescent target at ff_hot and 1.2 V. The review counted 2 kOhm for every drawn square. In the kit's model a 0.35 um segment conducts as if it were 0.271 um wide, so a drawn square of 0.35 um is about 2.58 kOhm. R1 of 26 MOhm therefore takes about 10,070 drawn squares (3.5 mm of body), and 13,000 squares would give 33.6 MOhm. Sixty segments of 58.75 um give 25.86 MOhm by hand at 27 C. An R2 of the same segments is 10 of them (4.31 MOhm), which makes R1/R2 exactly 6.0, and one segment more or less in R1 moves the ratio by 0.1. Sixty segments of this length also give a nearly square cell, and Magic extracts its 60 devices in about a second. The tap ``t10`` sits 10 segments from ``p``, where such an R2 would end, so the bench below also measures an unequal split of the string.
+
+Characterisation of the poly resistor string
+--------------------------------------------
+
+``make characterise-poly-string``, which ``make characterise`` runs, extracts the reference cell with ``signoff extract signoff/detector.toml poly_string`` and runs benches/poly_string_dc.sp on it at tt with ``python -m rickl.checks.poly_string``. Three copies of the cell, each with its substrate at ground, take 1 V from ``p`` to ``n``, from ``p`` to ``t10`` and from ``t10`` to ``n``, and each resistance is read from the source current at -40, 27 and 125 C. At 27 C each of the three must lie within 5% of its hand value. The temperature coefficient of the whole string is the slope from -40 to 125 C over the 27 C value, and it is reported, not judged. LVS does not compare resistor bodies, and it merges segments in series, so it counts neither their size nor their number. This bench is the only check of the value. The check also reads the extracted netlist and fails unless it holds exactly 60 res_xhigh_po devices of 0.35 um by 58.75 um. Magic writes every segment as sky130_fd_pr__res_xhigh_po_0p35 with l = 58.75, the drawn size.
+
+The hand value of one segment follows the subcircuit sky130_fd_pr__res_xhigh_po in libs.tech/combined/continuous/models_resistors.spice, with the tt sheet resistance of 2000 Ohm from continuous/parameters_res_nom.spice::
+
+   R = 2000 Ohm x (l - 0.0592 um) / w_eff + 2 x 188.2 Ohm um / (w_eff + 1.41 um)
+   w_eff = w - 0.056 um - 0.0672 x (0.69 um - w), the last term only below 0.69 um
+
+The body carries tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 about 25 C, and each head tc1 = -4.3e-4/K and tc2 = -1.3e-5/K2. ``resistance()`` in rickl/layout/poly_string.py computes the value, 430.99 kOhm for one reference segment at 27 C, of which 224 Ohm are the two heads.
+
+.. list-table:: Reference string, from ``make characterise-poly-string`` on 23 December 2026 (ngspice-45, tt, the sources of commit deb2b66)
+   :header-rows: 1
+
+   * - Figure
+     - Hand value
+     - Extracted
+   * - ``p`` to ``n``, 60 segments, 27 C
+     - 25.859 MOhm
+     - 25.981 MOhm (+0.47%)
+   * - ``p`` to ``t10``, 10 segments, 27 C
+     - 4.310 MOhm
+     - 4.330 MOhm (+0.47%)
+   * - ``t10`` to ``n``, 50 segments, 27 C
+     - 21.550 MOhm
+     - 21.651 MOhm (+0.47%)
+   * - ``p`` to ``n``, -40 C
+     - 30.453 MOhm
+     - 25.980 MOhm
+   * - ``p`` to ``n``, 125 C
+     - 20.271 MOhm
+     - 25.978 MOhm
+   * - temperature coefficient, -40 to 125 C
+     - -2387 ppm/K
+     - -0.5 ppm/K
+
+Note that the simulated string has almost no temperature coefficient. The kit's model makes the body resistance depend on the voltage across it and on the substrate voltage, and ngspice-45 then treats the body as a behavioural resistor and does not apply the tc1 and tc2 of its model. A scratch deck of two resistors at 125 C showed the same: 1 kOhm with tc1 = 1e-2 stayed 1 kOhm with a voltage term in its expression and became 2 kOhm without one. Only the heads keep their coefficient, which gives the -0.5 ppm/K. The +0.47% at 27 C is the same effect, the 0.49% that the body should lose between 25 and 27 C. Every ngspice bench that uses this resistor at -40 or 125 C therefore sees its 25 C value, while the model card puts it 17.8% higher at -40 C and 21.6% lower at 125 C than at 27 C. The divider then draws about 28% more current at 125 C than ngspice reports, so you should size the detector's quiescent current against the hand value.
+
 Rectifier
 ---------
 
