@@ -176,7 +176,7 @@ The hand value of one segment follows the subcircuit sky130_fd_pr__res_xhigh_po 
    R = 2000 Ohm x (l - 0.0592 um) / w_eff + 2 x 188.2 Ohm um / (w_eff + 1.41 um)
    w_eff = w - 0.056 um - 0.0672 x (0.69 um - w), the last term only below 0.69 um
 
-The body carries tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 about 25 C, and each head tc1 = -4.3e-4/K and tc2 = -1.3e-5/K2. ``resistance()`` in rickl/layout/poly_string.py computes the value, 430.99 kOhm for one reference segment at 27 C, of which 224 Ohm are the two heads.
+The body carries tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 about 25 C, and each head tc1 = -4.3e-4/K and tc2 = -1.3e-5/K2. ``resistance()`` in rickl/layout/poly_string.py computes the value, 430.99 kOhm for one reference segment at 27 C, of which 224 Ohm are the two heads. tests/test_poly_string.py compares it with one kit resistor simulated at 25 C, for 0.35 um and for 1.41 um, within 0.01%.
 
 .. list-table:: Reference string, from ``make characterise-poly-string`` on 23 December 2026 (ngspice-45, tt, the sources of commit deb2b66)
    :header-rows: 1

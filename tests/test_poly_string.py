@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from rickl import build
+from rickl.benches import ngspice
 from rickl.checks import poly_string as check
 from rickl.checks.poly_string import CheckError
 from rickl.layout import rules
@@ -334,3 +335,20 @@ def test_device_sizes_refuse_garbled(line):
     print(f"reading {line!r}")
     with pytest.raises(CheckError, match="no readable w and l"):
         check.device_sizes(line + "\n")
+
+
+@pytest.mark.parametrize("width, length", [(0.35, 58.75), (1.41, 10.0)])
+def test_hand_value_matches_the_kit_model(tmp_path, width, length):
+    print(f"one kit resistor of {width} x {length} um at 25 C against the hand value")
+    name = f"sky130_fd_pr__res_xhigh_po_{str(width).replace('.', 'p')}"
+    (tmp_path / "deck.sp").write_text(
+        "One kit resistor\n"
+        '.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt\n'
+        f"x1 a 0 0 {name} l={length}\n"
+        "v1 a 0 dc 0.1\n"
+        ".temp 25\n"
+        ".control\nop\nlet r = -0.1 / i(v1)\necho r_kit = $&r\n.endc\n.end\n")
+    text = ngspice.run(tmp_path, timeout=120)
+    measured = float(text.split("r_kit = ")[1].split()[0])
+    params = PolyString(width=width, length=length, segments=1, taps=())
+    assert measured == pytest.approx(segment_resistance(params, 25.0), rel=1e-4)
