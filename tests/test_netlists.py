@@ -17,6 +17,7 @@ PORTS = {
     "native_diode_ring": ["a", "k", "vss"],
     "mim_array": ["top", "bot"],
     "rectifier": ["rf", "out", "vss"],
+    "poly_string": ["p", "n", "t10", "vss"],
 }
 DIODE_CELLS = ["native_diode", "native_diode_ring"]
 DEVICE = "sky130_fd_pr__nfet_03v3_nvt"
@@ -104,6 +105,27 @@ def test_device(netlists, cell):
     assert float(params["L"]) == 0.9
     assert float(params["W"]) == 6
     assert int(params["nf"]) == 2
+
+
+def test_poly_string_chain(netlists):
+    print("walking the 60 resistors of poly_string from p, with t10 after 10 of them")
+    resistors = [words for words in logical_lines(netlists["poly_string"])
+                 if len(words) > 4 and words[4] == "sky130_fd_pr__res_xhigh_po_0p35"]
+    assert len(resistors) == 60
+    for words in resistors:
+        assert words[3] == "vss"
+        assert float(dict(word.split("=", 1) for word in words[5:])["L"]) == 58.75
+
+    # Follow the chain node by node
+    node, seen, order = "p", set(), []
+    while node != "n":
+        step = [words for words in resistors if node in words[1:3] and words[0] not in seen]
+        assert len(step) == 1, f"node {node} does not lead to exactly one new resistor"
+        seen.add(step[0][0])
+        node = step[0][2] if step[0][1] == node else step[0][1]
+        order.append(node)
+    assert len(order) == 60
+    assert order.index("t10") == 9
 
 
 def test_missing_schematic_fails(tmp_path):
