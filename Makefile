@@ -1,7 +1,7 @@
 # Rickl build
 
 PYTHON ?= python3
-CELLS := native_diode native_diode_ring mim_array rectifier poly_string
+CELLS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array
 SCHEMATICS := $(CELLS)
 CONFIGS := signoff/rectifier.toml signoff/detector.toml
 JOBS ?= $(shell nproc)

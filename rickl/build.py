@@ -8,9 +8,10 @@ from rickl.layout.draw import new_layout
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
+from rickl.layout.pnp_array import pnp_array
 from rickl.layout.poly_string import poly_string
 from rickl.layout.rectifier import rectifier
-from rickl.params import GuardRing, MimArray, NativeDiode, PolyString, Rectifier
+from rickl.params import GuardRing, MimArray, NativeDiode, PnpArray, PolyString, Rectifier
 
 
 def build_native_diode(layout):
@@ -31,6 +32,10 @@ def build_poly_string(layout):
     return guard_ring(string, GuardRing(), name="poly_string")
 
 
+def build_pnp_array(layout):
+    return pnp_array(layout, PnpArray(unit=0.68, rows=3, columns=3))
+
+
 def build_rectifier(layout):
     return rectifier(layout, Rectifier())
 
@@ -41,6 +46,7 @@ CELLS = {
     "mim_array": build_mim_array,
     "rectifier": build_rectifier,
     "poly_string": build_poly_string,
+    "pnp_array": build_pnp_array,
 }
 
 

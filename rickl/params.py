@@ -126,6 +126,58 @@ class PolyString:
         return ["p", "n"] + self.tap_names
 
 
+PNP_EMITTERS = ("e1", "e8")
+CENTRED_PATTERN = (("e8", "e8", "e8"), ("e8", "e1", "e8"), ("e8", "e8", "e8"))
+
+
+@dataclass(frozen=True)
+class PnpArray:
+    """sky130_fd_pr__pnp_05v5 units with a shared base; pattern rows run bottom to top."""
+
+    unit: float = 0.68
+    rows: int = 3
+    columns: int = 3
+    pattern: tuple = CENTRED_PATTERN
+
+    def __post_init__(self):
+        _number("PnpArray", "unit", self.unit)
+        if not any(abs(self.unit - size) < 1e-9 for size in rules.PNP_UNITS):
+            sizes = " or ".join(f"{size} um" for size in rules.PNP_UNITS)
+            raise ValueError(f"PnpArray.unit = {self.unit} um has no kit model, use {sizes}")
+        _count("PnpArray", "rows", self.rows, 1)
+        _count("PnpArray", "columns", self.columns, 1)
+
+        # Pattern of the same size as the array, every port with a unit
+        if not isinstance(self.pattern, tuple) or len(self.pattern) != self.rows:
+            raise ValueError(f"PnpArray.pattern must be a tuple of {self.rows} rows, got {self.pattern!r}")
+        for row in self.pattern:
+            if not isinstance(row, tuple) or len(row) != self.columns:
+                raise ValueError(f"PnpArray.pattern rows must be tuples of {self.columns} ports, got {row!r}")
+            for port in row:
+                if port not in PNP_EMITTERS:
+                    raise ValueError(f"PnpArray.pattern names {port!r}, not one of {', '.join(PNP_EMITTERS)}")
+        for port in PNP_EMITTERS:
+            if self.count(port) == 0:
+                raise ValueError(f"PnpArray.pattern gives no unit to {port}")
+
+    @property
+    def units(self):
+        return self.rows * self.columns
+
+    @property
+    def model(self):
+        size = f"{self.unit:.2f}".replace(".", "p")
+        return f"sky130_fd_pr__pnp_05v5_W{size}L{size}"
+
+    def count(self, port):
+        return sum(row.count(port) for row in self.pattern)
+
+    def places(self, port):
+        """(row, column) of every unit on the port, bottom row first."""
+        return [(row, column) for row in range(self.rows) for column in range(self.columns)
+                if self.pattern[row][column] == port]
+
+
 def _part(owner, field, value, kind):
     if not isinstance(value, kind):
         raise ValueError(f"{owner}.{field} must be a {kind.__name__}, got {value!r}")

@@ -17,11 +17,11 @@ def _frame(inner, grow_in, grow_out):
     return outer - db.Region(inner.enlarged(-grow_in, -grow_in))
 
 
-def guard_ring(cell, params=GuardRing(), name=None, substrate=("b",)):
-    """Return a new cell holding `cell` inside a ring labelled vss.
+def guard_ring(cell, params=GuardRing(), name=None, substrate=("b",), port="vss"):
+    """Return a new cell holding `cell` inside a ring labelled `port`.
 
     The wrapped cell's port labels are repeated in the new top cell, except its
-    substrate ports, which the ring's vss replaces.
+    substrate ports, which the ring's port replaces.
     """
     layout = cell.layout()
     top = layout.create_cell(name or f"{cell.name}_ring")
@@ -58,5 +58,5 @@ def guard_ring(cell, params=GuardRing(), name=None, substrate=("b",)):
         for shape in cell.shapes(layer(layout, pair)).each():
             if shape.is_text() and shape.text_string not in substrate:
                 top.shapes(layer(layout, pair)).insert(shape.text)
-    label(top, rules.MET1_LABEL, "vss", (inner.left + inner.right) // 2, centre_low)
+    label(top, rules.MET1_LABEL, port, (inner.left + inner.right) // 2, centre_low)
     return top

@@ -1,6 +1,7 @@
 """SKY130 drawing rules."""
 
 # Layers as (GDS layer, datatype)
+NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
@@ -38,6 +39,7 @@ LVTN = (125, 44)
 HVNTM = (125, 20)
 HVI = (75, 20)
 LVID = (81, 60)
+PNPID = (82, 44)
 
 # Routing layers by tech LEF name, from the bottom up, as (drawn, label, pin)
 METALS = {
@@ -51,6 +53,10 @@ METALS = {
 
 # Manufacturing grid (x.1b)
 GRID = 0.005
+
+# N-well
+NWELL_2A = 1.27       # n-well spacing
+NWELL_ENCLOSURE = 0.18  # n-well around p diffusion and n tap (diff/tap.8, diff/tap.10)
 
 # Diffusion and tap
 DIFFTAP_3 = 0.27      # diffusion and tap spacing
@@ -77,6 +83,7 @@ M1_5 = 0.06           # met1 around mcon, two adjacent sides
 # Implants and markers
 NSD_5A = 0.125        # n implant around n diffusion
 PSD_5A = 0.125        # p implant around p tap
+PNPID_ENCLOSURE = 0.4  # PNP marker around the base well, as Magic writes it
 LVTN_4B = 0.18        # low-Vt implant around the gate
 HVNTM_3 = 0.185       # thick-oxide n tip implant around n diffusion
 
@@ -96,6 +103,9 @@ VIA3_2 = 0.2          # via3 spacing
 M4_3 = 0.065          # met4 around via3
 MIM_UNIT_MIN = 2.0    # unit side range of the kit's MiM generator
 MIM_UNIT_MAX = 30.0
+
+# Emitter sides of the sky130_fd_pr__pnp_05v5 models
+PNP_UNITS = (0.68, 3.40)
 
 # Model bins of sky130_fd_pr__nfet_03v3_nvt
 NVT_L_MIN = 0.5
