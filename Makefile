@@ -102,3 +102,10 @@ test: netlists gds lef
 
 clean:
 	rm -rf build spec
+
+# Emitter-base voltage and delta-VBE of the PNP array on both netlists
+.PHONY: characterise-pnp-array
+characterise: characterise-pnp-array
+characterise-pnp-array: netlists gds
+	signoff extract signoff/detector.toml pnp_array
+	$(PYTHON) -m rickl.checks.pnp_array
