@@ -43,7 +43,7 @@ Every length must lie on the 5 nm grid. A value outside its range raises ``Value
 Guard ring
 ----------
 
-``guard_ring(cell, GuardRing(spacing, width))`` returns a new cell that holds ``cell`` inside a closed p-tap ring. The ring lies ``spacing`` outside the wrapped cell's bounding box and carries tap, PSDM, licon, li1, mcon and met1 along its whole length, with contacts on every side. Its met1 is labelled ``vss``. The wrapped cell's port labels are repeated in the new top cell, except its substrate ports (``b`` by default), whose net the ring's ``vss`` becomes.
+``guard_ring(cell, GuardRing(spacing, width))`` returns a new cell that holds ``cell`` inside a closed p-tap ring. The ring lies ``spacing`` outside the wrapped cell's bounding box and carries tap, PSDM, licon, li1, mcon and met1 along its whole length, with contacts on every side. Its met1 is labelled ``vss``, or with the name given as ``port``. The wrapped cell's port labels on li1 and met1 are repeated in the new top cell, except its substrate ports (``b`` by default), whose net the ring's label becomes.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +204,87 @@ The body carries tc1 = -2.47e-3/K and tc2 = 2.7e-6/K2 about 25 C, and each head 
      - -0.5 ppm/K
 
 Note that the simulated string has almost no temperature coefficient. The kit's model makes the body resistance depend on the voltage across it and on the substrate voltage, and ngspice-45 then treats the body as a behavioural resistor and does not apply the tc1 and tc2 of its model. A scratch deck of two resistors at 125 C showed the same: 1 kOhm with tc1 = 1e-2 stayed 1 kOhm with a voltage term in its expression and became 2 kOhm without one. Only the heads keep their coefficient, which gives the -0.5 ppm/K. The +0.47% at 27 C is the same effect, the 0.49% that the body should lose between 25 and 27 C. Every ngspice bench that uses this resistor at -40 or 125 C therefore sees its 25 C value, while the model card puts it 17.8% higher at -40 C and 21.6% lower at 125 C than at 27 C. The divider then draws about 28% more current at 125 C than ngspice reports, so you should size the detector's quiescent current against the hand value.
+
+PNP array
+---------
+
+``pnp_array(layout, PnpArray(unit, rows, columns, pattern))`` draws sky130_fd_pr__pnp_05v5 units with a shared base and assigns each unit to the emitter port ``e1`` or ``e8``. Each unit is a square p+ emitter of side ``unit`` in its own n-well, which is the base. A closed n-tap ring 0.27 um outside the emitter contacts the base, and the well encloses the ring by 0.18 um. The PNP marker (82/44) covers each well with 0.4 um to spare, as Magic writes it, so the kit's Magic extraction recognises every unit as sky130_fd_pr__pnp_05v5_W0p68L0p68 or _W3p40L3p40 by its emitter area. The wells are 1.27 um apart (nwell.2a). The collector is the substrate, and the guard ring around the array is its contact.
+
+The base rings are joined on met1 across every gap between units. Each emitter carries a via stack up to its port's metal and a stub to a channel above its row. The ``e8`` units join on met2 in that channel and run to a met2 spine west of the array, and the ``e1`` units join on met3 and run to a met3 spine east of it. The two emitter ports therefore never share a metal, and any pattern can be routed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Net
+   * - ``e1``
+     - met3
+     - emitters of the units marked ``e1``
+   * - ``e8``
+     - met2
+     - emitters of the units marked ``e8``
+   * - ``b``
+     - met1
+     - base, every n-well
+   * - ``c``
+     - met1
+     - collector, the substrate through the guard ring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Allowed values
+   * - ``unit``
+     - emitter side
+     - 0.68 or 3.40 um, the two sizes that the kit models
+   * - ``rows``, ``columns``
+     - array size
+     - whole numbers, at least 1
+   * - ``pattern``
+     - emitter port of each unit, a tuple of rows from the bottom up, each a tuple of ``"e1"`` or ``"e8"``
+     - exactly ``rows`` rows of ``columns`` entries, with at least one unit on each port
+
+A value outside its range raises ``ValueError`` that names the field. The schematic xschem/pnp_array.sch keeps every unit as an instance of its own, with ``m=1``, because the kit's pnp_05v5 subcircuits take ``mult`` only to scale their mismatch and would otherwise simulate one unit in place of eight.
+
+The reference cell ``pnp_array`` is the detector's delta-VBE pair: 3 x 3 units of 0.68 um, with the centre unit on ``e1`` and the eight around it on ``e8``, so that a linear gradient across the array moves both ports alike. The detector takes the 0.68 um unit, because the 3.40 um unit releases it too low at 125 C. The cell is 175.85 um2 inside its ``GuardRing()``.
+
+Characterisation of the PNP array
+---------------------------------
+
+``make characterise-pnp-array``, which ``make characterise`` also runs, extracts the reference array with ``signoff extract`` and runs benches/pnp_array_vbe.sp at tt on the extracted netlist and then on the schematic netlist. Base and collector are grounded, 20 nA flows into ``e1`` and 20 nA into ``e8``, so that the current density differs by 8. The bench reports the emitter-base voltage of ``e1`` and the delta-VBE between ``e1`` and ``e8`` at -40, 27 and 125 C. Delta-VBE must lie within 3% of Vt ln 8 on both netlists, and every extracted figure within 1% of the schematic's.
+
+.. list-table:: Reference array, from ``make characterise-pnp-array`` on 23 December 2026 (ngspice-45, tt, the sources of the commit that added the bench)
+   :header-rows: 1
+
+   * - Temperature
+     - VEB of ``e1``, schematic
+     - VEB of ``e1``, extracted
+     - Vt ln 8
+     - delta-VBE, schematic
+     - delta-VBE, extracted
+   * - -40 C
+     - 771.6 mV
+     - 771.6 mV
+     - 41.78 mV
+     - 43.54 mV (+4.21%)
+     - 43.54 mV (+4.21%)
+   * - 27 C
+     - 636.5 mV
+     - 636.5 mV
+     - 53.78 mV
+     - 56.05 mV (+4.21%)
+     - 56.05 mV (+4.21%)
+   * - 125 C
+     - 426.6 mV
+     - 426.6 mV
+     - 71.35 mV
+     - 73.64 mV (+3.22%)
+     - 73.64 mV (+3.22%)
+
+The extracted figures equal the schematic's, because the wiring adds only capacitance, which a DC bench does not see. Delta-VBE fails its 3% band at -40 and 27 C, so the run ends with ``delta-VBE FAIL``. Most of the excess comes from the model's emission coefficient (nf = 1.028), which puts every ideal delta-VBE 2.8% over Vt ln 8. The rest comes from the current gain, which is lower at the e8 units' lower current density, so that at equal emitter current ``e1`` passes 2.6%, 1.3% and 0.5% more collector current than ``e8`` at -40, 27 and 125 C. You should take the simulated delta-VBE, not Vt ln 8, when you size a reference on this array.
 
 Rectifier
 ---------
@@ -394,7 +475,7 @@ The energy balance (``make energy-balance``, and a test in tests/test_energy.py)
 Reference cells
 ---------------
 
-``make gds`` writes the reference cells to build/gds. Each is signed off as a cell of its own by ``signoff run signoff/rectifier.toml``.
+``make gds`` writes the reference cells to build/gds. Each is signed off as a cell of its own, the rectifier's primitives by ``signoff run signoff/rectifier.toml`` and the detector's by ``signoff run signoff/detector.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +488,8 @@ Reference cells
      - the reference diode inside ``GuardRing(spacing=0.5, width=0.41)``
    * - ``mim_array``
      - ``MimArray(unit_w=11, unit_l=11, rows=2, columns=2)``
+   * - ``pnp_array``
+     - ``PnpArray(unit=0.68, rows=3, columns=3)``, centre unit on ``e1``, inside ``GuardRing()`` with its ring labelled ``c``
 
 Schematics and netlists
 -----------------------
