@@ -85,8 +85,8 @@ MACRO pnp_array
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 3.670 3.670 4.350 4.350 ;
-        RECT 3.810 4.350 4.210 6.045 ;
+        RECT 3.680 3.680 4.340 4.340 ;
+        RECT 3.810 4.340 4.210 6.045 ;
         RECT 4.210 5.645 9.715 6.045 ;
     END
   END e1
@@ -100,22 +100,22 @@ MACRO pnp_array
         RECT -1.695 9.315 7.480 9.715 ;
         RECT -1.295 1.975 7.480 2.375 ;
         RECT -1.295 5.645 7.480 6.045 ;
-        RECT 0.000 0.000 0.680 0.680 ;
-        RECT 0.000 3.670 0.680 4.350 ;
-        RECT 0.000 7.340 0.680 8.020 ;
-        RECT 0.140 0.680 0.540 1.975 ;
-        RECT 0.140 4.350 0.540 5.645 ;
-        RECT 0.140 8.020 0.540 9.315 ;
-        RECT 3.670 0.000 4.350 0.680 ;
-        RECT 3.670 7.340 4.350 8.020 ;
-        RECT 3.810 0.680 4.210 1.975 ;
-        RECT 3.810 8.020 4.210 9.315 ;
-        RECT 7.340 0.000 8.020 0.680 ;
-        RECT 7.340 3.670 8.020 4.350 ;
-        RECT 7.340 7.340 8.020 8.020 ;
-        RECT 7.480 0.680 7.880 2.375 ;
-        RECT 7.480 4.350 7.880 6.045 ;
-        RECT 7.480 8.020 7.880 9.715 ;
+        RECT 0.010 0.010 0.670 0.670 ;
+        RECT 0.010 3.680 0.670 4.340 ;
+        RECT 0.010 7.350 0.670 8.010 ;
+        RECT 0.140 0.670 0.540 1.975 ;
+        RECT 0.140 4.340 0.540 5.645 ;
+        RECT 0.140 8.010 0.540 9.315 ;
+        RECT 3.680 0.010 4.340 0.670 ;
+        RECT 3.680 7.350 4.340 8.010 ;
+        RECT 3.810 0.670 4.210 1.975 ;
+        RECT 3.810 8.010 4.210 9.315 ;
+        RECT 7.350 0.010 8.010 0.670 ;
+        RECT 7.350 3.680 8.010 4.340 ;
+        RECT 7.350 7.350 8.010 8.010 ;
+        RECT 7.480 0.670 7.880 2.375 ;
+        RECT 7.480 4.340 7.880 6.045 ;
+        RECT 7.480 8.010 7.880 9.715 ;
     END
   END e8
   OBS
@@ -170,17 +170,17 @@ MACRO pnp_array
       RECT 8.290 7.070 8.700 8.700 ;
       RECT 10.215 -1.760 10.625 10.625 ;
     LAYER met1 ;
-      RECT 0.000 0.000 0.680 0.680 ;
-      RECT 0.000 3.670 0.680 4.350 ;
-      RECT 0.000 7.340 0.680 8.020 ;
-      RECT 3.670 0.000 4.350 0.680 ;
-      RECT 3.670 3.670 4.350 4.350 ;
-      RECT 3.670 7.340 4.350 8.020 ;
-      RECT 7.340 0.000 8.020 0.680 ;
-      RECT 7.340 3.670 8.020 4.350 ;
-      RECT 7.340 7.340 8.020 8.020 ;
+      RECT 0.010 0.010 0.670 0.670 ;
+      RECT 0.010 3.680 0.670 4.340 ;
+      RECT 0.010 7.350 0.670 8.010 ;
+      RECT 3.680 0.010 4.340 0.670 ;
+      RECT 3.680 3.680 4.340 4.340 ;
+      RECT 3.680 7.350 4.340 8.010 ;
+      RECT 7.350 0.010 8.010 0.670 ;
+      RECT 7.350 3.680 8.010 4.340 ;
+      RECT 7.350 7.350 8.010 8.010 ;
     LAYER met2 ;
-      RECT 3.670 3.670 4.350 4.350 ;
+      RECT 3.680 3.680 4.340 4.340 ;
   END
 END pnp_array
 

@@ -138,11 +138,12 @@ def test_units_ports_and_emitters(params):
     assert merged(top, rules.NWELL).count() == params.units
     assert merged(top, rules.PNPID).count() == params.units
 
-    # Emitters reach their own port's metal
-    for port, pair, label_pair in (("e8", rules.MET2, rules.MET2_LABEL),
-                                   ("e1", rules.MET3, rules.MET3_LABEL)):
+    # Emitters under their own port's metal, each with a via up to it
+    for port, pair, label_pair, cut in (("e8", rules.MET2, rules.MET2_LABEL, rules.VIA),
+                                        ("e1", rules.MET3, rules.MET3_LABEL, rules.VIA2)):
         net = under(merged(top, pair), labels(top, label_pair)[port])
-        assert emitters.inside(net).count() == params.count(port), port
+        reached = emitters.interacting(net & merged(top, cut))
+        assert reached.count() == params.count(port), port
 
     # Base and collector on met1
     metal1 = merged(top, rules.MET1)

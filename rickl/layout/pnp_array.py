@@ -20,6 +20,9 @@ WELL_EDGE = TAP_GAP + TAP_WIDTH + nm(rules.NWELL_ENCLOSURE)
 MARKER_EDGE = WELL_EDGE + nm(rules.PNPID_ENCLOSURE)
 WELL_SPACE = nm(rules.NWELL_2A)
 
+# Emitter pads stand back from the tap ring so that a 3.40 um pad keeps the wide-metal spacing (met1.3b)
+PAD_INSET = nm(rules.M1_3B - rules.DIFFTAP_3)
+
 # Emitter feeds: e8 on met2 to the left spine, e1 on met3 to the right spine
 STRAP = nm(0.4)
 EMITTER_METAL = {"e8": rules.MET2, "e1": rules.MET3}
@@ -50,10 +53,11 @@ def unit(layout, params=PnpArray(), name="pnp_unit"):
         for y in positions(0, side, CONTACT, CONTACT_SPACE, nm(rules.LICON_5C)):
             box(cell, rules.LICON, x, y, x + CONTACT, y + CONTACT)
     box(cell, rules.LI, 0, 0, side, side)
-    for x in positions(0, side, MCON, MCON_SPACE, nm(rules.M1_5)):
-        for y in positions(0, side, MCON, MCON_SPACE, nm(rules.M1_5)):
+    pad_low, pad_high = PAD_INSET, side - PAD_INSET
+    for x in positions(pad_low, pad_high, MCON, MCON_SPACE, nm(rules.M1_5)):
+        for y in positions(pad_low, pad_high, MCON, MCON_SPACE, nm(rules.M1_5)):
             box(cell, rules.MCON, x, y, x + MCON, y + MCON)
-    box(cell, rules.MET1, 0, 0, side, side)
+    box(cell, rules.MET1, pad_low, pad_low, pad_high, pad_high)
 
     # Base tap ring with its n implant, li and met1
     inner = emitter.enlarged(TAP_GAP, TAP_GAP)
@@ -94,7 +98,8 @@ def pnp_array(layout, params=PnpArray(), name="pnp_array", ring=GuardRing()):
             x, y = column * step, row * step
             core.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
             port = params.pattern[row][column]
-            via_stack(core, x, y, x + side, y + side, rules.MET1, EMITTER_METAL[port])
+            via_stack(core, x + PAD_INSET, y + PAD_INSET, x + side - PAD_INSET, y + side - PAD_INSET,
+                      rules.MET1, EMITTER_METAL[port])
 
     # Base rings joined on met1 across every gap
     for row in range(params.rows):

@@ -79,6 +79,7 @@ CT_1 = 0.17           # mcon size
 CT_2 = 0.19           # mcon spacing
 M1_4 = 0.03           # met1 around mcon
 M1_5 = 0.06           # met1 around mcon, two adjacent sides
+M1_3B = 0.28          # met1 spacing beside a shape over 3 um wide
 
 # Implants and markers
 NSD_5A = 0.125        # n implant around n diffusion
