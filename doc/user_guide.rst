@@ -256,7 +256,7 @@ Characterisation of the PNP array
 
 ``make characterise-pnp-array``, which ``make characterise`` also runs, extracts the reference array with ``signoff extract`` and runs benches/pnp_array_vbe.sp at tt on the extracted netlist and then on the schematic netlist. Base and collector are grounded, 20 nA flows into ``e1`` and 20 nA into ``e8``, so that the current density differs by 8. The bench reports the emitter-base voltage of ``e1`` and the delta-VBE between ``e1`` and ``e8`` at -40, 27 and 125 C. Delta-VBE must lie within 3% of Vt ln 8 on both netlists, and every extracted figure within 1% of the schematic's.
 
-.. list-table:: Reference array, from ``make characterise-pnp-array`` on 23 December 2026 (ngspice-45, tt, the sources of the commit that added the bench)
+.. list-table:: Reference array, from ``make characterise-pnp-array`` on 23 December 2026 (ngspice-45, tt, the sources of the commit that inset the emitter pads)
    :header-rows: 1
 
    * - Temperature

@@ -20,7 +20,7 @@ WELL_EDGE = TAP_GAP + TAP_WIDTH + nm(rules.NWELL_ENCLOSURE)
 MARKER_EDGE = WELL_EDGE + nm(rules.PNPID_ENCLOSURE)
 WELL_SPACE = nm(rules.NWELL_2A)
 
-# Emitter pads stand back from the tap ring so that a 3.40 um pad keeps the wide-metal spacing (met1.3b)
+# Emitter pads stand back from the tap ring, because a 3.40 um pad is wide metal and needs 0.28 um (met1.3b)
 PAD_INSET = nm(rules.M1_3B - rules.DIFFTAP_3)
 
 # Emitter feeds: e8 on met2 to the left spine, e1 on met3 to the right spine
@@ -44,11 +44,11 @@ def unit(layout, params=PnpArray(), name="pnp_unit"):
     side = nm(params.unit)
     emitter = db.Box(0, 0, side, side)
 
-    # Emitter diffusion and its p implant
+    # Draw the emitter and its p implant
     box(cell, rules.DIFF, 0, 0, side, side)
     box(cell, rules.PSDM, -IMPLANT_EDGE, -IMPLANT_EDGE, side + IMPLANT_EDGE, side + IMPLANT_EDGE)
 
-    # Emitter contacts up to met1
+    # Contact the emitter up to met1
     for x in positions(0, side, CONTACT, CONTACT_SPACE, nm(rules.LICON_5C)):
         for y in positions(0, side, CONTACT, CONTACT_SPACE, nm(rules.LICON_5C)):
             box(cell, rules.LICON, x, y, x + CONTACT, y + CONTACT)
@@ -59,7 +59,7 @@ def unit(layout, params=PnpArray(), name="pnp_unit"):
             box(cell, rules.MCON, x, y, x + MCON, y + MCON)
     box(cell, rules.MET1, pad_low, pad_low, pad_high, pad_high)
 
-    # Base tap ring with its n implant, li and met1
+    # Draw the base tap ring with its n implant, li and met1
     inner = emitter.enlarged(TAP_GAP, TAP_GAP)
     ring = _frame(inner, TAP_WIDTH)
     for pair in (rules.TAP, rules.LI, rules.MET1):
@@ -67,7 +67,7 @@ def unit(layout, params=PnpArray(), name="pnp_unit"):
     region(cell, rules.NSDM, _frame(emitter.enlarged(IMPLANT_EDGE, IMPLANT_EDGE),
                                     TAP_GAP - IMPLANT_EDGE + TAP_WIDTH + nm(rules.NSD_5A)))
 
-    # Ring contacts; the side columns stop short of the corner rows
+    # Cut the ring contacts, side columns short of the corner rows
     low, high = inner.bottom - TAP_WIDTH // 2, inner.top + TAP_WIDTH // 2
     left, right = inner.left - TAP_WIDTH // 2, inner.right + TAP_WIDTH // 2
     for cut, size, space in ((rules.LICON, CONTACT, CONTACT_SPACE), (rules.MCON, MCON, MCON_SPACE)):
@@ -76,7 +76,7 @@ def unit(layout, params=PnpArray(), name="pnp_unit"):
         for x in (left, right):
             cut_column(cell, cut, x, inner.bottom + space, inner.top - space, size, space)
 
-    # Base well and the marker that makes it a PNP
+    # Mark the base well as a PNP
     box(cell, rules.NWELL, -WELL_EDGE, -WELL_EDGE, side + WELL_EDGE, side + WELL_EDGE)
     box(cell, rules.PNPID, -MARKER_EDGE, -MARKER_EDGE, side + MARKER_EDGE, side + MARKER_EDGE)
     return cell
@@ -90,9 +90,9 @@ def pnp_array(layout, params=PnpArray(), name="pnp_array", ring=GuardRing()):
     step = pitch(params)
     half = STRAP // 2
     centre = side // 2
-    ring_half = TAP_GAP + TAP_WIDTH
+    ring_outer = TAP_GAP + TAP_WIDTH
 
-    # Units, with emitter pads up to the port's metal
+    # Place the units and stack each emitter up to its port's metal
     for row in range(params.rows):
         for column in range(params.columns):
             x, y = column * step, row * step
@@ -101,18 +101,18 @@ def pnp_array(layout, params=PnpArray(), name="pnp_array", ring=GuardRing()):
             via_stack(core, x + PAD_INSET, y + PAD_INSET, x + side - PAD_INSET, y + side - PAD_INSET,
                       rules.MET1, EMITTER_METAL[port])
 
-    # Base rings joined on met1 across every gap
+    # Join the base rings on met1 across every gap
     for row in range(params.rows):
         for column in range(params.columns):
             x, y = column * step, row * step
             if column + 1 < params.columns:
-                box(core, rules.MET1, x + side + ring_half, y + centre - TAP_WIDTH // 2,
-                    x + step - ring_half, y + centre + TAP_WIDTH // 2)
+                box(core, rules.MET1, x + side + ring_outer, y + centre - TAP_WIDTH // 2,
+                    x + step - ring_outer, y + centre + TAP_WIDTH // 2)
             if row + 1 < params.rows:
-                box(core, rules.MET1, x + centre - TAP_WIDTH // 2, y + side + ring_half,
-                    x + centre + TAP_WIDTH // 2, y + step - ring_half)
+                box(core, rules.MET1, x + centre - TAP_WIDTH // 2, y + side + ring_outer,
+                    x + centre + TAP_WIDTH // 2, y + step - ring_outer)
 
-    # Emitter stubs up to the channel above each row, row straps, and a spine per port
+    # Run emitter stubs to the channel above each row, then straps to each port's spine
     channel = side + WELL_EDGE + WELL_SPACE // 2
     spine_x = {"e8": -WELL_EDGE - WELL_SPACE // 2,
                "e1": (params.columns - 1) * step + side + WELL_EDGE + WELL_SPACE // 2}
@@ -128,11 +128,11 @@ def pnp_array(layout, params=PnpArray(), name="pnp_array", ring=GuardRing()):
             stubs = [column * step + centre for column in columns]
             reach = spine_x[port]
             box(core, metal, min(stubs + [reach]) - half, y - half, max(stubs + [reach]) + half, y + half)
-        bottom, top = rows[0] * step + channel, rows[-1] * step + channel
-        box(core, metal, spine_x[port] - half, bottom - half, spine_x[port] + half, top + half)
-        spines[port] = (spine_x[port], (bottom + top) // 2)
+        first, last = rows[0] * step + channel, rows[-1] * step + channel
+        box(core, metal, spine_x[port] - half, first - half, spine_x[port] + half, last + half)
+        spines[port] = (spine_x[port], (first + last) // 2)
 
-    # Ring as the collector, and the ports
+    # Wrap in the collector ring and label the ports
     top = guard_ring(core, ring, name=name, substrate=(), port="c")
     for port, (x, y) in spines.items():
         label(top, EMITTER_LABEL[port], port, x, y)
