@@ -61,6 +61,7 @@ characterise: netlists gds
 	signoff extract signoff/rectifier.toml mim_array
 	$(PYTHON) -m rickl.checks.mim_cap
 	$(MAKE) characterise-poly-string
+	$(MAKE) characterise-pnp-array
 
 # Resistance of the extracted poly string at tt over temperature
 .PHONY: characterise-poly-string
@@ -105,7 +106,6 @@ clean:
 
 # Emitter-base voltage and delta-VBE of the PNP array on both netlists
 .PHONY: characterise-pnp-array
-characterise: characterise-pnp-array
 characterise-pnp-array: netlists gds
 	signoff extract signoff/detector.toml pnp_array
 	$(PYTHON) -m rickl.checks.pnp_array
