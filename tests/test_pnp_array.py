@@ -13,7 +13,8 @@ from rickl.layout.pnp_array import pnp_array
 from rickl.params import PnpArray
 
 CENTRED = (("e8", "e8", "e8"), ("e8", "e1", "e8"), ("e8", "e8", "e8"))
-HAND_MV = {-40: 41.78, 27: 53.78, 125: 71.35}
+THERMAL_MV = {-40: 41.78, 27: 53.78, 125: 71.35}
+HAND_MV = {-40: 42.95, 27: 55.29, 125: 73.35}
 
 
 # Parameter set
@@ -176,9 +177,10 @@ def test_guard_ring_closed(pair):
 
 # Characterisation arithmetic
 def test_hand_delta_worked_points():
-    for celsius, millivolts in HAND_MV.items():
-        print(f"Vt ln 8 at {celsius} C = {millivolts} mV")
-        assert 1e3 * check.hand_delta(celsius) == pytest.approx(millivolts, abs=0.01)
+    for celsius, millivolts in THERMAL_MV.items():
+        print(f"Vt ln 8 at {celsius} C = {millivolts} mV, times nf 1.028 = {HAND_MV[celsius]} mV")
+        assert 1e3 * check.thermal_delta(celsius) == pytest.approx(millivolts, abs=0.01)
+        assert 1e3 * check.hand_delta(celsius) == pytest.approx(HAND_MV[celsius], abs=0.01)
 
 
 def figures(scale=None, veb=0.7):
@@ -189,7 +191,7 @@ def figures(scale=None, veb=0.7):
 @pytest.mark.parametrize("celsius", [-40, 27, 125])
 @pytest.mark.parametrize("scale, ok", [(1.0299, True), (1.0301, False), (0.9701, True), (0.9699, False)])
 def test_delta_band(celsius, scale, ok):
-    print(f"delta-VBE at {scale} of Vt ln 8 at {celsius} C on both netlists")
+    print(f"delta-VBE at {scale} of nf Vt ln 8 at {celsius} C on both netlists")
     lines, passed = check.report(figures({celsius: scale}), figures({celsius: scale}))
     assert passed is ok
     assert lines[-2].startswith("delta-VBE PASS" if ok else "delta-VBE FAIL")
@@ -257,7 +259,7 @@ def test_deck_measures_ideal_diodes(tmp_path):
                           check.ROOT / "tests" / "cases" / "pnp_array" / "ideal.spice", tmp_path / "run")
     found = check.parse_figures(text)
     for celsius, (veb, delta) in found.items():
-        assert delta == pytest.approx(check.hand_delta(celsius), rel=1e-3)
+        assert delta == pytest.approx(check.thermal_delta(celsius), rel=1e-3)
         assert 0.2 < veb < 1.0
 
 

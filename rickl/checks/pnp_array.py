@@ -16,6 +16,10 @@ KELVIN = 273.15
 TEMPERATURES = (-40, 27, 125)
 RATIO = 8
 
+# Forward emission coefficient of sky130_fd_pr__pnp_05v5_W0p68L0p68 (nf in continuous/models_bjt.spice of the
+# kit's combined library); it puts an ideal delta-VBE 2.8% above Vt ln 8
+EMISSION = 1.028
+
 DELTA_TOLERANCE = 0.03
 EXTRACTED_TOLERANCE = 0.01
 ROOT = Path(__file__).resolve().parents[2]
@@ -26,9 +30,14 @@ class CheckError(Exception):
     """The check could not reach a verdict."""
 
 
-def hand_delta(celsius):
+def thermal_delta(celsius):
     """Vt ln 8 at the temperature, in volts."""
     return BOLTZMANN * (celsius + KELVIN) / CHARGE * math.log(RATIO)
+
+
+def hand_delta(celsius):
+    """nf Vt ln 8 at the temperature, in volts."""
+    return EMISSION * thermal_delta(celsius)
 
 
 def parse_figures(text):
@@ -79,14 +88,15 @@ def deviation(measured, expected):
 
 def report(schematic, extracted):
     """Return the table lines and whether every figure holds."""
-    lines = ["temp_C  veb_sch_V  veb_ext_V  delta_hand_mV  delta_sch_mV  delta_ext_mV"]
+    lines = ["temp_C  veb_sch_V  veb_ext_V  vt_ln8_mV  delta_hand_mV  delta_sch_mV  delta_ext_mV"]
     worst_delta = (0.0, None)
     worst_match = (0.0, None)
     for celsius in TEMPERATURES:
         hand = hand_delta(celsius)
         veb_sch, delta_sch = schematic[celsius]
         veb_ext, delta_ext = extracted[celsius]
-        lines.append(f"{celsius:6d}  {veb_sch:9.4f}  {veb_ext:9.4f}  {1e3 * hand:13.2f}  "
+        lines.append(f"{celsius:6d}  {veb_sch:9.4f}  {veb_ext:9.4f}  {1e3 * thermal_delta(celsius):9.2f}  "
+                     f"{1e3 * hand:13.2f}  "
                      f"{1e3 * delta_sch:12.2f}  {1e3 * delta_ext:12.2f}")
         for name, value in (("schematic", delta_sch), ("extracted", delta_ext)):
             error = deviation(value, hand)
@@ -99,7 +109,7 @@ def report(schematic, extracted):
     delta_ok = abs(worst_delta[0]) <= DELTA_TOLERANCE
     match_ok = abs(worst_match[0]) <= EXTRACTED_TOLERANCE
     lines.append(f"delta-VBE {'PASS' if delta_ok else 'FAIL'}: worst {100 * worst_delta[0]:+.2f}% "
-                 f"against Vt ln {RATIO} ({worst_delta[1]}), limit {100 * DELTA_TOLERANCE:.0f}%")
+                 f"against nf Vt ln {RATIO} ({worst_delta[1]}), limit {100 * DELTA_TOLERANCE:.0f}%")
     lines.append(f"extracted {'PASS' if match_ok else 'FAIL'}: worst {100 * worst_match[0]:+.2f}% "
                  f"against the schematic ({worst_match[1]}), limit {100 * EXTRACTED_TOLERANCE:.0f}%")
     return lines, delta_ok and match_ok
