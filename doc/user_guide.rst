@@ -459,6 +459,8 @@ The start table holds the extracted layout's settled state for each feed, so a s
 
 The whole of ``.ci/run`` on a clean clone of commit 334b725 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 26 min 41 s on 23 December 2026, against the 60 minute limit. Other simulations shared the machine for part of that time. Within it, the unit tests took 4 min 22 s, the rectifier's spec check 273 s and its faults check 536 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
 
+The reference cells of the detector's configuration add little. ``signoff run signoff/detector.toml -j 2``, pinned to two cores with ``taskset -c 0,1``, took 4.9 s on 23 December 2026 with the poly string and the PNP array (drc, lvs, pex, lef and rebuilt), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. The detector's own rows are not built yet, so that configuration's run time will grow with them.
+
 The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
 Checks beside the benches
@@ -486,6 +488,8 @@ Reference cells
      - ``MimArray(unit_w=11, unit_l=11, rows=2, columns=2)``
    * - ``pnp_array``
      - ``PnpArray(unit=0.68, rows=3, columns=3)``, centre unit on ``e1``, inside ``GuardRing()`` with its ring labelled ``c``
+   * - ``poly_string``
+     - ``PolyString(width=0.35, length=58.75, segments=60, taps=(10,))`` inside ``GuardRing()``
 
 Schematics and netlists
 -----------------------
