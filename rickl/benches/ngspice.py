@@ -40,6 +40,18 @@ def run(folder, deck="deck.sp", log="ngspice.log", timeout=600, settings=()):
     return text
 
 
+def run_on(deck, netlist, folder, name, timeout=600):
+    """Copy a deck and the netlist that it includes as name into folder, then run it."""
+    for path in (deck, netlist):
+        if not Path(path).is_file():
+            raise NgspiceError(f"missing input {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(deck, folder / "deck.sp")
+    shutil.copy(netlist, folder / name)
+    return run(folder, timeout=timeout)
+
+
 def printed(output):
     if output is None:
         return ""

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -69,15 +68,8 @@ def parse_figures(text):
 
 def simulate(deck, netlist, folder):
     """Run the deck on one netlist of the array and return what ngspice printed."""
-    for path in (deck, netlist):
-        if not Path(path).is_file():
-            raise CheckError(f"missing input {path}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(deck, folder / "deck.sp")
-    shutil.copy(netlist, folder / "pnp_array.spice")
     try:
-        return ngspice.run(folder, timeout=300)
+        return ngspice.run_on(deck, netlist, folder, "pnp_array.spice", timeout=300)
     except ngspice.NgspiceError as error:
         raise CheckError(str(error)) from None
 

@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -100,15 +99,8 @@ def within(measured, expected, tolerance):
 
 def simulate(deck, netlist, folder):
     """Run the DC deck on one extracted netlist and return what ngspice printed."""
-    for path in (deck, netlist):
-        if not Path(path).is_file():
-            raise CheckError(f"missing input {path}")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(deck, folder / "deck.sp")
-    shutil.copy(netlist, folder / "poly_string.spice")
     try:
-        return ngspice.run(folder, timeout=300)
+        return ngspice.run_on(deck, netlist, folder, "poly_string.spice", timeout=300)
     except ngspice.NgspiceError as error:
         raise CheckError(str(error)) from None
 
