@@ -2,13 +2,14 @@
 
 Rickl is a Python library of SKY130 layout primitives and the RF-harvesting blocks built from them. The first blocks are the zero-threshold NMOS voltage multiplier (`rectifier`) and the power-on and wake-up detector (`detector`) of a passive UHF tag. Every layout is drawn by the project's own klayout.db code, every schematic is drawn in xschem, and LVS compares the two.
 
-The library so far holds the native diode, the guard ring, the MiM capacitor array and the PNP array, each with a reference cell, and the rectifier built from the first three:
+The library so far holds the native diode, the guard ring, the MiM capacitor array, the poly-resistor string and the PNP array, each with a reference cell, and the rectifier built from the first three:
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `native_diode` | sky130_fd_pr__nfet_03v3_nvt, two 3 um fingers at l = 0.9 um, gates strapped to the drain, with its own substrate tap | `a`, `k`, `b` |
 | `native_diode_ring` | `native_diode` inside the p-tap guard ring | `a`, `k`, `vss` |
 | `mim_array` | four 11 um x 11 um sky130_fd_pr__cap_mim_m3_1 units in parallel, about 1 pF | `top`, `bot` |
+| `poly_string` | 60 straight sky130_fd_pr__res_xhigh_po segments of 0.35 um x 58.75 um in series, one R1 of the detector's divider (about 26 MOhm), with a tap after 10 segments, inside the p-tap guard ring | `p`, `n`, `t10`, `vss` |
 | `pnp_array` | 3 x 3 sky130_fd_pr__pnp_05v5 units of 0.68 um inside the p-tap guard ring, the centre unit on `e1` and the eight around it on `e8` | `e1`, `e8`, `b`, `c` |
 | `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring | `rf`, `out`, `vss` |
 
