@@ -164,7 +164,7 @@ A value outside its range raises ``ValueError`` that names the field and the ran
 
 The reference cell ``poly_string`` is one R1 of the detector's divider, ``PolyString(width=0.35, length=58.75, segments=60, taps=(10,))`` inside ``GuardRing()``, with the ports ``p``, ``n``, ``t10`` and ``vss``. It measures 51.8 um by 65.4 um (3,386 um2, ring included) and is signed off by ``signoff run signoff/detector.toml``.
 
-The divider is two R1 and one R2 with R1/R2 about 5.95, and finding 8 of the design review puts R1 near 26 MOhm and R2 near 4.4 MOhm for the 100 nA quiescent target at ff_hot and 1.2 V. The review counted 2 kOhm for every drawn square. In the kit's model a 0.35 um segment conducts as if it were 0.271 um wide, so a drawn square of 0.35 um is about 2.58 kOhm. R1 of 26 MOhm therefore takes about 10,070 drawn squares (3.5 mm of body), and 13,000 squares would give 33.6 MOhm. Sixty segments of 58.75 um give 25.86 MOhm by hand at 27 C. An R2 of the same segments is 10 of them (4.31 MOhm), which makes R1/R2 exactly 6.0, and one segment more or less in R1 moves the ratio by 0.1. Sixty segments of this length also give a nearly square cell, and Magic extracts its 60 devices in about a second. The tap ``t10`` sits 10 segments from ``p``, where such an R2 would end, so the bench below also measures an unequal split of the string.
+The divider is two R1 and one R2 with R1/R2 about 5.95, and finding 8 of the design review puts R1 near 26 MOhm and R2 near 4.4 MOhm for the 100 nA quiescent target at ff_hot and 1.2 V. The review counted 2 kOhm for every drawn square. In the kit's model a 0.35 um segment conducts as if it were 0.271 um wide, so a drawn square of 0.35 um is about 2.58 kOhm. R1 of 26 MOhm therefore takes about 10,070 drawn squares (3.5 mm of body), and 13,000 squares would give 33.6 MOhm. Sixty segments of 58.75 um give a hand value of 25.86 MOhm at 27 C, from the formula below. An R2 of the same segments is 10 of them (4.31 MOhm), which makes R1/R2 exactly 6.0, and one segment more or less in R1 moves the ratio by 0.1. Sixty segments of this length also give a nearly square cell, and Magic extracts its 60 devices in about a second. The tap ``t10`` sits 10 segments from ``p``, where such an R2 would end, so the bench below also measures an unequal split of the string.
 
 Characterisation of the poly resistor string
 --------------------------------------------
