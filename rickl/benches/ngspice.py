@@ -13,6 +13,31 @@ class NgspiceError(Exception):
     """ngspice could not run the deck to its end."""
 
 
+class FigureError(Exception):
+    """What ngspice printed does not give the figures asked for."""
+
+
+def figures(text, pattern, names):
+    """Read 'name = number' lines whose name matches pattern; each of names must appear, and none twice."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*({pattern})\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise FigureError(f"figure {name} is not a number: {value!r}") from None
+        if name in found:
+            raise FigureError(f"figure {name} printed twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FigureError(f"missing figures: {', '.join(missing)}")
+    return found
+
+
 def run(folder, deck="deck.sp", log="ngspice.log", timeout=600, settings=()):
     """Run one deck in batch mode in its folder and return what ngspice printed.
 

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -47,23 +46,10 @@ def bottom_plate_estimate(gds, cell):
 
 def parse_figures(text):
     """Read 'name = number' lines; every figure must appear exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(c_\w+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise CheckError(f"figure {name} is not a number: {value!r}") from None
-        if name in found:
-            raise CheckError(f"figure {name} printed twice")
-        found[name] = number
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise CheckError(f"missing figures: {', '.join(missing)}")
-    return found
+    try:
+        return ngspice.figures(text, r"c_\w+", FIGURES)
+    except ngspice.FigureError as error:
+        raise CheckError(str(error)) from None
 
 
 def solve(c_top, c_bottom, c_both):

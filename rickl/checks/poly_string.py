@@ -27,24 +27,13 @@ class CheckError(Exception):
 
 def parse_figures(text):
     """Read 'r_DRIVE_TEMP = number' lines; every figure must appear exactly once and be positive."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(r_\w+?_-?\d+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise CheckError(f"figure {name} is not a number: {value!r}") from None
-        if name in found:
-            raise CheckError(f"figure {name} printed twice")
+    try:
+        found = ngspice.figures(text, r"r_\w+?_-?\d+", FIGURES)
+    except ngspice.FigureError as error:
+        raise CheckError(str(error)) from None
+    for name, number in found.items():
         if not number > 0 or number == float("inf"):
-            raise CheckError(f"figure {name} is not a positive resistance: {value}")
-        found[name] = number
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise CheckError(f"missing figures: {', '.join(missing)}")
+            raise CheckError(f"figure {name} is not a positive resistance: {number}")
     return found
 
 
