@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from rickl.benches import raw, steady
-from rickl.benches.run import START_TABLE, BenchError, Conditions, write_bench
+from rickl.benches.run import BenchError, Conditions, write_bench
 from rickl.checks import energy
 
 CASES = Path("tests/cases/energy")
@@ -210,8 +210,6 @@ def test_window_start_refuses_bad_benches(tmp_path, name):
         energy.window_start(tmp_path, ["n1", "out", "rf", "return"])
 
 
-@pytest.mark.skipif(not (shutil.which("signoff") and shutil.which("ngspice") and START_TABLE.is_file()),
-                    reason="needs signoff, ngspice and the steady start table")
 def test_check_at_tt_900_mhz(tmp_path):
     print("signoff sim of the energy bench at tt, 900 MHz; about 90 s")
     result = subprocess.run(["signoff", "sim", "signoff/rectifier.toml", "energy", "--schematic",
