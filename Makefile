@@ -3,12 +3,17 @@
 PYTHON ?= python3
 CELLS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array
 SCHEMATICS := $(CELLS)
-CONFIGS := signoff/rectifier.toml signoff/detector.toml
+GENERATED := build/xschem/rectifier.sch build/xschem/rectifier.sym
+CONFIGS := signoff/rectifier.toml signoff/rectifier_sizes.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all check-tools netlists cells views gds lef check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
+# Parameter files of the rectifier besides the baseline, cells/sizes/rectifier.toml
+SIZES := $(basename $(notdir $(filter-out cells/sizes/rectifier.toml,$(wildcard cells/sizes/*.toml))))
+SIZE ?= rectifier_s21
 
-all: check-tools netlists gds lef
+.PHONY: all check-tools netlists cells views gds lef sizes size check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
+
+all: check-tools netlists gds lef sizes
 
 # Tools the flow needs
 check-tools:
@@ -26,7 +31,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist
 	bash scripts/netlist.sh $* build/netlist
 
 build/netlist/native_diode_ring.spice: xschem/native_diode.sch xschem/native_diode.sym
-build/netlist/rectifier.spice: xschem/native_diode.sch xschem/native_diode.sym xschem/mim_array.sch xschem/mim_array.sym
+
+# The rectifier's schematic and symbol are written from its parameter file
+SCHEMATIC_SOURCES := $(wildcard rickl/schematic/*.py) rickl/sizes.py rickl/params.py
+PRIMITIVES := xschem/native_diode.sch xschem/native_diode.sym xschem/mim_array.sch xschem/mim_array.sym
+
+$(GENERATED) &: cells/sizes/rectifier.toml $(SCHEMATIC_SOURCES)
+	$(PYTHON) -m rickl.schematic --size cells/sizes/rectifier.toml --out build/xschem
+
+build/netlist/rectifier.spice: $(GENERATED) $(PRIMITIVES) xschem/xschemrc scripts/netlist.sh
+	bash scripts/netlist.sh rectifier build/netlist build/xschem/rectifier.sch
 
 # Layouts
 LAYOUT_SOURCES := $(filter-out rickl/lef.py,$(wildcard rickl/*.py rickl/layout/*.py))
@@ -36,6 +50,8 @@ gds: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m rickl.build --out build/gds $*
 
+build/gds/rectifier.gds: cells/sizes/rectifier.toml
+
 # LEF abstracts under build/; lef/ keeps the committed copies that signoff reads
 lef: $(CELLS:%=build/lef/%.lef)
 
@@ -44,17 +60,36 @@ build/lef/%.lef: build/gds/%.gds rickl/lef.py
 
 build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT
 
+# Every view of one parameter file under build/sizes/NAME: schematic, symbol, netlist, GDS and LEF
+sizes: $(SIZES:%=build/sizes/%/views)
+
+size: build/sizes/$(SIZE)/views
+
+build/sizes/%/views: cells/sizes/%.toml $(SCHEMATIC_SOURCES) $(LAYOUT_SOURCES) $(PRIMITIVES) xschem/xschemrc scripts/netlist.sh rickl/lef.py
+	@name=$$($(PYTHON) -m rickl.sizes $<) || exit 1; \
+	echo "views of $< as cell $$name in build/sizes/$*"; \
+	$(PYTHON) -m rickl.schematic --size $< --out build/sizes/$*/xschem && \
+	bash scripts/netlist.sh $$name build/sizes/$*/netlist build/sizes/$*/xschem/$$name.sch && \
+	$(PYTHON) -m rickl.build --size $< --out build/sizes/$*/gds && \
+	$(PYTHON) -m rickl.lef build/sizes/$*/gds/$$name.gds $$name build/sizes/$*/lef/$$name.lef --pin rf=INPUT --pin out=OUTPUT && \
+	touch $@
+
 # Copy built views into the committed folders, before a commit and in a fault's copy of the project
 cells: netlists
 	cp $(SCHEMATICS:%=build/netlist/%.spice) cells/
+	cp $(GENERATED) xschem/
 
 views: cells lef
 	mkdir -p lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes
-check-layout: build/gds/rectifier.gds
-	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds
+check-layout: build/gds/rectifier.gds sizes
+	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds --size cells/sizes/rectifier.toml
+	@for size in $(SIZES); do \
+	  name=$$($(PYTHON) -m rickl.sizes cells/sizes/$$size.toml) || exit 1; \
+	  $(PYTHON) -m rickl.checks.layout build/sizes/$$size/gds/$$name.gds --size cells/sizes/$$size.toml || exit 1; \
+	done
 
 # Characterisation of the extracted reference cells
 characterise: netlists gds
@@ -87,13 +122,13 @@ start-table: netlists
 	$(PYTHON) -m rickl.benches.start_table -j $(JOBS)
 
 # Sign-off of every configuration
-signoff: netlists gds lef
+signoff: netlists gds lef sizes
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-test: netlists gds lef
+test: netlists gds lef sizes
 	$(PYTHON) -m pytest -v -s tests
 	$(MAKE) check-layout
 	$(MAKE) characterise

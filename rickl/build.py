@@ -1,4 +1,4 @@
-"""Write the reference cells as GDS."""
+"""Write the reference cells, or a block of a parameter file, as GDS."""
 
 import argparse
 import sys
@@ -11,7 +11,8 @@ from rickl.layout.native_diode import native_diode
 from rickl.layout.pnp_array import pnp_array
 from rickl.layout.poly_string import poly_string
 from rickl.layout.rectifier import rectifier
-from rickl.params import GuardRing, MimArray, NativeDiode, PnpArray, PolyString, Rectifier
+from rickl import sizes
+from rickl.params import GuardRing, MimArray, NativeDiode, PnpArray, PolyString
 
 
 def build_native_diode(layout):
@@ -37,7 +38,7 @@ def build_pnp_array(layout):
 
 
 def build_rectifier(layout):
-    return rectifier(layout, Rectifier())
+    return rectifier(layout, sizes.baseline().params)
 
 
 CELLS = {
@@ -59,11 +60,31 @@ def write(name, folder):
     return path
 
 
+def write_size(size, folder):
+    layout = new_layout()
+    top = rectifier(layout, size.params, name=size.name)
+    path = Path(folder) / f"{size.name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    top.write(str(path))
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.build")
     parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--size", help="parameter file of a block to write in place of the reference cells")
     args = parser.parse_args(argv)
+    if args.size:
+        if args.cells:
+            parser.error("give either cells or --size")
+        try:
+            size = sizes.read(args.size)
+        except sizes.SizeError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        print(f"writing {write_size(size, args.out)}")
+        return 0
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}; known: {', '.join(CELLS)}")

@@ -1,12 +1,16 @@
 """Rectifier bench drivers."""
 
 import math
+from pathlib import Path
 
 import pytest
 
 from rickl.benches import raw, start_table, startup, steady
-from rickl.benches.run import BenchError, chain_nodes, start_state, storage_capacitance
+from rickl import sizes
+from rickl.benches.run import BenchError, chain_nodes, conditions, start_state, storage_capacitance
 from rickl.params import Rectifier
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CASES = "tests/cases"
 
@@ -244,7 +248,7 @@ class RisingChain:
 
 
 def startup_stubs(monkeypatch, chain, final=None):
-    run = type("Run", (), {"period": 1e-6, "nodes": ["out"], "corner": "tt", "freq": 9e8})()
+    run = type("Run", (), {"period": 1e-6, "nodes": ["out"], "corner": "tt", "freq": 9e8, "table": None})()
     run.state = {}
 
     def write_bench(conditions, state, step, stop, start):
@@ -255,8 +259,8 @@ def startup_stubs(monkeypatch, chain, final=None):
             raise AssertionError("the warm run must be skipped")
         return final
 
-    monkeypatch.setattr(startup, "conditions", lambda freq: run)
-    monkeypatch.setattr(startup, "start_state", lambda corner, freq, nodes: {"out": 1.5})
+    monkeypatch.setattr(startup, "conditions", lambda size, freq: run)
+    monkeypatch.setattr(startup, "start_state", lambda corner, freq, nodes, table: {"out": 1.5})
     monkeypatch.setattr(startup, "write_bench", write_bench)
     monkeypatch.setattr(startup, "simulate", chain)
     monkeypatch.setattr(startup, "warm_final", warm_final)
@@ -270,7 +274,7 @@ def test_startup_stops_just_past_the_limit_without_a_warm_run(monkeypatch, capsy
     print("a chain that rises 10 mV/us never reaches 0.9 V; the warm run must not start")
     chain = RisingChain(1e4)
     startup_stubs(monkeypatch, chain)
-    assert startup.main() == 0
+    assert startup.main([]) == 0
     figures = printed(capsys.readouterr().out)
     print(f"printed {figures} after {len(chain.labels)} chunks")
     assert figures["t90_reached"] == "0"
@@ -283,7 +287,7 @@ def test_startup_runs_on_to_the_target_of_its_own_final_value(monkeypatch, capsy
     print("40 mV/us reaches 0.9 V at 22.5 us; a final of 1.5 V moves the target to 1.35 V at 33.75 us")
     chain = RisingChain(4e4)
     startup_stubs(monkeypatch, chain, final=1.5)
-    assert startup.main() == 0
+    assert startup.main([]) == 0
     figures = printed(capsys.readouterr().out)
     print(f"printed {figures}")
     assert figures["t90_reached"] == "1"
@@ -296,14 +300,14 @@ def test_startup_runs_on_to_the_target_of_its_own_final_value(monkeypatch, capsy
 def test_startup_target_just_either_side_of_the_floor(monkeypatch, capsys, final, t90):
     print(f"final {final} V: t90 at {t90} us")
     startup_stubs(monkeypatch, RisingChain(4e4), final=final)
-    assert startup.main() == 0
+    assert startup.main([]) == 0
     assert float(printed(capsys.readouterr().out)["t90"]) == pytest.approx(t90)
 
 
 def test_startup_refuses_a_warm_cold_start(monkeypatch, capsys):
     print("a cold start that begins at 0.5 V fails before any warm run")
     startup_stubs(monkeypatch, RisingChain(1e4, start=0.5))
-    assert startup.main() == 1
+    assert startup.main([]) == 1
     output = capsys.readouterr()
     assert "not at 0 V" in output.err
 
@@ -311,5 +315,21 @@ def test_startup_refuses_a_warm_cold_start(monkeypatch, capsys):
 def test_startup_fails_on_a_garbled_run(monkeypatch, capsys):
     print("a run with no output vector is an error, not a figure")
     startup_stubs(monkeypatch, lambda run, deck, label: {"time": [0.0, 1e-6]})
-    assert startup.main() == 2
+    assert startup.main([]) == 2
     assert "t90" not in capsys.readouterr().out
+
+
+def test_conditions_follow_the_parameter_file(tmp_path):
+    print("a 21-stage parameter file gives 21 chain nodes, its storage and its own start table")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_FREQ": "9e8"}
+    size = sizes.read(ROOT / "cells" / "sizes" / "rectifier_s21.toml")
+    run = conditions(environ, size)
+    assert run.nodes[:2] == ["n1", "n2"] and run.nodes[19:] == ["n20", "out", "rf", "return"]
+    assert run.storage == pytest.approx(20.301125e-12)
+    assert run.table.name == "steady_start_rectifier_s21.csv"
+    assert run.load == 1e6
+    baseline = conditions(environ)
+    assert len(baseline.nodes) == 15 + 2 and baseline.table.name == "steady_start.csv"

@@ -128,8 +128,8 @@ def step_run(monkeypatch, tmp_path, coarse, fine):
     shutil.copy(CASES / "window_start.spice", tmp_path / "bench.spice")
     run = Conditions(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 900e6,
                      nodes=["n1", "out", "rf", "return"])
-    monkeypatch.setattr(energy, "conditions", lambda: run)
-    monkeypatch.setattr(energy, "start_state", lambda corner, freq, nodes: {node: 0.0 for node in nodes})
+    monkeypatch.setattr(energy, "conditions", lambda size: run)
+    monkeypatch.setattr(energy, "start_state", lambda corner, freq, nodes, table: {node: 0.0 for node in nodes})
     monkeypatch.setattr(steady, "steady", lambda run_, state, report, step: (coarse, 1))
 
     def fine_window(run_, state, step, label, options):

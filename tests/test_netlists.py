@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from rickl import sizes
+from rickl.schematic.__main__ import write as write_schematic
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "scripts" / "netlist.sh"
 CELLS = ROOT / "cells"
@@ -21,15 +24,23 @@ PORTS = {
 }
 DIODE_CELLS = ["native_diode", "native_diode_ring"]
 DEVICE = "sky130_fd_pr__nfet_03v3_nvt"
-STAGES = 15
+SIZE_FILES = ["rectifier", "rectifier_s5", "rectifier_s21"]
 
 
-def run_netlist(cell, out_dir):
+def run_netlist(cell, out_dir, schematic=None):
     print(f"netlisting {cell} into {out_dir}")
     return subprocess.run(
-        ["bash", str(NETLIST), cell, str(out_dir)],
-        capture_output=True, text=True, timeout=120,
+        ["bash", str(NETLIST), cell, str(out_dir)] + ([str(schematic)] if schematic else []),
+        capture_output=True, text=True, timeout=120, cwd=ROOT,
     )
+
+
+def generated_netlist(size, folder):
+    """Write the schematic of a parameter file and netlist it, as make does."""
+    write_schematic(size, folder)
+    result = run_netlist(size.name, folder, folder / f"{size.name}.sch")
+    assert result.returncode == 0, result.stderr
+    return (folder / f"{size.name}.spice").read_text()
 
 
 def logical_lines(text):
@@ -47,7 +58,7 @@ def logical_lines(text):
 def subckt_ports(text, cell):
     for words in logical_lines(text):
         if words[:2] == [".subckt", cell]:
-            return words[2:]
+            return [word for word in words[2:] if "=" not in word]
     return None
 
 
@@ -65,6 +76,9 @@ def netlists(tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("netlist")
     texts = {}
     for cell in PORTS:
+        if cell == "rectifier":
+            texts[cell] = generated_netlist(sizes.baseline(), ROOT / "build" / "xschem")
+            continue
         result = run_netlist(cell, out_dir)
         assert result.returncode == 0, result.stderr
         texts[cell] = (out_dir / f"{cell}.spice").read_text()
@@ -88,23 +102,30 @@ def test_subckt_ports(netlists, cell):
     assert subckt_ports(netlists[cell], cell) == PORTS[cell]
 
 
+def subckt_defaults(text, cell):
+    """Default parameters on a .subckt line."""
+    for words in logical_lines(text):
+        if words[:2] == [".subckt", cell]:
+            return dict(word.split("=", 1) for word in words[2:] if "=" in word)
+    return None
+
+
 def test_ring_holds_diode(netlists):
-    print("checking that native_diode_ring carries native_diode")
+    print("checking that native_diode_ring carries native_diode at the reference size")
     text = netlists["native_diode_ring"]
     assert subckt_ports(text, "native_diode") == PORTS["native_diode"]
-    assert re.search(r"^x\S*\s+a k vss native_diode\s*$", text, re.MULTILINE)
+    assert re.search(r"^x\S*\s+a k vss native_diode W=6 L=0.9 nf=2\s*$", text, re.MULTILINE)
 
 
 @pytest.mark.parametrize("cell", DIODE_CELLS)
 def test_device(netlists, cell):
-    print(f"checking the transistor in {cell}")
+    print(f"checking the transistor in {cell} and the defaults of native_diode")
     devices = parse_devices(netlists[cell])
     assert len(devices) == 1
     _, pins, params = devices[0]
     assert pins == ["a", "a", "k", "b"]
-    assert float(params["L"]) == 0.9
-    assert float(params["W"]) == 6
-    assert int(params["nf"]) == 2
+    assert (params["L"], params["W"], params["nf"]) == ("L", "W", "nf")
+    assert subckt_defaults(netlists[cell], "native_diode") == {"W": "6", "L": "0.9", "nf": "2"}
 
 
 def test_poly_string_chain(netlists):
@@ -142,7 +163,8 @@ def test_mim_units(netlists):
     assert len(units) == 1
     assert units[0][1:3] == ["top", "bot"]
     params = dict(word.split("=", 1) for word in units[0][4:])
-    assert (float(params["W"]), float(params["L"]), int(params["m"])) == (11.0, 11.0, 4)
+    assert (params["W"], params["L"], params["MF"], params["m"]) == ("W", "L", "MF", "MF")
+    assert subckt_defaults(netlists["mim_array"], "mim_array") == {"W": "11", "L": "11", "MF": "4"}
 
 
 def subckt_body(text, cell):
@@ -158,39 +180,86 @@ def subckt_body(text, cell):
     return None
 
 
-def test_rectifier_chain(netlists):
-    print("checking the rectifier chain, its capacitors and the storage device")
-    text = netlists["rectifier"]
+def instance_sizes(words):
+    return {word.split("=", 1)[0]: float(word.split("=", 1)[1]) for word in words if "=" in word}
+
+
+def check_chain(text, size):
+    """Every diode, pump, coupling and storage instance of a generated netlist, with its sizes."""
+    params, cell = size.params, size.name
     assert subckt_ports(text, "native_diode") == PORTS["native_diode"]
     assert subckt_ports(text, "mim_array") == PORTS["mim_array"]
-    body = subckt_body(text, "rectifier")
+    body = subckt_body(text, cell)
     assert body is not None
 
     # Sort the instances by cell
-    diodes = [words[1:-1] for words in body if "native_diode" in words]
-    caps = [words[1:-1] for words in body if "mim_array" in words]
-    storage = [words for words in body if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1"]
-    assert len(diodes) + len(caps) + len(storage) == len(body)
+    diodes = [words for words in body if words[4:5] == ["native_diode"]]
+    arrays = [words for words in body if words[3:4] == ["mim_array"]]
+    assert len(diodes) + len(arrays) == len(body), "an instance that is neither diode nor MiM array"
 
-    # Check the diode chain
-    nodes = ["rf"] + [f"n{i}" for i in range(1, STAGES)] + ["out"]
+    # Check the diode chain and its sizes
+    stages = params.stages
+    nodes = ["rf"] + params.chain_nodes
     print(f"  {len(diodes)} diodes from rf to out")
-    assert sorted(diodes) == sorted([[nodes[i], nodes[i + 1], "vss"] for i in range(STAGES)])
+    assert sorted(words[1:4] for words in diodes) == sorted([nodes[i], nodes[i + 1], "vss"] for i in range(stages))
+    diode = params.diode
+    for words in diodes:
+        assert instance_sizes(words[5:]) == pytest.approx(
+            {"W": diode.w * diode.fingers, "L": diode.l, "nf": diode.fingers}), words
 
-    # Check the pump and coupling plates
-    pump = [[f"n{i}", "vss"] for i in range(1, STAGES, 2)]
-    coupling = [["rf", f"n{i}"] for i in range(2, STAGES, 2)]
-    print(f"  {len(pump)} pump and {len(coupling)} coupling capacitors")
-    assert sorted(caps) == sorted(pump + coupling)
-
-    # Check the storage capacitor
-    assert len(storage) == 1
-    assert storage[0][1:3] == ["out", "vss"]
-    params = dict(word.split("=", 1) for word in storage[0][4:])
-    assert (float(params["W"]), float(params["L"]), int(params["m"])) == (20.0, 20.0, 25)
+    # Check the pump, coupling and storage plates and their units
+    expected = [(["n" + str(i), "vss"], params.pump) for i in range(1, stages, 2)]
+    expected += [(["rf", "n" + str(i)], params.coupling) for i in range(2, stages, 2)]
+    expected += [(["out", "vss"], params.storage)]
+    print(f"  {len(expected)} MiM arrays: pump, coupling and storage")
+    found = sorted((words[1:3], instance_sizes(words[4:])) for words in arrays)
+    wanted = sorted((plates, {"W": array.unit_w, "L": array.unit_l, "MF": array.units}) for plates, array in expected)
+    assert found == wanted
 
     # Check that no project cell is multiplied
     # Every diode and MiM array is its own instance, so a multiplier here would hide devices from LVS and layout.
     for words in body:
-        if "native_diode" in words or "mim_array" in words:
-            assert words[-1] in ("native_diode", "mim_array"), words
+        assert "m" not in instance_sizes(words), words
+
+
+def test_rectifier_chain(netlists):
+    print("checking the baseline rectifier chain, its capacitors and the storage array")
+    check_chain(netlists["rectifier"], sizes.baseline())
+
+
+@pytest.mark.parametrize("stem", SIZE_FILES)
+def test_generated_sizes(tmp_path, stem):
+    print(f"writing and netlisting the schematic of cells/sizes/{stem}.toml")
+    size = sizes.read(ROOT / "cells" / "sizes" / f"{stem}.toml")
+    text = generated_netlist(size, tmp_path)
+    check_chain(text, size)
+    assert text.splitlines()[0].startswith("* generated by scripts/netlist.sh from ")
+
+
+def test_generated_files_say_so(tmp_path):
+    print("reading the first lines of a generated schematic and symbol")
+    for path in write_schematic(sizes.baseline(), tmp_path):
+        lines = path.read_text().splitlines()
+        assert lines[0].startswith("v {xschem version=")
+        assert lines[1] == ("* generated by python -m rickl.schematic from cells/sizes/rectifier.toml; "
+                            "edit the parameter file, not this one")
+
+
+def test_chain_check_catches_a_missing_pump(tmp_path):
+    print("dropping one pump array from a generated netlist; the chain check must fail")
+    size = sizes.baseline()
+    text = generated_netlist(size, tmp_path)
+    broken = re.sub(r"^xp3 .*\n", "", text, flags=re.MULTILINE)
+    assert broken != text
+    with pytest.raises(AssertionError):
+        check_chain(broken, size)
+
+
+def test_chain_check_catches_a_wrong_finger_count(tmp_path):
+    print("giving one diode three fingers at equal total width; the chain check must fail")
+    size = sizes.baseline()
+    text = generated_netlist(size, tmp_path)
+    broken = text.replace("xd8 n7 n8 vss native_diode W=6 L=0.9 nf=2", "xd8 n7 n8 vss native_diode W=6 L=0.9 nf=3")
+    assert broken != text
+    with pytest.raises(AssertionError):
+        check_chain(broken, size)

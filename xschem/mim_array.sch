@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {four 11 um x 11 um MiM units in parallel, top plate on the RF side} -120 -120 0 0 0.3 0.3 {}
+T {MF MiM units of W x L in parallel, top plate on the RF side} -120 -120 0 0 0.3 0.3 {}
 N 0 -80 0 -30 {lab=top}
 N 0 30 0 80 {lab=bot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=W L=L MF=MF spiceprefix=X}
 C {devices/iopin.sym} 0 -80 3 0 {name=p1 lab=top}
 C {devices/iopin.sym} 0 80 1 0 {name=p2 lab=bot}

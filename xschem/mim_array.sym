@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname W=@W L=@L MF=@MF"
+template="name=x1 W=11 L=11 MF=4"
 }
 V {}
 S {}

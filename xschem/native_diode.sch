@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {native NMOS, gate tied to drain} -80 -120 0 0 0.3 0.3 {}
+T {native NMOS, gate tied to drain; W is the total width of nf fingers} -80 -120 0 0 0.3 0.3 {}
 N 20 -60 20 -30 {lab=a}
 N -40 0 -20 0 {lab=a}
 N -40 -60 -40 0 {lab=a}
@@ -14,9 +14,9 @@ N 20 0 60 0 {lab=b}
 N 20 30 20 80 {lab=k}
 N 20 80 60 80 {lab=k}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1
-L=0.9
-W=6
-nf=2
+L=L
+W=W
+nf=nf
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname W=@W L=@L nf=@nf"
+template="name=x1 W=6 L=0.9 nf=2"
 }
 V {}
 S {}

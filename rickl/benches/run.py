@@ -7,6 +7,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from rickl import sizes
 from rickl.benches import ngspice, raw
 from rickl.layout.mim_array import capacitance
 from rickl.params import Rectifier
@@ -36,6 +37,8 @@ class Conditions:
     load: float = 1e6
     nodes: list = field(default_factory=list)
     series: float = 0.0
+    storage: float = 0.0
+    table: Path = START_TABLE
 
     @property
     def feed(self):
@@ -67,8 +70,26 @@ def probe(node):
     return f"v({node})" if node in DECK_NODES else f"v(xdut.{node})"
 
 
-def conditions(environ=os.environ, params=Rectifier(), freq=None):
-    """Read the run's conditions from signoff's environment; freq is the default carrier."""
+def size_argument(parser):
+    """The --size option of every rectifier bench."""
+    parser.add_argument("--size", default=str(sizes.BASELINE),
+                        help="parameter file of the rectifier under test (default: the baseline)")
+
+
+def read_size(path):
+    try:
+        return sizes.read(path)
+    except sizes.SizeError as error:
+        raise BenchError(str(error)) from None
+
+
+def conditions(environ=os.environ, size=None, freq=None):
+    """Read the run's conditions from signoff's environment; freq is the default carrier.
+
+    The parameter file gives the chain's nodes, the storage capacitance, the default load and the start table.
+    """
+    size = size or read_size(sizes.BASELINE)
+    params = size.params
     try:
         folder = Path(environ["SIGNOFF_DIR"])
         header = Path(environ["SIGNOFF_HEADER"])
@@ -81,7 +102,7 @@ def conditions(environ=os.environ, params=Rectifier(), freq=None):
         raise BenchError(f"SIGNOFF_FREQ is not a number: {environ.get('SIGNOFF_FREQ')!r}") from None
     try:
         amplitude = float(environ.get("SIGNOFF_AMPLITUDE", 0.35))
-        load = float(environ.get("SIGNOFF_LOAD", 1e6))
+        load = float(environ.get("SIGNOFF_LOAD", size.load))
         series = float(environ.get("SIGNOFF_CSERIES", 0.0))
     except ValueError:
         raise BenchError("amplitude, load or cseries is not a number") from None
@@ -91,7 +112,8 @@ def conditions(environ=os.environ, params=Rectifier(), freq=None):
     if not (freq > 0 and amplitude > 0 and load > 0 and series >= 0):
         raise BenchError("frequency, amplitude and load must be positive, cseries not negative")
     nodes = chain_nodes(params) + list(FEED_NODES)
-    return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series)
+    return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series,
+                      storage_capacitance(params), sizes.start_table(size))
 
 
 def start_state(corner, freq, nodes, series=0.0, table=START_TABLE):

@@ -8,7 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from rickl.benches.run import FEED_NODES, ROOT, START_TABLE, chain_nodes
+from rickl import sizes
+from rickl.benches.run import FEED_NODES, ROOT, chain_nodes
 
 CONFIG = "signoff/rectifier.toml"
 LINE = re.compile(r"^settle (\S+)((?: \w+=\S+)*): (.*)$")
@@ -107,9 +108,9 @@ def parse(text, nodes):
     return rows
 
 
-def settle(corners, frequencies, series, jobs, out):
+def settle(corners, frequencies, series, jobs, out, config=CONFIG):
     """Run the settle bench once over these corners and frequencies; returns what signoff printed."""
-    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(corners),
+    command = ["signoff", "sim", config, "settle", "--corner", ",".join(corners),
                "--at", "freq=" + ",".join(f"{freq:g}" for freq in frequencies),
                "--at", f"cseries={series:g}", "-j", str(jobs), "--out", out]
     print("start_table: " + " ".join(command), flush=True)
@@ -134,14 +135,23 @@ def write(rows, nodes, path, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("-j", "--jobs", default="8")
-    parser.add_argument("--out", default=str(START_TABLE))
+    parser.add_argument("--config", default=CONFIG, help="configuration whose settle bench runs and whose rows count")
+    parser.add_argument("--size", default=str(sizes.BASELINE), help="parameter file of the settled rectifier")
+    parser.add_argument("--out", help="table to write (default: the start table of the parameter file)")
     args = parser.parse_args(argv)
-    nodes = chain_nodes()
     try:
-        wanted = steady_conditions()
+        size = sizes.read(args.size)
+    except sizes.SizeError as error:
+        print(f"start_table: ERROR {error}", file=sys.stderr)
+        return 1
+    out = args.out or str(sizes.start_table(size))
+    nodes = chain_nodes(size.params)
+    try:
+        wanted = steady_conditions(args.config)
         rows = []
         for index, (series, corners, frequencies) in enumerate(groups(wanted), 1):
-            text = settle(corners, frequencies, series, args.jobs, f"build/signoff/start_table/run{index}")
+            text = settle(corners, frequencies, series, args.jobs,
+                          f"build/signoff/start_table/{size.stem}/run{index}", args.config)
             rows += parse(text, nodes)
 
         # Check the set of rows against the conditions, one row each
@@ -151,8 +161,9 @@ def main(argv=None):
     except (TableError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"start_table: ERROR {error}", file=sys.stderr)
         return 1
-    write(rows, nodes, args.out, COMMAND)
-    print(f"start_table: wrote {len(rows)} rows to {args.out}")
+    command = COMMAND if args.config == CONFIG else f"{COMMAND} --config {args.config} --size {args.size}"
+    write(rows, nodes, out, command)
+    print(f"start_table: wrote {len(rows)} rows to {out}")
     return 0
 
 

@@ -1,11 +1,12 @@
 """Cold-start time of the rectifier."""
 
+import argparse
 import os
 import sys
 
 from rickl.benches import raw
-from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, simulate,
-                               start_state, write_bench)
+from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, read_size, simulate,
+                               size_argument, start_state, write_bench)
 from rickl.benches.steady import steady
 
 STEP = 100e-12
@@ -92,9 +93,12 @@ class ColdStart:
 
 
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rickl.benches.startup")
+    size_argument(parser)
+    args = parser.parse_args(argv)
     try:
-        run = conditions(freq=DEFAULT_FREQ)
-        settled = start_state(run.corner, run.freq, run.nodes)
+        run = conditions(size=read_size(args.size), freq=DEFAULT_FREQ)
+        settled = start_state(run.corner, run.freq, run.nodes, table=run.table)
 
         # Every .ic value is scaled; the cold start scales them by 0
         scale = float(os.environ.get("RICKL_COLD_SCALE", "0"))

@@ -6,8 +6,8 @@ import sys
 from dataclasses import dataclass
 
 from rickl.benches import raw
-from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, simulate,
-                               start_state, storage_capacitance, write_bench)
+from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, read_size, simulate,
+                               size_argument, start_state, write_bench)
 
 # At 25 ps the extracted chain's PCE read 0.79% low at ss_cold against half that step;
 # 10 ps holds it within 0.06% of 5 ps at ss_cold, tt and ff_hot
@@ -103,7 +103,7 @@ def settle(conditions_, state, cycles, label):
 
 def steady(conditions_, state, attempts=ATTEMPTS, report=print, step=WINDOW_STEP):
     """Run windows until one is accepted; returns the last window and the attempt count."""
-    storage = storage_capacitance()
+    storage = conditions_.storage
     period = conditions_.period
     start = LEAD_CYCLES * period
     stop = (LEAD_CYCLES + WINDOW_CYCLES) * period
@@ -128,9 +128,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.benches.steady")
     parser.add_argument("--settle", action="store_true",
                         help="coarse settling from 0 V at every node; prints the node voltages")
+    size_argument(parser)
     args = parser.parse_args(argv)
     try:
-        run = conditions()
+        run = conditions(size=read_size(args.size))
         scale = float(os.environ.get("RICKL_START_SCALE", "1"))
         if args.settle:
             state = {node: 0.0 for node in run.nodes}
@@ -139,7 +140,7 @@ def main(argv=None):
             for node, value in state.items():
                 print(f"{node} = {value:.6f}")
             return 0
-        settled = start_state(run.corner, run.freq, run.nodes, run.series)
+        settled = start_state(run.corner, run.freq, run.nodes, run.series, run.table)
         state = {node: value * scale for node, value in settled.items()}
         window, attempts = steady(run, state)
     except BenchError as error:

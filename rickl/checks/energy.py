@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 
 from rickl.benches import raw, steady
-from rickl.benches.run import (BENCHES, BenchError, conditions, simulate, start_state, storage_capacitance,
+from rickl.benches.run import (BENCHES, BenchError, conditions, read_size, simulate, size_argument, start_state,
                                write_bench)
 
 BALANCE_LIMIT = 2.0
@@ -298,12 +298,12 @@ def run_window(run, state, step, label, options=""):
     start, stop = window_bounds(run.period)
     write_bench(run, state, step, stop, 0.0, options=options)
     data = simulate(run, BENCHES / "steady.sp", label)
-    return steady.measure(data, start, stop, run.period, run.load, storage_capacitance()), data
+    return steady.measure(data, start, stop, run.period, run.load, run.storage), data
 
 
 def accepted_window(run, report=print):
     """The steady bench's accepted window at its own step, and the node voltages it started from."""
-    window, attempts = steady.steady(run, start_state(run.corner, run.freq, run.nodes), report=report,
+    window, attempts = steady.steady(run, start_state(run.corner, run.freq, run.nodes, table=run.table), report=report,
                                      step=steady.WINDOW_STEP)
     if not window.accepted:
         raise BenchError(f"no window settled within {attempts} attempts")
@@ -392,11 +392,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.checks.energy")
     parser.add_argument("--step-only", action="store_true",
                         help="compare the PCE at the bench's step and at half of it, on any netlist and corner")
+    size_argument(parser)
     args = parser.parse_args(argv)
     name = "step" if args.step_only else "energy"
     began = time.monotonic()
     try:
-        run = conditions()
+        run = conditions(size=read_size(args.size))
     except BenchError as error:
         print(f"{name}: ERROR {error}", file=sys.stderr)
         return 2

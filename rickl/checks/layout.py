@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from rickl import sizes
 from rickl.layout import rules
 from rickl.layout.rectifier import ARRAYS, array_names
 from rickl.params import MimArray, Rectifier
@@ -478,6 +479,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.checks.layout")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the top cell)")
+    parser.add_argument("--size", help="parameter file whose arrays rule 4 takes (default: Rectifier())")
     parser.add_argument("--array", action="append", metavar="CELL=UNIT_W,UNIT_L,ROWS,COLUMNS",
                         help="MiM array cell and its parameter set for rule 4, repeated for each "
                              "array (default: the arrays of Rectifier())")
@@ -488,6 +490,14 @@ def main(argv=None):
 
     try:
         arrays = None
+        if args.size is not None and args.array is not None:
+            raise CheckError("give either --size or --array")
+        if args.size is not None:
+            try:
+                size = sizes.read(args.size)
+            except sizes.SizeError as error:
+                raise CheckError(str(error)) from None
+            arrays = rectifier_arrays(size.name, size.params)
         if args.array is not None:
             arrays = {}
             for text in args.array:

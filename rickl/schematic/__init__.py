@@ -1,0 +1,1 @@
+"""Schematics written from parameter sets."""
