@@ -303,28 +303,131 @@ The zero-threshold multiplier ``rectifier`` is the odd-stage chain of the front-
      - supply
      - ground and substrate
 
-``Rectifier(stages, diode, pump, coupling, storage, ring)`` holds the block's parameter set. Its default is the baseline: 15 stages of ``NativeDiode(w=3, l=0.9, fingers=2)``, pump and coupling capacitors of ``MimArray(11, 11, 2, 2)`` (about 1 pF), storage of ``MimArray(20, 20, 5, 5)`` (about 20.3 pF) and ``GuardRing(spacing=1, width=1)``. An even stage count, fewer than three stages or a part of the wrong kind raises ``ValueError``. The schematic is xschem/rectifier.sch, built from the primitives' own symbols.
+``Rectifier(stages, diode, pump, coupling, storage, ring)`` holds the block's parameter set. Its default is the baseline: 15 stages of ``NativeDiode(w=3, l=0.9, fingers=2)``, pump and coupling capacitors of ``MimArray(11, 11, 2, 2)`` (about 1 pF), storage of ``MimArray(20, 20, 5, 5)`` (about 20.3 pF) and ``GuardRing(spacing=1, width=1)``. An even stage count, fewer than three stages or a part of the wrong kind raises ``ValueError``.
+
+Parameter files
+~~~~~~~~~~~~~~~
+
+Every view of the rectifier comes from one parameter file under cells/sizes/. cells/sizes/rectifier.toml is the baseline and equals ``Rectifier()``. A file gives ``block = "rectifier"``, the stage count, the design load in ohms (``load``, which the benches use when a row sets none) and the tables ``[diode]``, ``[pump]``, ``[coupling]``, ``[storage]`` and ``[ring]`` with every field of ``NativeDiode``, ``MimArray`` and ``GuardRing``. An optional ``name`` sets the cell name, which defaults to ``rectifier``. A missing file, a key that the block does not take, a missing field, a value out of its range, an even stage count or a file that is not TOML is refused with a message that names the file and the field, for example ``cells/sizes/x.toml: stages: must be an odd whole number of at least 3 (2k + 1), got 14``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Writes
+   * - ``python -m rickl.schematic --size FILE --out DIR``
+     - DIR/NAME.sch and DIR/NAME.sym
+   * - ``python -m rickl.build --size FILE --out DIR``
+     - DIR/NAME.gds
+   * - ``make size SIZE=STEM``
+     - build/sizes/STEM/xschem, netlist, gds and lef, for cells/sizes/STEM.toml
+   * - ``make sizes``
+     - the views of every file in cells/sizes/ except the baseline (part of ``make``)
+
+The generated schematic places the primitives' own symbols at the file's sizes. ``native_diode.sym`` takes ``W`` (the total width of all fingers, as on the kit's transistor symbol), ``L`` and ``nf``, and ``mim_array.sym`` takes the unit sides ``W`` and ``L`` and the unit count ``MF``. Their subcircuits carry the reference cells' sizes as defaults. The first lines of every generated file name the generator and the parameter file. The baseline's schematic and symbol are committed as xschem/rectifier.sch and xschem/rectifier.sym and its netlist as cells/rectifier.spice, and the rebuilt check compares them with a fresh build. The other sizes are built under build/sizes/ and not committed.
+
+The generated schematic replaced the 15-stage schematic that was drawn by hand. Before the drawn one was retired, its netlist (cells/rectifier.spice at commit a90f891) and the generated one were compared with ``netgen -batch lvs`` and the kit's netgen setup on 23 December 2026. Both hold 30 devices and 17 nets and match uniquely. netgen had no kit models there, so it did not compare sizes, but both netlists pass signoff's LVS against the same layout.
+
+LVS merges parallel devices before it compares sizes, so it does not compare finger counts or unit counts at equal total size. In a review run a 3-finger layout passed LVS against the 2-finger netlist, because the total width was equal, and MiM units in parallel are merged the same way. The schematic and the layout now come from one parameter file, so they can differ only through a fault in one of the generators. The layout check's rule 4 holds every MiM array to the file's exact unit size and count, and tests/test_netlists.py holds every generated netlist to the file's W, L, nf and unit counts.
 
 Layout
 ~~~~~~
 
 ``rectifier(layout, Rectifier())`` builds the cell from ``native_diode``, ``mim_array`` and ``guard_ring`` alone. The diodes form one row, and a met1 strap in each gap joins the cathode bus of one diode to the anode bus of the next. The pump arrays sit below the row with their met4 feed towards it, and a via stack takes each odd node down to its feed. The coupling arrays sit above the row, mirrored so that their met3 bottom-plate spine lies over the node strap, which a via stack takes up to met3. Their met4 feeds join into the RF feed, which runs on met4 along the top of the coupling arrays and down a riser west of the first diode to its anode. The storage array is turned by 90 degrees east of the row, so that its feed faces the last strap, and ``out`` runs to it on met4. One guard ring wraps everything, and met3 straps with via stacks tie the bottom plates of the pump and storage arrays to it. The diodes are spaced so that every two of them carry one array on each side, with 2 um between arrays, over the 1.34 um that Magic keeps between capm and unrelated met3.
 
-The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. Only the 15-stage cell goes through the kit's DRC and LVS, in CI. The other stage counts have no schematic yet (row rickl:view:parameter_sets in signoff/pending), so they have not been signed off. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
+The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. All three go through the kit's DRC and LVS in CI: the 15-stage baseline in signoff/rectifier.toml, and the 21-stage and 5-stage files (cells/sizes/rectifier_s21.toml and rectifier_s5.toml) in signoff/rectifier_sizes.toml. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
 
-The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds four rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that ``Rectifier()`` gives it, to the database unit, which catches a unit that LVS's size tolerance lets through. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
+The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds four rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that the parameter file gives it (``--size``, ``Rectifier()`` without it), to the database unit, which catches a unit that LVS's size tolerance lets through. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
 DC path through ``rf``
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The anode of the first diode is ``rf`` itself, and every other connection to ``rf`` is a capacitor, so the whole load current enters through ``rf``. The benches drive ``rf`` from an ideal source, which provides that path. If your matching network puts a capacitor in series with ``rf``, add a DC return from ``vss`` to ``rf``, for example a native diode of the chain's size with its anode on ``vss``. Without it, ``rf`` settles about 0.66 V below ground and the output loses 118 mV at ss and -40 C (doc/studies/second_review.rst). The return is not placed inside the cell, because with an ideal source at ``rf`` it conducts on every negative half cycle: in a scratch run at tt (ideal capacitors, 2 pF storage) it cut the efficiency from 20.8% to 11.4%, while behind a 10 pF series capacitor it raised it to 22.0%.
 
+Using the rectifier in your own design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rectifier is placed in your schematic as xschem/rectifier.sym, with the ports in the table above, and xschem netlists it with the native diodes and MiM arrays below it. Install the package from a checkout of the project, as README.md describes::
+
+   python3 -m pip install -e ".[test]"
+
+Keep working in that checkout, because the Makefile, the benches and the schematics are read from it and not from the installed package.
+
+xschem finds the project's symbols through ``XSCHEM_LIBRARY_PATH``. Append the project's xschem/ folder to it in your own xschemrc after the kit's xschemrc has been sourced, as xschem/xschemrc does::
+
+   source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+   append XSCHEM_LIBRARY_PATH :/path/to/rickl/xschem
+
+The kit's xschemrc sets the path afresh, so an entry made before it is sourced is lost.
+
+Note that xschem exits 0 when it cannot find a symbol. It leaves the instance out and only writes a comment with ``IS MISSING`` into the netlist, so search every netlist for that marker before you simulate it. scripts/netlist.sh refuses such a netlist and removes it, and it does the same when xschem itself fails, for example on an undriven node.
+
+The models come from the kit's combined library, the one that the project's own decks include, with the corner as the section::
+
+   .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+The project runs ngspice with ``set ngbehavior=hsa``, the setting of the kit's libs.tech/ngspice/spinit, and ``set num_threads=1`` in a .spiceinit file in the run folder. Use the same two lines for your own runs.
+
+The example testbench xschem/rectifier_tb.sch is meant to be copied. It feeds the baseline rectifier as the row vout_900_series does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Symbol
+     - Connection
+     - Value
+   * - ``vsrc``
+     - devices/vsource.sym
+     - ``src`` to ground
+     - ``SIN(0 0.35 900e6)``, ideal
+   * - ``cseries``
+     - devices/capa.sym
+     - ``src`` to ``rf``
+     - 10 pF, ideal
+   * - ``xreturn``
+     - native_diode.sym
+     - ``a`` and ``b`` on ground (``vss``), ``k`` on ``rf``
+     - ``W=6 L=0.9 nf=2``, the chain's diode
+   * - ``xdut``
+     - rectifier.sym
+     - ``rf``, ``out``, ``vss`` on ground
+     - baseline
+   * - ``rload``
+     - devices/res.sym
+     - ``out`` to ground
+     - 1 MOhm
+
+The chain starts from the extracted layout's settled state in benches/steady_start.csv (row tt, 9e+08, 1e-11), set with ``.ic``. The transient runs for 30 us (27,000 carrier cycles) at a 25 ps step limit with Gear integration, at 27 C. The deck then prints ``vout``, the mean output over the last 450 cycles, and ``drift_pct``, the change of that mean against the 450 cycles before. Netlist it with the option ``--testbench``, which keeps the top level as a deck in place of a subcircuit and still refuses missing symbols, and run it in a folder of its own::
+
+   bash scripts/netlist.sh --testbench rectifier_tb build/netlist
+   mkdir -p build/rectifier_tb && cd build/rectifier_tb
+   cp ../netlist/rectifier_tb.spice .
+   printf 'set num_threads=1\nset ngbehavior=hsa\n' > .spiceinit
+   ngspice -b rectifier_tb.spice
+
+.. list-table:: Example testbench at tt, 27 C, from the commands above, ngspice-45, 23 December 2026, working tree on commit 3c222b9
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``vout``
+     - 1.5693 V
+   * - ``drift_pct``
+     - 0.00096%
+   * - Run time, one core of a shared 8-core machine
+     - 102 s
+
+The steady bench gave 1.5688 V for the same feed on the schematic on the same day (``signoff sim signoff/rectifier.toml steady --schematic --corner tt --at freq=900e6 --at cseries=10e-12 -j 1``), and a 40 us run of the testbench gave 1.5695 V. A 10 ps step limit read the same mean as 25 ps within 0.01 mV in an 18 us run. tests/test_testbench.py netlists the testbench and checks the connections of ``xdut`` and ``xreturn``, without running the transient.
+
+Views of another size are written from its parameter file. ``make size SIZE=rectifier_s21`` writes the schematic, symbol, netlist, GDS and LEF of cells/sizes/rectifier_s21.toml into build/sizes/rectifier_s21/xschem, netlist, gds and lef. ``python -m rickl.schematic --size FILE --out DIR`` writes only the schematic and symbol of any parameter file. The cell takes the file's ``name``, or ``rectifier`` when the file gives none, as rectifier_s21.toml does. xschem then uses whichever rectifier.sym comes first in ``XSCHEM_LIBRARY_PATH``, so give a copy of such a file a ``name`` of its own before two sizes meet in one design. The ``.ic`` lines of the example hold the baseline's 15-stage state, so remove them for another size and lengthen the run until ``drift_pct`` is small.
+
 Benches
 ~~~~~~~
 
 The benches are commands that signoff runs for each corner: ``python3 -m rickl.benches.steady`` and ``python3 -m rickl.benches.startup``. Each writes the run's parameters, initial conditions and analysis to bench.spice in its run folder and runs benches/steady.sp or benches/startup.sp, plain ngspice decks with Gear integration on one thread.
 
-The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, and a new window runs, six times at most. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
+The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). The 21-stage size reads benches/steady_start_rectifier_s21.csv, written by ``python -m rickl.benches.start_table -j 4 --config signoff/rectifier_sizes.toml --size cells/sizes/rectifier_s21.toml`` in 36.8 minutes on 23 December 2026. Every bench takes the parameter file with ``--size`` and reads the chain's nodes, the storage capacitance, the default load and its start table from it. A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, the chain is scaled so that its output sits at the secant's target again, and a new window runs, six times at most. The coarse relaxation drifts back towards its own fixed point, which lies slightly below the 10 ps one, and before the rescaling was added the 21-stage chain stalled at one level for four windows at ss_cold and ff_hot, 960 MHz. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
 
 The startup bench starts cold, with every initial value of the settled table scaled by 0, and runs at a 100 ps step limit in 5 us pieces. It first runs until the output reaches 0.9 V, the lowest target that the row allows, or until 50.5 us, just past the row's limit. Only when 0.9 V is reached does it make the warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, which gives the final value. The cold start then goes on until the output first reaches 90% of the larger of that final value and 1.0 V, again no later than 50.5 us. The bench prints ``vstart``, which must be 0 V or the bench fails, ``vfinal`` where the warm run was made, ``t90`` (us) and ``t90_reached``. Where the output never reaches its target, ``t90`` is the 50.5 us stop time and ``t90_reached`` is 0, so the row fails. A pump too weak to give 0.9 V therefore costs one cold run of 50.5 us and no warm run, which keeps the pump-cut fault within the CI budget (design review, finding 11).
 
@@ -369,6 +472,49 @@ The startup bench starts cold, with every initial value of the settled table sca
      -
      -
 
+A second size
+~~~~~~~~~~~~~
+
+The baseline's output at ss_cold is only 11% above the 1.0 V row, which leaves little for a regulator's headroom or a weaker field. cells/sizes/rectifier_s21.toml keeps every device and capacitor of the baseline and adds six stages. It gives 8% more output at ss_cold and 9% more at tt, costs 24% more area and starts 16% slower at ss_hot, and its efficiency at ff_hot is one point higher. signoff/rectifier_sizes.toml signs it off against the same locked rows and the project's series-fed row. Its cell keeps the name ``rectifier``, which the locked rows name, and it is built under build/sizes/rectifier_s21/.
+
+.. list-table:: Worst corner of each row on the extracted layouts, from ``signoff run signoff/rectifier.toml -j 3`` and ``signoff run signoff/rectifier_sizes.toml -j 5`` on the working tree after commit 3c222b9, 23 December 2026
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - 15 stages (baseline)
+     - 21 stages
+   * - vout_900
+     - at least 1.0 V
+     - 1.107 V at ss_cold
+     - 1.193 V at ss_cold
+   * - pce_900
+     - at least 10%
+     - 13.54% at ff_hot
+     - 14.57% at ff_hot
+   * - vout_band
+     - at least 0.9 V
+     - 1.106 V at ss_cold, 960 MHz
+     - 1.194 V at ss_cold, 860 MHz
+   * - startup_t90
+     - at most 50 us
+     - 9.60 us at ss_hot
+     - 11.18 us at ss_hot
+   * - vout_900_series (project row)
+     - at least 1.0 V
+     - 1.094 V at ss_cold
+     - 1.150 V at ss_cold
+   * - output at tt, 900 MHz
+     - none
+     - 1.513 V
+     - 1.655 V
+   * - area (stretch)
+     - none
+     - 35,429 um2
+     - 44,014 um2
+
+The same configuration runs drc, lvs, pex and lef on the 5-stage file, cells/sizes/rectifier_s5.toml (cell ``rectifier_s5``, 21,122 um2), so that the shortest chain of tests/test_rectifier_layout.py is signed off as a layout too. It is meant for a stronger field, and no row of the specification is run on it.
+
 The extracted netlist carries 1811 fF of wiring capacitance (figure rectifier.wiring_fF of ``signoff run signoff/rectifier.toml -j 8`` at commit 90576cb, 23 December 2026), most of it the met4 over met3 that Magic counts inside every MiM array (see the MiM array's characterisation). The real parasitics cost about 40 mV of output at ss_cold, the difference between the extracted and the schematic columns above.
 
 Faults
@@ -386,7 +532,7 @@ signoff/rectifier.toml plants these faults in a copy of the project on every run
      - capm spacing rule cut to 0.60 um in rickl/layout/rules.py
      - drc
    * - pump_cap_cut_vout
-     - pump capacitors cut to 2.7% (one 3.5 um unit) in the parameter set and the schematic
+     - pump capacitors cut to 2.7% (one 3.5 um unit) in cells/sizes/rectifier.toml, from which make writes the schematic and the layout
      - spec:vout_900
    * - pump_cap_cut_startup
      - the same patch
@@ -494,9 +640,9 @@ Reference cells
 Schematics and netlists
 -----------------------
 
-The schematics and symbols are in xschem/. ``make netlists`` netlists them with xschem into build/netlist, and ``make lef`` writes the LEF abstracts into build/lef. Neither touches the committed folders. ``make views`` copies the built netlists to cells/, which LVS reads, and the LEF abstracts to lef/, which the lef check reads. Run it after a change to a schematic or a layout and commit what it copies. The sign-off's rebuilt check fails when a committed view differs from the one just built, and .ci/run fails when ``make`` or ``make test`` leaves any committed file changed (scripts/committed_tree.sh).
+The schematics and symbols are in xschem/. The rectifier's are written from cells/sizes/rectifier.toml into build/xschem, and the others are drawn. ``make netlists`` netlists them with xschem into build/netlist, and ``make lef`` writes the LEF abstracts into build/lef. Neither touches the committed folders. ``make views`` copies the built netlists to cells/, which LVS reads, the rectifier's generated schematic and symbol to xschem/, and the LEF abstracts to lef/, which the lef check reads. Run it after a change to a schematic or a layout and commit what it copies. The sign-off's rebuilt check fails when a committed view differs from the one just built, and .ci/run fails when ``make`` or ``make test`` leaves any committed file changed (scripts/committed_tree.sh).
 
 Sign-off
 --------
 
-``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) and then ``signoff run`` on signoff/rectifier.toml and signoff/detector.toml. Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.
+``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) and then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml. Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.

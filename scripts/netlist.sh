@@ -3,8 +3,14 @@
 set -euo pipefail
 
 # Read the arguments
+# --testbench keeps the top level as a deck that ngspice runs, in place of a subcircuit.
+testbench=0
+if [ "${1:-}" = --testbench ]; then
+  testbench=1
+  shift
+fi
 if [ $# -lt 2 ] || [ $# -gt 3 ]; then
-  echo "usage: $0 CELL OUT_DIR [SCHEMATIC]" >&2
+  echo "usage: $0 [--testbench] CELL OUT_DIR [SCHEMATIC]" >&2
   exit 2
 fi
 cell=$1
@@ -32,34 +38,53 @@ mkdir -p "$HOME/.xschem"
 # Write the netlist
 # The simulation format keeps the kit's junction areas (ad, as, pd, ps), which the LVS format drops.
 # Keep undo in memory so that parallel runs do not share undo files on disk.
+# Remove a refused netlist, because make would otherwise take it as up to date on the next run.
 echo "netlist: $cell -> $netlist"
-xschem -n -s -q -x \
-  --rcfile "$xschem_dir/xschemrc" \
-  --tcl 'set lvs_netlist 0; set undo_type memory' \
-  -o "$out_dir" -N "$cell.spice" \
-  "$schematic"
+if ! xschem -n -s -q -x \
+    --rcfile "$xschem_dir/xschemrc" \
+    --tcl 'set lvs_netlist 0; set undo_type memory' \
+    -o "$out_dir" -N "$cell.spice" \
+    "$schematic"; then
+  echo "netlist: xschem failed on $schematic" >&2
+  rm -f "$netlist"
+  exit 1
+fi
 
 # Make the top level a subcircuit
 # Outside LVS mode xschem comments out the top .subckt and .ends and closes with .end, which would stop any deck that includes the file.
-if [ -f "$netlist" ]; then
+if [ $testbench = 0 ] && [ -f "$netlist" ]; then
   sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$/.ends/' -e '/^\.end$/d' "$netlist"
 fi
 
 # Check the result
-# xschem exits 0 even when a symbol is not found, so look for its marker too.
-if [ ! -f "$netlist" ] || ! grep -q "^\.subckt $cell " "$netlist"; then
+# A testbench must end in .end and hold devices of its own outside its subcircuits and its .control block.
+if [ $testbench = 1 ]; then
+  if [ ! -f "$netlist" ] || ! grep -q '^\.end$' "$netlist" || ! awk '
+      /^\.control/ { control = 1 } /^\.endc/ { control = 0; next } control { next }
+      /^\.subckt / { inside = 1 } /^\.ends/ { inside = 0; next } inside { next }
+      /^[A-Za-z]/ { devices++ } END { exit devices == 0 }' "$netlist"; then
+    echo "netlist: xschem wrote no testbench deck with devices for $cell" >&2
+    rm -f "$netlist"
+    exit 1
+  fi
+elif [ ! -f "$netlist" ] || ! grep -q "^\.subckt $cell " "$netlist"; then
   echo "netlist: xschem wrote no .subckt $cell" >&2
+  rm -f "$netlist"
   exit 1
 fi
+
+# Refuse missing symbols
+# xschem exits 0 even when a symbol is not found, so look for its marker too.
 if grep -q 'IS MISSING' "$netlist"; then
   echo "netlist: missing symbols in $cell" >&2
   grep 'IS MISSING' "$netlist" >&2
+  rm -f "$netlist"
   exit 1
 fi
 
 # Give the top subcircuit its symbol's default parameters
 # xschem writes an instance's parameters below the top, but none on the top .subckt line.
-if [ -f "$symbol" ]; then
+if [ $testbench = 0 ] && [ -f "$symbol" ]; then
   defaults=$(sed -n 's/^template="\(.*\)"$/\1/p' "$symbol" | sed 's/\(^\| \)name=[^ ]*//' | sed 's/^ *//')
   if [ -n "$defaults" ]; then
     sed -i "s/^\.subckt $cell \(.*\)$/.subckt $cell \1 $defaults/" "$netlist"

@@ -333,3 +333,31 @@ def test_conditions_follow_the_parameter_file(tmp_path):
     assert run.load == 1e6
     baseline = conditions(environ)
     assert len(baseline.nodes) == 15 + 2 and baseline.table.name == "steady_start.csv"
+
+
+@pytest.mark.parametrize("config, size", [
+    ("signoff/rectifier.toml", "cells/sizes/rectifier.toml"),
+    ("signoff/rectifier_sizes.toml", "cells/sizes/rectifier_s21.toml"),
+])
+def test_start_table_holds_every_steady_condition(config, size):
+    print(f"every steady condition of {config} has a row for {size}")
+    parameters = sizes.read(ROOT / size)
+    nodes = chain_nodes(parameters.params)
+    for corner, freq, series in sorted(start_table.steady_conditions(config)):
+        state = start_state(corner, freq, nodes, series, sizes.start_table(parameters))
+        assert len(state) == parameters.params.stages
+
+
+def test_pinned_scales_the_chain_to_the_target():
+    print("a relaxed chain at 1.0 V pinned to 1.1 V; rf and return keep their values")
+    state = {"n1": 0.5, "out": 1.0, "rf": 0.2, "return": 0.2}
+    assert steady.pinned(state, 1.1) == pytest.approx({"n1": 0.55, "out": 1.1, "rf": 0.2, "return": 0.2})
+    print("and pinned back down to 0.9 V")
+    assert steady.pinned(state, 0.9) == pytest.approx({"n1": 0.45, "out": 0.9, "rf": 0.2, "return": 0.2})
+
+
+@pytest.mark.parametrize("state", [{"n1": 0.5, "out": 0.0}, {"n1": 0.5}, {"n1": 0.5, "out": math.nan}])
+def test_pinned_refuses_a_dead_output(state):
+    print(f"pinning {state} must fail")
+    with pytest.raises(BenchError):
+        steady.pinned(state, 1.1)

@@ -281,3 +281,28 @@ def test_unmapped_array_cell_fails(tmp_path):
     assert "no placement of the array cell rectifier_storage (5 x 5 units)" in messages[0]
     assert "rectifier_bank at" in messages[1]
     assert "draws 25 capm shape(s) but is no known MiM array" in messages[1]
+
+
+def test_layout_check_takes_a_parameter_file(tmp_path):
+    print("the 21-stage file's layout passes rule 4 with --size; a bad file or --size with --array is refused")
+    from rickl import sizes
+    size = sizes.read("cells/sizes/rectifier_s21.toml")
+    layout = new_layout()
+    path = tmp_path / "rectifier_s21.gds"
+    rectifier(layout, size.params, name=size.name).write(str(path))
+    assert layout_check.main([str(path), "--size", "cells/sizes/rectifier_s21.toml"]) == 0
+    assert layout_check.main([str(path), "--size", "tests/cases/sizes/even_stages.toml"]) == 2
+    assert layout_check.main([str(path), "--size", "cells/sizes/rectifier_s21.toml",
+                              "--array", "rectifier_capacitor=11,11,2,2"]) == 2
+
+
+def test_layout_check_parameter_file_catches_a_cut_pump(tmp_path):
+    print("a layout with one 3.5 um pump unit fails rule 4 against the baseline file")
+    from rickl import sizes
+    params = sizes.baseline().params
+    cut = Rectifier(stages=params.stages, diode=params.diode, pump=MimArray(3.5, 3.5, 1, 1),
+                    coupling=params.coupling, storage=params.storage, ring=params.ring)
+    layout = new_layout()
+    path = tmp_path / "rectifier_cut.gds"
+    rectifier(layout, cut).write(str(path))
+    assert layout_check.main([str(path), "--size", "cells/sizes/rectifier.toml"]) != 0

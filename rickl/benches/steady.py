@@ -93,6 +93,14 @@ def next_state(state, window, history, load, storage):
     return {node: value if node in FEED_NODES else value * ratio for node, value in state.items()}
 
 
+def pinned(state, level):
+    """The chain scaled so that its output sits at level; the feed nodes keep their values."""
+    if not state.get("out", 0.0) > 0:
+        raise BenchError(f"relaxation left no positive output to scale: {state.get('out')!r}")
+    ratio = level / state["out"]
+    return {node: value if node in FEED_NODES else value * ratio for node, value in state.items()}
+
+
 def settle(conditions_, state, cycles, label):
     """Coarse run from a state; returns the state at its last whole cycle."""
     stop = cycles * conditions_.period
@@ -110,8 +118,12 @@ def steady(conditions_, state, attempts=ATTEMPTS, report=print, step=WINDOW_STEP
     history = []
     for attempt in range(1, attempts + 1):
         # Let the inner nodes follow a jump of the output before the next window
+        # The coarse relaxation drifts back towards its own, slightly lower fixed point, which stalled a
+        # 21-stage chain at one level for four windows, so the chain is scaled back to the target after it.
         if attempt > 1:
+            level = state["out"]
             state = settle(conditions_, state, RELAX_CYCLES, f"relax{attempt}")
+            state = pinned(state, level)
         write_bench(conditions_, state, step, stop, 0.0)
         data = simulate(conditions_, BENCHES / "steady.sp", f"window{attempt}")
         window = measure(data, start, stop, period, conditions_.load, storage)

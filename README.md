@@ -1,6 +1,6 @@
 # Rickl
 
-Rickl is a Python library of SKY130 layout primitives and the RF-harvesting blocks built from them. The first blocks are the zero-threshold NMOS voltage multiplier (`rectifier`) and the power-on and wake-up detector (`detector`) of a passive UHF tag. Every layout is drawn by the project's own klayout.db code, every schematic is drawn in xschem, and LVS compares the two.
+Rickl is a Python library of SKY130 layout primitives and the RF-harvesting blocks built from them. The first blocks are the zero-threshold NMOS voltage multiplier (`rectifier`) and the power-on and wake-up detector (`detector`) of a passive UHF tag. Every layout is drawn by the project's own klayout.db code and every schematic is an xschem schematic, and LVS compares the two. The rectifier's schematic, symbol and layout are all written from one parameter file under cells/sizes/.
 
 The library so far holds the native diode, the guard ring, the MiM capacitor array, the poly-resistor string and the PNP array, each with a reference cell, and the rectifier built from the first three:
 
@@ -11,7 +11,9 @@ The library so far holds the native diode, the guard ring, the MiM capacitor arr
 | `mim_array` | four 11 um x 11 um sky130_fd_pr__cap_mim_m3_1 units in parallel, about 1 pF | `top`, `bot` |
 | `poly_string` | 60 straight sky130_fd_pr__res_xhigh_po segments of 0.35 um x 58.75 um in series, one R1 of the detector's divider (about 26 MOhm), with a tap after 10 segments, inside the p-tap guard ring | `p`, `n`, `t10`, `vss` |
 | `pnp_array` | 3 x 3 sky130_fd_pr__pnp_05v5 units of 0.68 um inside the p-tap guard ring, the centre unit on `e1` and the eight around it on `e8` | `e1`, `e8`, `b`, `c` |
-| `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring | `rf`, `out`, `vss` |
+| `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring, from cells/sizes/rectifier.toml | `rf`, `out`, `vss` |
+
+cells/sizes/rectifier_s21.toml gives a 21-stage rectifier for a higher rail and cells/sizes/rectifier_s5.toml a 5-stage one. `make size SIZE=rectifier_s21` writes every view of such a file under build/sizes/rectifier_s21/.
 
 ## Commands
 
@@ -20,7 +22,7 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the xschem netlists in build/netlist, the layouts in build/gds and the LEF abstracts in build/lef. `make test` runs the unit tests, the project's own checks and then `signoff run` on every configuration in signoff/. The user guide's Sign-off section lists its steps. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic or a layout, run `make views`, which copies the built netlists into cells/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
+`make` checks that the tools are installed and builds every view: the rectifier's generated schematic in build/xschem, the xschem netlists in build/netlist, the layouts in build/gds, the LEF abstracts in build/lef and the views of the other rectifier sizes in build/sizes. `make test` runs the unit tests, the project's own checks and then `signoff run` on every configuration in signoff/. The user guide's Sign-off section lists its steps. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic, a parameter file or a layout, run `make views`, which copies the built netlists into cells/, the rectifier's schematic and symbol into xschem/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
 
 ## Tools
 
