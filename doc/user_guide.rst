@@ -601,9 +601,9 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
      - 23.3 s
      - 75 s
 
-The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need two to four windows. The pump-cut faults need four to five, because the table holds the unfaulted state.
+The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need three windows (29 of the 31 schematic runs of the CI run below, one needed four). The pump-cut faults need four to five, because the table holds the unfaulted state.
 
-The whole of ``.ci/run`` on a clean clone of commit 334b725 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 26 min 41 s on 23 December 2026, against the 60 minute limit. Other simulations shared the machine for part of that time. Within it, the unit tests took 4 min 22 s, the rectifier's spec check 273 s and its faults check 536 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
+The whole of ``.ci/run`` on a clean clone of commit 8dd722e with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 39 min 40 s on 23 December 2026, against the 60 minute limit, while other simulations shared the machine. Within it, the unit tests took 5 min 10 s, the rectifier's spec check 259 s and its faults check 603 s, and the spec check of signoff/rectifier_sizes.toml, which runs the 21-stage rows, 689 s. The same run at commit 334b725, before the second size, took 26 min 41 s, with the unit tests at 4 min 22 s, the rectifier's spec check at 273 s and its faults check at 536 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
 
 The reference cells of the detector's configuration add little. ``signoff run signoff/detector.toml -j 2``, pinned to two cores with ``taskset -c 0,1``, took 4.9 s on 23 December 2026 with the poly string and the PNP array (drc, lvs, pex, lef and rebuilt), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. The detector's own rows are not built yet, so that configuration's run time will grow with them.
 
