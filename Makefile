@@ -4,6 +4,7 @@ PYTHON ?= python3
 CELLS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array
 SCHEMATICS := $(CELLS)
 GENERATED := build/xschem/rectifier.sch build/xschem/rectifier.sym
+DETECTOR_VIEWS := $(foreach cell,detector detector_r2,build/xschem/$(cell).sch build/xschem/$(cell).sym)
 CONFIGS := signoff/rectifier.toml signoff/rectifier_sizes.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
@@ -25,7 +26,7 @@ check-tools:
 	@echo "tools found"
 
 # Schematic netlists under build/; cells/ keeps the committed copies that LVS reads
-netlists: $(SCHEMATICS:%=build/netlist/%.spice)
+netlists: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh $* build/netlist
@@ -41,6 +42,13 @@ $(GENERATED) &: cells/sizes/rectifier.toml $(SCHEMATIC_SOURCES)
 
 build/netlist/rectifier.spice: $(GENERATED) $(PRIMITIVES) xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh rectifier build/netlist build/xschem/rectifier.sch
+
+# The detector's schematic and symbol, and its divider string, are written from Detector()
+$(DETECTOR_VIEWS) &: $(SCHEMATIC_SOURCES)
+	$(PYTHON) -m rickl.schematic --detector --out build/xschem
+
+build/netlist/detector.spice: $(DETECTOR_VIEWS) xschem/poly_string.sch xschem/poly_string.sym xschem/pnp_array.sch xschem/pnp_array.sym xschem/xschemrc scripts/netlist.sh
+	bash scripts/netlist.sh detector build/netlist build/xschem/detector.sch
 
 # Layouts
 LAYOUT_SOURCES := $(filter-out rickl/lef.py,$(wildcard rickl/*.py rickl/layout/*.py))
@@ -76,8 +84,8 @@ build/sizes/%/views: cells/sizes/%.toml $(SCHEMATIC_SOURCES) $(LAYOUT_SOURCES) $
 
 # Copy built views into the committed folders, before a commit and in a fault's copy of the project
 cells: netlists
-	cp $(SCHEMATICS:%=build/netlist/%.spice) cells/
-	cp $(GENERATED) xschem/
+	cp $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice cells/
+	cp $(GENERATED) $(DETECTOR_VIEWS) xschem/
 
 views: cells lef
 	mkdir -p lef
@@ -135,6 +143,12 @@ test: netlists gds lef sizes
 	$(MAKE) schematic-rows
 	$(MAKE) dickson
 	$(MAKE) signoff
+	$(MAKE) detector-check
+
+# The detector's vrel at tt against its hand value and its iq against an operating point; needs make signoff first
+.PHONY: detector-check
+detector-check:
+	$(PYTHON) -m rickl.checks.detector build/signoff/detector/spec/values.csv
 
 clean:
 	rm -rf build spec

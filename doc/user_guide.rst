@@ -616,6 +616,129 @@ Checks beside the benches
 
 The energy balance (``make energy-balance``, and a test in tests/test_energy.py) runs one accepted steady window at tt and 900 MHz with every transistor terminal probed. The source power must match the load power, the storage term and the dissipation in every device within 2%, and the efficiency of the window must lie within 0.2% of the same window at half its step limit (10 ps against 5 ps, with reltol 1e-5 in the fine run). The bench ``step`` runs that comparison alone on the extracted netlist at any corner. doc/studies/energy_balance.rst gives the figures.
 
+Detector
+--------
+
+The power-on and wake-up detector ``detector`` holds ``valid`` low until the harvested rail has passed its release threshold. It compares two branches fed from the rail: branch 1 is R1 into one PNP unit (node ``p``), branch 2 is R1 and R2 into eight units (node ``nn`` between R1 and R2, ``e8`` below R2). Both branches carry the same current, Vt ln 8 / R2, where v(nn) equals v(p), and the rail there is Vrel = VBE1 + (R1/R2) Vt ln 8. R1 is the reference poly string of 60 segments and R2 a string of 11 equal segments, so R1/R2 = 5.45. The reference is the 3 x 3 PNP array, centre unit on ``p``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``vdd``
+     - supply
+     - harvested rail, the rectifier's ``out``
+   * - ``valid``
+     - out
+     - swings from 0 V to the rail; high once the rail has passed the release threshold
+   * - ``vss``
+     - supply
+     - ground and substrate
+
+Before release the detector is the rectifier's only load, and the rail then rises far above what 1.8 V devices take: 2.53 V at ff_hot into 10 MOhm, 2.80 V into 50 MOhm and about 3.05 V with no load but the storage (extracted rectifier, 350 mV, 900 MHz, coarse runs at a 100 ps step settled to under 0.01 mV/us on 23 December 2026 with scripts that are not committed; the figure with no load is extrapolated). The detector draws 205 to 557 nA at 1.2 V, a load of 6 MOhm or less, so its highest rail lies under 2.53 V, and the release bench ramps to 3.0 V for margin. At ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so no comparator of 5 V devices works at a 1.0 V rail. The detector therefore keeps only 5 V, 3.3 V native and passive devices on the rail and runs its comparators from a local supply ``vloc`` of 1.8 V low-threshold devices. A native follower (``MP``, 40 um) passes the rail to ``vloc`` and its gate is fed from the rail through a poly string and clamped by two thick-oxide diodes, so ``vloc`` follows the rail up to about 1.0 V and never exceeds 1.76 V (ss_cold). Only the output stage sits on the rail: a 5 V PMOS (``MO``) pulls ``valid`` up, and a long-channel native (``MD``, 0.42 um by 4 um) pulls it down whenever the logic says low, so ``valid`` stays low at rails where nothing else works.
+
+Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
+
+``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them. The layout follows with the MOS primitive.
+
+Release bench
+~~~~~~~~~~~~~
+
+``python3 -m rickl.benches.release --top V`` ramps the rail from 0 V to V at 1 V/ms, down to the corner's vdd, holds it there for 200 us and ramps it down to 0 V. It prints ``vrel`` (V, the rail where ``valid`` first rises through half the rail), ``hyst`` (mV, vrel less the rail where it falls through half the rail on the way down), ``iq`` (nA, the mean rail current over the last 100 us of the hold) and ``vmax_1v8``, ``vmax_3v3`` and ``vmax_5v0`` (V, the largest voltage between two terminals of any device of each rating class, 1.95, 3.6 and 5.5 V). With ``--fast`` it only rises, at the slope that benches/release_slopes.csv gives for the corner, and prints ``vrel``. The run fails on a high ``valid`` anywhere the rail lies between 0.1 and 0.8 V on the way up, on more than one crossing on one ramp and on a missing crossing. The step limit is 4 us at 1 V/ms. At tt the detector's vrel moved by 0.04 mV and its falling threshold by 0.9 mV against a 1 us limit, and one run takes about 12 s on one core.
+
+benches/release_slopes.csv holds, for each corner, the steepest slope of the extracted rectifier's cold start between 0.80 and 1.10 V, which always lies at 0.80 V: 0.088 V/us at ss_cold to 0.441 V/us at ff_hot into 1 MOhm, and 0.123 and 0.244 V/us at ss_cold and ff_cold into 20 MOhm, where that is steeper (``python -m rickl.benches.release_slopes -j 1``, 23 December 2026).
+
+Rows on the schematic
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet, and reports them as met or missed on the schematic under the open item detector:spec:*. The figures below are from ``signoff run signoff/detector.toml -j 6`` on 23 December 2026 (4 min 30 s), on the working tree of the commit that added this section, before the comparators' internal nets were renamed (the same circuit). Because the whole spec check stays open until the layout exists, a row missed on the schematic is printed but does not fail CI (row rickl:check:schematic_rows in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst
+     - Where
+   * - release
+     - 0.8 to 1.1 V
+     - 0.858 to 1.018 V
+     - tt_hot, ff_cold
+   * - release_mc (40 samples)
+     - 0.8 to 1.1 V
+     - 0.933 to 0.990 V
+     - tt
+   * - release_mc_hot (40 samples, stretch)
+     - 0.8 to 1.1 V
+     - 0.826 to 0.894 V
+     - tt_hot
+   * - release_mc_cold (40 samples, project row)
+     - 0.8 to 1.1 V
+     - 0.986 to 1.042 V
+     - tt_cold
+   * - release_fast (project row)
+     - 0.8 to 1.1 V
+     - missed: 2.01 to 2.15 V at the hot corners, and a high ``valid`` at a 0.1 V rail at the others
+     - every corner
+   * - hysteresis (stretch)
+     - at least 50 mV
+     - 50.9 mV
+     - ss_cold
+   * - quiescent (stretch)
+     - at most 100 nA
+     - missed: 205 to 557 nA
+     - ff_hot
+   * - vmax_1v8, vmax_3v3, vmax_5v0 (project rows)
+     - 1.95, 3.6, 5.5 V
+     - 1.758, 3.0, 3.0 V
+     - ss_cold, every corner
+
+.. list-table:: Release threshold at every corner on the schematic, same run
+   :header-rows: 1
+
+   * - Corner
+     - vrel
+     - hyst
+     - iq
+   * - tt
+     - 0.959 V
+     - 133 mV
+     - 260 nA
+   * - tt_cold
+     - 1.013 V
+     - 94 mV
+     - 217 nA
+   * - tt_hot
+     - 0.858 V
+     - 141 mV
+     - 337 nA
+   * - ss_cold
+     - 1.012 V
+     - 51 mV
+     - 235 nA
+   * - ss_hot
+     - 0.869 V
+     - 172 mV
+     - 255 nA
+   * - ff_cold
+     - 1.018 V
+     - 108 mV
+     - 205 nA
+   * - ff_hot
+     - 0.890 V
+     - 105 mV
+     - 557 nA
+
+The mismatch samples spread vrel with a sigma of 15.2 to 17.3 mV, about 2 mV at the comparator's input. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
+
+The quiescent row is traded for speed and for starvation margin. At tt, 214 of the 260 nA run through the local supply into the two comparators and their bias, and the two R1 draw 45 nA. The divider alone would meet the row.
+
+The fast release is not met. The comparators' first stages run on 10 to 30 nA into gates of 100 fF and more, which costs several microseconds, and the divider's own delay is 0.34 to 0.85 us by the design review's estimate. At the cold-start slopes of 0.12 to 0.44 V/us the release moves up by 1.1 to 1.3 V at the hot corners, where the margin of about 60 mV allowed about 0.15 us of total delay (design review, finding 12). At the other corners ``valid`` follows the rail for a moment at the very start of the ramp, while ``vloc`` and the logic lag the rail, and the bench fails it. Both stay open in signoff/pending.
+
+``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. In the run above the hand value was 0.9282 V and the bench read 0.9586 V, +3.3%, which is the offset that the wider driver adds. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 260.39 nA against 260.39 nA.
+
 Reference cells
 ---------------
 
@@ -640,9 +763,9 @@ Reference cells
 Schematics and netlists
 -----------------------
 
-The schematics and symbols are in xschem/. The rectifier's are written from cells/sizes/rectifier.toml into build/xschem, and the others are drawn. ``make netlists`` netlists them with xschem into build/netlist, and ``make lef`` writes the LEF abstracts into build/lef. Neither touches the committed folders. ``make views`` copies the built netlists to cells/, which LVS reads, the rectifier's generated schematic and symbol to xschem/, and the LEF abstracts to lef/, which the lef check reads. Run it after a change to a schematic or a layout and commit what it copies. The sign-off's rebuilt check fails when a committed view differs from the one just built, and .ci/run fails when ``make`` or ``make test`` leaves any committed file changed (scripts/committed_tree.sh).
+The schematics and symbols are in xschem/. The rectifier's are written from cells/sizes/rectifier.toml and the detector's from ``Detector()`` into build/xschem, and the others are drawn. ``make netlists`` netlists them with xschem into build/netlist, and ``make lef`` writes the LEF abstracts into build/lef. Neither touches the committed folders. ``make views`` copies the built netlists to cells/, which LVS reads, the rectifier's generated schematic and symbol to xschem/, and the LEF abstracts to lef/, which the lef check reads. Run it after a change to a schematic or a layout and commit what it copies. The sign-off's rebuilt check fails when a committed view differs from the one just built, and .ci/run fails when ``make`` or ``make test`` leaves any committed file changed (scripts/committed_tree.sh).
 
 Sign-off
 --------
 
-``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) and then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml. Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.
+``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml, and last the detector's hand and operating-point check (``make detector-check``). Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.

@@ -217,3 +217,85 @@ class Rectifier:
     def coupled_nodes(self):
         """Even nodes, each with a coupling capacitor to rf."""
         return [f"n{index}" for index in range(2, self.stages, 2)]
+
+
+MOS_MODELS = {
+    "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_03v3_nvt": "n", "nfet_05v0_nvt": "n",
+    "nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p",
+}
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One kit transistor: model without the sky130_fd_pr__ prefix, w and l in um."""
+
+    model: str
+    w: float
+    l: float
+
+    def __post_init__(self):
+        if self.model not in MOS_MODELS:
+            raise ValueError(f"Mos.model {self.model!r} is not one of {', '.join(MOS_MODELS)}")
+        _length("Mos", "w", self.w, 0.42)
+        _length("Mos", "l", self.l, 0.15)
+
+    @property
+    def kind(self):
+        return MOS_MODELS[self.model]
+
+
+def _lvt(w, l):
+    return Mos("nfet_01v8_lvt", w, l)
+
+
+def _plvt(w, l):
+    return Mos("pfet_01v8_lvt", w, l)
+
+
+@dataclass(frozen=True)
+class Detector:
+    """Power-on and wake-up detector: PNP reference with a poly divider, two comparators on a clamped
+    local supply, and an output stage on the rail.
+
+    r1 is each branch's upper resistor; the hysteresis switch shorts the r1 segments between
+    its first end and the tap. r2 is the lower resistor of branch 2, and bias and gate are the
+    strings that set the comparator bias and feed the clamp.
+    """
+
+    r1: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
+    r2: PolyString = PolyString(width=0.35, length=58.75, segments=11)
+    bias: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
+    gate: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
+    reference: PnpArray = PnpArray()
+    enable_ratio: int = 3
+    pair: Mos = _lvt(8.0, 4.0)
+    load: Mos = _plvt(16.0, 4.0)
+    unit: Mos = _lvt(1.0, 4.0)
+    logic_n: Mos = _lvt(1.0, 0.5)
+    logic_p: Mos = _plvt(1.0, 0.5)
+    switch: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
+    pass_device: Mos = Mos("nfet_03v3_nvt", 40.0, 0.9)
+    clamp: Mos = Mos("nfet_g5v0d10v5", 4.0, 2.0)
+    output: Mos = Mos("pfet_g5v0d10v5", 10.0, 0.5)
+    pull_down: Mos = Mos("nfet_05v0_nvt", 0.42, 4.0)
+
+    def __post_init__(self):
+        for field in ("r1", "r2", "bias", "gate"):
+            _part("Detector", field, getattr(self, field), PolyString)
+        _part("Detector", "reference", self.reference, PnpArray)
+        _count("Detector", "enable_ratio", self.enable_ratio, 2)
+        if len(self.r1.taps) != 1:
+            raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")
+        for field in ("pair", "load", "unit", "logic_n", "logic_p", "switch", "pass_device", "clamp",
+                      "output", "pull_down"):
+            _part("Detector", field, getattr(self, field), Mos)
+        for field, kind in (("pair", "n"), ("load", "p"), ("unit", "n"), ("logic_n", "n"), ("logic_p", "p"),
+                            ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
+                            ("pull_down", "n")):
+            if getattr(self, field).kind != kind:
+                raise ValueError(f"Detector.{field} must be an {kind}-channel device")
+
+    @property
+    def ratio(self):
+        """R1/R2 of the branches while the switch is open."""
+        return self.r1.segments / self.r2.segments

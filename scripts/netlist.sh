@@ -40,6 +40,7 @@ mkdir -p "$HOME/.xschem"
 # Keep undo in memory so that parallel runs do not share undo files on disk.
 # Remove a refused netlist, because make would otherwise take it as up to date on the next run.
 echo "netlist: $cell -> $netlist"
+export RICKL_SCHEMATIC_DIR=$(dirname "$schematic")
 if ! xschem -n -s -q -x \
     --rcfile "$xschem_dir/xschemrc" \
     --tcl 'set lvs_netlist 0; set undo_type memory' \

@@ -263,3 +263,29 @@ def test_chain_check_catches_a_wrong_finger_count(tmp_path):
     assert broken != text
     with pytest.raises(AssertionError):
         check_chain(broken, size)
+
+
+def test_detector_netlist(tmp_path):
+    print("writing and netlisting the detector from Detector(); every device, its model and the divider")
+    from rickl.schematic.__main__ import write_detector
+    write_detector(tmp_path)
+    result = run_netlist("detector", tmp_path, tmp_path / "detector.sch")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "detector.spice").read_text()
+    assert subckt_ports(text, "detector") == ["vdd", "valid", "vss"]
+    body = subckt_body(text, "detector")
+    models = {}
+    for words in body:
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), words[-1])
+        models[model] = models.get(model, 0) + 1
+    print(f"  {models}")
+    assert models == {"sky130_fd_pr__nfet_03v3_nvt": 2, "sky130_fd_pr__nfet_g5v0d10v5": 2,
+                      "sky130_fd_pr__nfet_01v8_lvt": 18, "sky130_fd_pr__pfet_01v8_lvt": 11,
+                      "sky130_fd_pr__pfet_g5v0d10v5": 1, "sky130_fd_pr__nfet_05v0_nvt": 1,
+                      "poly_string": 4, "detector_r2": 1, "pnp_array": 1}
+    lines = {words[0]: words for words in body}
+    assert lines["XQ"][1:5] == ["p", "e8", "vss", "vss"]
+    assert lines["XR1A"][1:3] == ["p", "vdd"] and lines["XR1B"][1:4] == ["nn", "vdd", "th"]
+    assert lines["XR2"][1:3] == ["nn", "e8"]
+    assert lines["XMH"][1:4] == ["th", "o5", "nn"]
+    assert subckt_body(text, "detector_r2") is not None and len(subckt_body(text, "detector_r2")) == 11

@@ -128,3 +128,29 @@ def test_rectifier_baseline():
     assert (params.diode.w, params.diode.l, params.diode.fingers) == (3.0, 0.9, 2)
     assert params.pumped_nodes == ["n1", "n3", "n5", "n7", "n9", "n11", "n13"]
     assert params.coupled_nodes == ["n2", "n4", "n6", "n8", "n10", "n12", "n14"]
+
+
+def test_detector_defaults():
+    from rickl.params import Detector
+    print("the detector's divider: R1 of 60 segments over R2 of 11")
+    assert Detector().ratio == pytest.approx(60 / 11)
+
+
+@pytest.mark.parametrize("field, value, message", [
+    ("pair", ("pfet_01v8_lvt", 8.0, 4.0), "n-channel"),
+    ("output", ("nfet_g5v0d10v5", 10.0, 0.5), "p-channel"),
+    ("pair", ("nfet_nokit", 8.0, 4.0), "not one of"),
+    ("pair", ("nfet_01v8_lvt", 0.415, 4.0), "Mos.w"),
+    ("enable_ratio", 1, "enable_ratio"),
+])
+def test_detector_refuses(field, value, message):
+    from rickl.params import Detector, Mos
+    print(f"Detector {field}={value!r} must be refused")
+    with pytest.raises(ValueError, match=message):
+        Detector(**{field: Mos(*value) if isinstance(value, tuple) else value})
+
+
+def test_detector_needs_one_hysteresis_tap():
+    from rickl.params import Detector, PolyString
+    with pytest.raises(ValueError, match="exactly one tap"):
+        Detector(r1=PolyString(segments=60, taps=(10, 20)))

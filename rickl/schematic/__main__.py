@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from rickl import sizes
+from rickl.schematic import detector
 from rickl.schematic.rectifier import schematic, symbol
 
 
@@ -29,11 +30,28 @@ def write(size, folder):
     return written
 
 
+def write_detector(folder):
+    """The detector's views from Detector(), with its generated divider string."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in detector.views().items():
+        path = folder / name
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.schematic")
     parser.add_argument("--size", default=str(sizes.BASELINE), help="parameter file (default: the baseline)")
+    parser.add_argument("--detector", action="store_true", help="write the detector's views from Detector()")
     parser.add_argument("--out", default="build/xschem", help="folder for the .sch and .sym")
     args = parser.parse_args(argv)
+    if args.detector:
+        for path in write_detector(args.out):
+            print(f"writing {path}")
+        return 0
     try:
         size = sizes.read(args.size)
     except sizes.SizeError as error:

@@ -12,6 +12,7 @@ The library so far holds the native diode, the guard ring, the MiM capacitor arr
 | `poly_string` | 60 straight sky130_fd_pr__res_xhigh_po segments of 0.35 um x 58.75 um in series, one R1 of the detector's divider (about 26 MOhm), with a tap after 10 segments, inside the p-tap guard ring | `p`, `n`, `t10`, `vss` |
 | `pnp_array` | 3 x 3 sky130_fd_pr__pnp_05v5 units of 0.68 um inside the p-tap guard ring, the centre unit on `e1` and the eight around it on `e8` | `e1`, `e8`, `b`, `c` |
 | `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring, from cells/sizes/rectifier.toml | `rf`, `out`, `vss` |
+| `detector` | the power-on and wake-up detector, schematic only so far: PNP reference and poly divider on the rail, two comparators of 1.8 V devices on a clamped local supply, output stage on the rail, written from `Detector()` | `vdd`, `valid`, `vss` |
 
 cells/sizes/rectifier_s21.toml gives a 21-stage rectifier for a higher rail and cells/sizes/rectifier_s5.toml a 5-stage one. `make size SIZE=rectifier_s21` writes every view of such a file under build/sizes/rectifier_s21/.
 
