@@ -128,7 +128,7 @@ The plan was read again after the rectifier landed. The findings on the rectifie
      - Near a 0.1 V rail the cold start rises at 0.96 V/us at ff_cold, and the detector did not release by 1.5 V. At the slopes where the rail crosses 1.0 V it released at 1.038 V and 1.079 V with an ideal comparator.
      - high
      - The fast ramp uses the slope of the extracted cold start where it crosses the threshold, at each corner, and divider and comparator delay are budgeted against the margin.
-     - Open and missed. benches/release_slopes.csv holds the cold-start slopes (0.12 to 0.44 V/us at 0.80 V). The detector releases at 2.01 to 2.15 V at the hot corners, because its comparators take several microseconds, and fails at a 0.1 V rail at the others. Rows detector:spec:* and rickl:cell:detector.
+     - Open and missed. benches/release_slopes.csv holds the cold-start slopes (0.12 to 0.44 V/us at 0.80 V). The detector releases at 2.01 to 2.15 V at the hot corners, because its comparators take several microseconds, and fails at a 0.1 V rail at the others. Rows ``detector:spec:*`` and rickl:cell:detector.
    * - 13
      - The offset gain is 8.0, not 7.4, and mismatch outside the comparator was not budgeted.
      - The PNP's resistance at the crossing is R2 / ln 8, so the rail's gain into v(n) - v(p) is 0.1245. PNP mismatch adds 3 to 5 mV of sigma.

@@ -643,6 +643,55 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
 
 ``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them. The layout follows with the MOS primitive.
 
+.. list-table:: Parameters of ``Detector()``
+   :header-rows: 1
+
+   * - Field
+     - Default
+     - Devices
+   * - ``r1``
+     - reference poly string, 60 segments of 0.35 um x 58.75 um, tap after 10
+     - R1 of both branches; ``MH`` shorts the segments up to the tap in branch 2
+   * - ``r2``
+     - 11 segments of the same resistor
+     - R2 of branch 2
+   * - ``bias``, ``gate``
+     - reference poly string
+     - bias resistor of ``MB``, gate feed of the clamp
+   * - ``reference``
+     - ``PnpArray()``, 3 x 3 units of 0.68 um
+     - the PNPs of both branches
+   * - ``enable_ratio``
+     - 3
+     - ``e8`` devices against one ``p`` device in the conduction comparator
+   * - ``pair``
+     - nfet_01v8_lvt, 8 um x 4 um
+     - main pair; the conduction comparator uses half the width
+   * - ``load``
+     - pfet_01v8_lvt, 16 um x 4 um
+     - mirror loads and their copy; the drivers are 1.5 times as wide
+   * - ``unit``
+     - nfet_01v8_lvt, 1 um x 4 um
+     - bias diode, two per tail, sinks and their diodes
+   * - ``logic_n``, ``logic_p``
+     - 1.8 V low-threshold, 1 um x 0.5 um
+     - NOR gate and inverter
+   * - ``switch``
+     - nfet_03v3_nvt, 1 um x 0.9 um
+     - hysteresis switch ``MH``
+   * - ``pass_device``
+     - nfet_03v3_nvt, 40 um x 0.9 um
+     - local-supply follower ``MP``
+   * - ``clamp``
+     - nfet_g5v0d10v5, 4 um x 2 um
+     - two diodes on the follower's gate
+   * - ``output``
+     - pfet_g5v0d10v5, 10 um x 0.5 um
+     - ``MO``, pulls ``valid`` to the rail
+   * - ``pull_down``
+     - nfet_05v0_nvt, 0.42 um x 4 um
+     - ``MD``, pulls ``valid`` low
+
 Release bench
 ~~~~~~~~~~~~~
 
@@ -653,7 +702,7 @@ benches/release_slopes.csv holds, for each corner, the steepest slope of the ext
 Rows on the schematic
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet, and reports them as met or missed on the schematic under the open item detector:spec:*. The figures below are from ``signoff run signoff/detector.toml -j 6`` on 23 December 2026 (4 min 30 s), on the working tree of the commit that added this section, before the comparators' internal nets were renamed (the same circuit). Because the whole spec check stays open until the layout exists, a row missed on the schematic is printed but does not fail CI (row rickl:check:schematic_rows in signoff/pending).
+``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet, and reports them as met or missed on the schematic under the open item ``detector:spec:*``. The figures below are from ``signoff run signoff/detector.toml -j 6`` on 23 December 2026 (4 min 30 s), on the working tree of the commit that added this section, before the comparators' internal nets were renamed (the same circuit). Because the whole spec check stays open until the layout exists, a row missed on the schematic is printed but does not fail CI (row rickl:check:schematic_rows in signoff/pending).
 
 .. list-table::
    :header-rows: 1
