@@ -429,7 +429,7 @@ The benches are commands that signoff runs for each corner: ``python3 -m rickl.b
 
 The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). The 21-stage size reads benches/steady_start_rectifier_s21.csv, written by ``python -m rickl.benches.start_table -j 4 --config signoff/rectifier_sizes.toml --size cells/sizes/rectifier_s21.toml`` in 36.8 minutes on 23 December 2026. Every bench takes the parameter file with ``--size`` and reads the chain's nodes, the storage capacitance, the default load and its start table from it. A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, the chain is scaled so that its output sits at the secant's target again, and a new window runs, six times at most. The coarse relaxation drifts back towards its own fixed point, which lies slightly below the 10 ps one, and before the rescaling was added the 21-stage chain stalled at one level for four windows at ss_cold and ff_hot, 960 MHz. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
 
-The startup bench starts cold, with every initial value of the settled table scaled by 0, and runs at a 100 ps step limit in 5 us pieces. It first runs until the output reaches 0.9 V, the lowest target that the row allows, or until 50.5 us, just past the row's limit. Only when 0.9 V is reached does it make the warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, which gives the final value. The cold start then goes on until the output first reaches 90% of the larger of that final value and 1.0 V, again no later than 50.5 us. The bench prints ``vstart``, which must be 0 V or the bench fails, ``vfinal`` where the warm run was made, ``t90`` (us) and ``t90_reached``. Where the output never reaches its target, ``t90`` is the 50.5 us stop time and ``t90_reached`` is 0, so the row fails. A pump too weak to give 0.9 V therefore costs one cold run of 50.5 us and no warm run, which keeps the pump-cut fault within the CI budget (design review, finding 11).
+The startup bench starts cold, with every initial value of the settled table scaled by 0, and runs at a 100 ps step limit in 5 us pieces. It first runs until the output reaches 0.9 V, the lowest target that the row allows, or until 50.5 us, just past the row's limit. Only when 0.9 V is reached does it make the warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, which gives the final value. The cold start then goes on until the output first reaches 90% of the larger of that final value and 1.0 V, again no later than 50.5 us. The bench prints ``vstart``, which must be 0 V or the bench fails, ``vfinal`` where the warm run was made, ``t90`` (us) and ``t90_reached``. Where the output never reaches its target, ``t90`` is the 50.5 us stop time and ``t90_reached`` is 0, so the row fails. A pump too weak to give 0.9 V therefore costs one cold run of 50.5 us and no warm run, which keeps the pump-cut fault within the CI budget (design review, finding 11). With ``--nearest-start`` the warm run starts from the table's corner of the same process and temperature, or tt at that temperature, for a corner that the table does not hold; only the crossing study uses it (doc/studies/crossings.rst).
 
 ``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row.
 
@@ -603,9 +603,9 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need three windows (29 of the 31 schematic runs of the CI run below, one needed four). The pump-cut faults need four to five, because the table holds the unfaulted state.
 
-The whole of ``.ci/run`` on a clean clone of commit 8dd722e with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 39 min 40 s on 23 December 2026, against the 60 minute limit, while other simulations shared the machine. Within it, the unit tests took 5 min 10 s, the rectifier's spec check 259 s and its faults check 603 s, and the spec check of signoff/rectifier_sizes.toml, which runs the 21-stage rows, 689 s. The same run at commit 334b725, before the second size, took 26 min 41 s, with the unit tests at 4 min 22 s, the rectifier's spec check at 273 s and its faults check at 536 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
+The whole of ``.ci/run`` on a clean clone of commit 159cb06 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 51 min 37 s on 23 December 2026, against the 60 minute limit, while other simulations ran on the machine's other cores. Within it, the unit tests took 4 min 58 s, the rectifier's spec check 258 s and its faults check 582 s, the spec check of signoff/rectifier_sizes.toml 656 s, and the spec check of signoff/detector.toml, which runs the detector's rows on its schematic (129 release runs and 7 fast ones, at ``-j 2``), 827 s. The same run at commit 8dd722e, before the detector's rows, took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
 
-The reference cells of the detector's configuration add little. ``signoff run signoff/detector.toml -j 2``, pinned to two cores with ``taskset -c 0,1``, took 4.9 s on 23 December 2026 with the poly string and the PNP array (drc, lvs, pex, lef and rebuilt), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. The detector's own rows are not built yet, so that configuration's run time will grow with them.
+The reference cells of the detector's configuration add little: ``signoff run signoff/detector.toml -j 2`` took 4.9 s with the poly string and the PNP array alone (drc, lvs, pex, lef and rebuilt, 23 December 2026, before the detector's rows), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. With the layout, the detector's rows will run once on the extracted netlist in ``signoff run`` and once on the schematic, which would add about 14 minutes at ``-j 2`` to a CI run that has about 8 minutes left. The release bench's 6.2 ms of slow ramp at a 4 us step limit is the place to save time then.
 
 The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
@@ -637,7 +637,7 @@ The power-on and wake-up detector ``detector`` holds ``valid`` low until the har
      - supply
      - ground and substrate
 
-Before release the detector is the rectifier's only load, and the rail then rises far above what 1.8 V devices take: 2.53 V at ff_hot into 10 MOhm, 2.80 V into 50 MOhm and about 3.05 V with no load but the storage (extracted rectifier, 350 mV, 900 MHz, coarse runs at a 100 ps step settled to under 0.01 mV/us on 23 December 2026 with scripts that are not committed; the figure with no load is extrapolated). The detector draws 205 to 557 nA at 1.2 V, a load of 6 MOhm or less, so its highest rail lies under 2.53 V, and the release bench ramps to 3.0 V for margin. At ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so no comparator of 5 V devices works at a 1.0 V rail. The detector therefore keeps only 5 V, 3.3 V native and passive devices on the rail and runs its comparators from a local supply ``vloc`` of 1.8 V low-threshold devices. A native follower (``MP``, 40 um) passes the rail to ``vloc`` and its gate is fed from the rail through a poly string and clamped by two thick-oxide diodes, so ``vloc`` follows the rail up to about 1.0 V and never exceeds 1.76 V (ss_cold). Only the output stage sits on the rail: a 5 V PMOS (``MO``) pulls ``valid`` up, and a long-channel native (``MD``, 0.42 um by 4 um) pulls it down whenever the logic says low, so ``valid`` stays low at rails where nothing else works.
+Before release the detector is the rectifier's only load, and the rail then rises far above what 1.8 V devices take: 2.53 V at ff_hot into 10 MOhm, 2.80 V into 50 MOhm and about 3.05 V with no load but the storage (extracted rectifier, 350 mV, 900 MHz, coarse runs at a 100 ps step settled to under 0.01 mV/us on 23 December 2026 with scripts that are not committed; the figure with no load is extrapolated). The detector draws 205 to 557 nA at 1.2 V, a load of 6 MOhm or less, so its highest rail lies under 2.53 V, and the release bench ramps to 3.0 V for margin. At ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so no comparator of 5 V devices works at a 1.0 V rail. The detector therefore keeps only 5 V, 3.3 V native and passive devices on the rail and runs its comparators from a local supply ``vloc`` of 1.8 V low-threshold devices. A native follower (``MP``, 40 um) passes the rail to ``vloc`` and its gate is fed from the rail through a poly string and clamped by two thick-oxide diodes, so ``vloc`` follows the rail up to about 1.0 V and never exceeds 1.76 V (ss_cold). Only the output stage sits on the rail: a 5 V PMOS (``MO``) pulls ``valid`` up, and a long-channel native (``MD``, 0.42 um by 4 um) pulls it down whenever the logic says low, so ``valid`` stays low at rails where nothing else works. A native gate capacitor (``MV``, 4 um by 2 um, gate on ``valid``) holds ``valid`` down against the rail's coupling through ``MO``'s drain junction at the start of a fast ramp, where ``MD`` conducts too little: without it ``valid`` read 0.056 to 0.092 V at a rail of 0.101 V, above half the rail, in the release_fast runs at tt, tt_cold, ss_cold and ff_cold (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026).
 
 Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
 
@@ -691,6 +691,9 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
    * - ``pull_down``
      - nfet_05v0_nvt, 0.42 um x 4 um
      - ``MD``, pulls ``valid`` low
+   * - ``hold``
+     - nfet_05v0_nvt, 4 um x 2 um
+     - ``MV``, gate capacitor from ``valid`` to ``vss``
 
 Release bench
 ~~~~~~~~~~~~~
@@ -702,7 +705,7 @@ benches/release_slopes.csv holds, for each corner, the steepest slope of the ext
 Rows on the schematic
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet, and reports them as met or missed on the schematic under the open item ``detector:spec:*``. The figures below are from ``signoff run signoff/detector.toml -j 6`` on 23 December 2026 (4 min 30 s), on the working tree of the commit that added this section, before the comparators' internal nets were renamed (the same circuit). Because the whole spec check stays open until the layout exists, a row missed on the schematic is printed but does not fail CI (row rickl:check:schematic_rows in signoff/pending).
+``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet. Each row's item (``release``, ``release_mc`` and so on) fails because the layout is missing and stands in signoff/pending with that reason. A row missed on the schematic fails a second item, ``ROW/schematic``, which is not pending, so CI fails on it: the rows on the schematic gate CI through the sign-off itself. Only release_fast, which is missed, has its ``release_fast/schematic`` row in signoff/pending, with its figure. Stretch rows are printed and gate nothing. The figures below are from ``signoff sim signoff/detector.toml release --schematic -j 5`` on 23 December 2026 (5 min 36 s, working tree of the commit that added the hold capacitor ``MV``) and, for release_fast, from ``signoff sim signoff/detector.toml release_fast --schematic`` on the same tree. The per-corner figures are those of the run before ``MV`` to the last digit; the samples differ, because the added device draws its own mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -717,19 +720,19 @@ Rows on the schematic
      - tt_hot, ff_cold
    * - release_mc (40 samples)
      - 0.8 to 1.1 V
-     - 0.933 to 0.990 V
+     - 0.931 to 1.000 V
      - tt
    * - release_mc_hot (40 samples, stretch)
      - 0.8 to 1.1 V
-     - 0.826 to 0.894 V
+     - 0.826 to 0.901 V
      - tt_hot
    * - release_mc_cold (40 samples, project row)
      - 0.8 to 1.1 V
-     - 0.986 to 1.042 V
+     - 0.984 to 1.049 V
      - tt_cold
    * - release_fast (project row)
      - 0.8 to 1.1 V
-     - missed: 2.01 to 2.15 V at the hot corners, and a high ``valid`` at a 0.1 V rail at the others
+     - missed: 1.869 to 2.683 V
      - every corner
    * - hysteresis (stretch)
      - at least 50 mV
@@ -780,13 +783,17 @@ Rows on the schematic
      - 105 mV
      - 557 nA
 
-The mismatch samples spread vrel with a sigma of 15.2 to 17.3 mV, about 2 mV at the comparator's input. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
+The mismatch samples spread vrel with a sigma of 15.0 to 17.6 mV, about 2 mV at the comparator's input. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
 
 The quiescent row is traded for speed and for starvation margin. At tt, 214 of the 260 nA run through the local supply into the two comparators and their bias, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met. The comparators' first stages run on 10 to 30 nA into gates of 100 fF and more, which costs several microseconds, and the divider's own delay is 0.34 to 0.85 us by the design review's estimate. At the cold-start slopes of 0.12 to 0.44 V/us the release moves up by 1.1 to 1.3 V at the hot corners, where the margin of about 60 mV allowed about 0.15 us of total delay (design review, finding 12). At the other corners ``valid`` follows the rail for a moment at the very start of the ramp, while ``vloc`` and the logic lag the rail, and the bench fails it. Both stay open in signoff/pending.
+The fast release is not met: 1.869 V at ss_cold to 2.683 V at ff_cold (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row stays open in signoff/pending with its figure.
 
 ``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. In the run above the hand value was 0.9282 V and the bench read 0.9586 V, +3.3%, which is the offset that the wider driver adds. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 260.39 nA against 260.39 nA.
+
+The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the views with ``make cells`` and must fail ``spec:release/schematic``: in ``signoff run signoff/detector.toml --only faults -j 4`` on 23 December 2026 the release read 1.109 to 1.168 V, above 1.1 V at every corner, and the fault was caught. Until the layout exists the row is judged on the schematic, so the entry names the schematic's item.
+
+doc/studies/crossings.rst runs the rectifier's startup bench (extracted) and the detector's release bench (schematic) at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there.
 
 Reference cells
 ---------------

@@ -278,6 +278,7 @@ class Detector:
     clamp: Mos = Mos("nfet_g5v0d10v5", 4.0, 2.0)
     output: Mos = Mos("pfet_g5v0d10v5", 10.0, 0.5)
     pull_down: Mos = Mos("nfet_05v0_nvt", 0.42, 4.0)
+    hold: Mos = Mos("nfet_05v0_nvt", 4.0, 2.0)
 
     def __post_init__(self):
         for field in ("r1", "r2", "bias", "gate"):
@@ -287,11 +288,11 @@ class Detector:
         if len(self.r1.taps) != 1:
             raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")
         for field in ("pair", "load", "unit", "logic_n", "logic_p", "switch", "pass_device", "clamp",
-                      "output", "pull_down"):
+                      "output", "pull_down", "hold"):
             _part("Detector", field, getattr(self, field), Mos)
         for field, kind in (("pair", "n"), ("load", "p"), ("unit", "n"), ("logic_n", "n"), ("logic_p", "p"),
                             ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
-                            ("pull_down", "n")):
+                            ("pull_down", "n"), ("hold", "n")):
             if getattr(self, field).kind != kind:
                 raise ValueError(f"Detector.{field} must be an {kind}-channel device")
 

@@ -7,7 +7,8 @@ import pytest
 
 from rickl.benches import raw, start_table, startup, steady
 from rickl import sizes
-from rickl.benches.run import BenchError, chain_nodes, conditions, start_state, storage_capacitance
+from rickl.benches.run import (BenchError, chain_nodes, conditions, nearest_table_corner, start_state,
+                               storage_capacitance)
 from rickl.params import Rectifier
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,6 +160,26 @@ def test_start_state_refuses_what_no_row_fits(tmp_path):
     print("a table without the cseries column must fail, not fall back to the straight rows")
     with pytest.raises(BenchError, match="cseries"):
         start_state("tt", 9e8, ["n1", "out"], 0.0, f"{CASES}/start_table/no_cseries.csv")
+
+
+@pytest.mark.parametrize("process, temp, corner", [
+    ("ss", "-40", "ss_cold"), ("ff", "125", "ff_hot"), ("ss", "125", "tt_hot"), ("ff", "27", "tt"), ("tt", "27.0", "tt"),
+])
+def test_nearest_table_corner_keeps_process_and_temperature(process, temp, corner):
+    print(f"{process} at {temp} C starts from {corner}: the same process and temperature, else tt")
+    assert nearest_table_corner(process, temp, f"{CASES}/start_table/corners.csv") == corner
+
+
+@pytest.mark.parametrize("process, temp, message", [
+    ("ff", "-40", "neither ff_cold nor tt_cold"), ("ss", "60", "no corners at"), ("ss", None, "no corners at"),
+    ("ss", "cold", "no corners at"),
+])
+def test_nearest_table_corner_refuses(process, temp, message, tmp_path):
+    print(f"{process} at {temp!r} C has no start corner")
+    with pytest.raises(BenchError, match=message):
+        nearest_table_corner(process, temp, f"{CASES}/start_table/corners.csv")
+    with pytest.raises(BenchError, match="no start table"):
+        nearest_table_corner("ss", "-40", tmp_path / "none.csv")
 
 
 @pytest.mark.parametrize("series, node", [(0.0, "out"), (1e-11, "rf")])

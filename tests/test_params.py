@@ -139,6 +139,7 @@ def test_detector_defaults():
 @pytest.mark.parametrize("field, value, message", [
     ("pair", ("pfet_01v8_lvt", 8.0, 4.0), "n-channel"),
     ("output", ("nfet_g5v0d10v5", 10.0, 0.5), "p-channel"),
+    ("hold", ("pfet_g5v0d10v5", 4.0, 2.0), "n-channel"),
     ("pair", ("nfet_nokit", 8.0, 4.0), "not one of"),
     ("pair", ("nfet_01v8_lvt", 0.415, 4.0), "Mos.w"),
     ("enable_ratio", 1, "enable_ratio"),

@@ -116,6 +116,29 @@ def conditions(environ=os.environ, size=None, freq=None):
                       storage_capacitance(params), sizes.start_table(size))
 
 
+TEMPERATURE_SUFFIXES = {-40.0: "_cold", 27.0: "", 125.0: "_hot"}
+
+
+def nearest_table_corner(process, temp, table=START_TABLE):
+    """The start table's corner of the same process and temperature, else tt at that temperature.
+
+    For corners that the table does not hold, such as the crossings of the specification's ranges,
+    whose passives differ from the locked corner of the same process and temperature.
+    """
+    if not Path(table).is_file():
+        raise BenchError(f"no start table {table}")
+    try:
+        suffix = TEMPERATURE_SUFFIXES[float(temp)]
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"the start table has no corners at {temp!r} C") from None
+    with open(table, newline="") as handle:
+        corners = {row.get("corner") for row in csv.DictReader(line for line in handle if not line.startswith("#"))}
+    for name in (f"{process}{suffix}", f"tt{suffix}"):
+        if name in corners:
+            return name
+    raise BenchError(f"start table {table} has neither {process}{suffix} nor tt{suffix}")
+
+
 def start_state(corner, freq, nodes, series=0.0, table=START_TABLE):
     """Settled node voltages at this corner and cseries, nearest frequency; an empty feed node starts at 0 V."""
     if not Path(table).is_file():

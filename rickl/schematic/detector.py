@@ -69,6 +69,8 @@ def devices(params=Detector()):
         # Output on the rail, and the native pull-down that holds valid low while o4 is high
         ("MO", p.output, "valid", "o4", "vdd", "vdd"),
         ("MD", p.pull_down, "valid", "o4", "vss", "vss"),
+        # Gate capacitor on valid against the coupling from the rail through MO's drain junction on a fast ramp
+        ("MV", p.hold, "vss", "valid", "vss", "vss"),
     ]
 
 
