@@ -603,9 +603,9 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need three windows (29 of the 31 schematic runs of the CI run below, one needed four). The pump-cut faults need four to five, because the table holds the unfaulted state.
 
-The whole of ``.ci/run`` on a clean clone of commit 159cb06 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 51 min 37 s on 23 December 2026, against the 60 minute limit, while other simulations ran on the machine's other cores. Within it, the unit tests took 4 min 58 s, the rectifier's spec check 258 s and its faults check 582 s, the spec check of signoff/rectifier_sizes.toml 656 s, and the spec check of signoff/detector.toml, which runs the detector's rows on its schematic (129 release runs and 7 fast ones, at ``-j 2``), 827 s. The same run at commit 8dd722e, before the detector's rows, took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
+The whole of ``.ci/run`` on a clean clone of commit 1bd9dc4 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 53 min 28 s on 23 December 2026, against the 60 minute limit. Within it, the unit tests took 5 min 1 s, the rectifier's spec check 248 s and its faults check 604 s, the spec check of signoff/rectifier_sizes.toml 662 s, the spec check of signoff/detector.toml, which runs the detector's rows on its schematic (129 release runs and 7 fast ones, at ``-j 2``), 853 s, and its faults check (divider_missized) 48 s. At commit 159cb06, before the fault and the hold capacitor, the same run took 51 min 37 s, with the detector's spec check at 827 s. The same run at commit 8dd722e, before the detector's rows, took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
 
-The reference cells of the detector's configuration add little: ``signoff run signoff/detector.toml -j 2`` took 4.9 s with the poly string and the PNP array alone (drc, lvs, pex, lef and rebuilt, 23 December 2026, before the detector's rows), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. With the layout, the detector's rows will run once on the extracted netlist in ``signoff run`` and once on the schematic, which would add about 14 minutes at ``-j 2`` to a CI run that has about 8 minutes left. The release bench's 6.2 ms of slow ramp at a 4 us step limit is the place to save time then.
+The reference cells of the detector's configuration add little: ``signoff run signoff/detector.toml -j 2`` took 4.9 s with the poly string and the PNP array alone (drc, lvs, pex, lef and rebuilt, 23 December 2026, before the detector's rows), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. With the layout, the detector's rows will run once on the extracted netlist in ``signoff run`` and once on the schematic, which would add about 14 minutes at ``-j 2`` to a CI run that has about 6 minutes left. The release bench's 6.2 ms of slow ramp at a 4 us step limit is the place to save time then.
 
 The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
@@ -705,7 +705,7 @@ benches/release_slopes.csv holds, for each corner, the steepest slope of the ext
 Rows on the schematic
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet. Each row's item (``release``, ``release_mc`` and so on) fails because the layout is missing and stands in signoff/pending with that reason. A row missed on the schematic fails a second item, ``ROW/schematic``, which is not pending, so CI fails on it: the rows on the schematic gate CI through the sign-off itself. Only release_fast, which is missed, has its ``release_fast/schematic`` row in signoff/pending, with its figure. Stretch rows are printed and gate nothing. The figures below are from ``signoff sim signoff/detector.toml release --schematic -j 5`` on 23 December 2026 (5 min 36 s, working tree of the commit that added the hold capacitor ``MV``) and, for release_fast, from ``signoff sim signoff/detector.toml release_fast --schematic`` on the same tree. The per-corner figures are those of the run before ``MV`` to the last digit; the samples differ, because the added device draws its own mismatch.
+``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet. Each row's item (``release``, ``release_mc`` and so on) fails because the layout is missing and stands in signoff/pending with that reason. A row missed on the schematic fails a second item, ``ROW/schematic``, which is not pending, so CI fails on it: the rows on the schematic gate CI through the sign-off itself. Only release_fast, which is missed, has its ``release_fast/schematic`` row in signoff/pending, with its figure. Stretch rows are printed and gate nothing. The figures below are from ``signoff sim signoff/detector.toml release --schematic -j 5`` on 23 December 2026 (5 min 36 s, working tree of the commit that added the hold capacitor ``MV``) and, for release_fast, from ``signoff sim signoff/detector.toml release_fast --schematic`` on the same tree. At the corners, vrel moved by at most 0.055 mV and hyst by at most 0.95 mV against the run before ``MV`` (the CI run of commit 159cb06), and iq and the vmax rows did not move; the samples differ, because the added device draws its own mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -756,7 +756,7 @@ Rows on the schematic
      - iq
    * - tt
      - 0.959 V
-     - 133 mV
+     - 134 mV
      - 260 nA
    * - tt_cold
      - 1.013 V
@@ -776,7 +776,7 @@ Rows on the schematic
      - 255 nA
    * - ff_cold
      - 1.018 V
-     - 108 mV
+     - 109 mV
      - 205 nA
    * - ff_hot
      - 0.890 V
