@@ -1,10 +1,11 @@
 # Rickl build
 
 PYTHON ?= python3
-CELLS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array
-SCHEMATICS := $(CELLS)
+MOS := mos_nfet_01v8_lvt mos_pfet_01v8_lvt mos_nfet_03v3_nvt mos_nfet_05v0_nvt mos_nfet_g5v0d10v5 mos_pfet_g5v0d10v5
+CELLS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array detector $(MOS)
+SCHEMATICS := native_diode native_diode_ring mim_array rectifier poly_string pnp_array
 GENERATED := build/xschem/rectifier.sch build/xschem/rectifier.sym
-DETECTOR_VIEWS := $(foreach cell,detector detector_r2,build/xschem/$(cell).sch build/xschem/$(cell).sym)
+DETECTOR_VIEWS := $(foreach cell,detector detector_r2 $(MOS),build/xschem/$(cell).sch build/xschem/$(cell).sym)
 CONFIGS := signoff/rectifier.toml signoff/rectifier_sizes.toml signoff/detector.toml
 JOBS ?= $(shell nproc)
 
@@ -26,7 +27,7 @@ check-tools:
 	@echo "tools found"
 
 # Schematic netlists under build/; cells/ keeps the committed copies that LVS reads
-netlists: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice
+netlists: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice $(MOS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh $* build/netlist
@@ -50,6 +51,9 @@ $(DETECTOR_VIEWS) &: $(SCHEMATIC_SOURCES)
 build/netlist/detector.spice: $(DETECTOR_VIEWS) xschem/poly_string.sch xschem/poly_string.sym xschem/pnp_array.sch xschem/pnp_array.sym xschem/xschemrc scripts/netlist.sh
 	bash scripts/netlist.sh detector build/netlist build/xschem/detector.sch
 
+$(MOS:%=build/netlist/%.spice): build/netlist/%.spice: $(DETECTOR_VIEWS) xschem/xschemrc scripts/netlist.sh
+	bash scripts/netlist.sh $* build/netlist build/xschem/$*.sch
+
 # Layouts
 LAYOUT_SOURCES := $(filter-out rickl/lef.py,$(wildcard rickl/*.py rickl/layout/*.py))
 
@@ -67,6 +71,8 @@ build/lef/%.lef: build/gds/%.gds rickl/lef.py
 	$(PYTHON) -m rickl.lef $< $* $@ $(LEF_PINS)
 
 build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT
+build/lef/detector.lef: LEF_PINS = --pin valid=OUTPUT
+build/lef/mos_%.lef: LEF_PINS = --pin g=INPUT
 
 # Every view of one parameter file under build/sizes/NAME: schematic, symbol, netlist, GDS and LEF
 sizes: $(SIZES:%=build/sizes/%/views)
@@ -84,16 +90,18 @@ build/sizes/%/views: cells/sizes/%.toml $(SCHEMATIC_SOURCES) $(LAYOUT_SOURCES) $
 
 # Copy built views into the committed folders, before a commit and in a fault's copy of the project
 cells: netlists
-	cp $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice cells/
+	cp $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/detector.spice $(MOS:%=build/netlist/%.spice) cells/
 	cp $(GENERATED) $(DETECTOR_VIEWS) xschem/
 
 views: cells lef
 	mkdir -p lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
-# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes
-check-layout: build/gds/rectifier.gds sizes
+# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes.
+# The detector has no rf net and no MiM array, so only its guard ring is checked.
+check-layout: build/gds/rectifier.gds build/gds/detector.gds sizes
 	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds --size cells/sizes/rectifier.toml
+	$(PYTHON) -m rickl.checks.layout build/gds/detector.gds --rules 1
 	@for size in $(SIZES); do \
 	  name=$$($(PYTHON) -m rickl.sizes cells/sizes/$$size.toml) || exit 1; \
 	  $(PYTHON) -m rickl.checks.layout build/sizes/$$size/gds/$$name.gds --size cells/sizes/$$size.toml || exit 1; \

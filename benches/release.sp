@@ -7,7 +7,7 @@ Detector release on a rail ramp
 .option method=gear
 
 * Rail from the ramp through a 0 V source that carries the rail current
-vramp ramp 0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4})
+vramp ramp 0 pwl(0 0 {t1} {v1} {t2} {v2} {t3} {v3} {t4} {v4} {t5} {v5})
 vrail ramp vdd 0
 xdut vdd valid 0 detector
 

@@ -40,6 +40,52 @@ The device is recognised by the kit's Magic extraction from diffusion under poly
 
 Every length must lie on the 5 nm grid. A value outside its range raises ``ValueError`` that names the field and the range.
 
+MOS transistor
+--------------
+
+``mos(layout, Mos(model, w, l, fingers))`` in rickl/layout/mos.py draws one kit transistor with ``fingers`` gates across a shared diffusion. It uses the native diode's finger drawing (``fingers()`` and ``tap_row()`` in the same module), so both cells place their gates, contact strips, poly bar and body tap the same way. Even strips are sources and odd strips drains. The poly bar's contacts carry the gate on li1 to a met1 pad left of the diffusion, the drain straps rise on met1 to a drain bus above the bar, and the source straps fall to a source bus below the diffusion. A body tap with its own met1 strap lies below the source bus: a p tap for an n device, and an n tap inside the device's own n-well for a p device. ``w`` is the total width and each finger is ``w / fingers`` wide. The generated schematics write the same ``nf``, so that LVS and the schematic rows see the same device bins as the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Net
+   * - ``d``
+     - drain bus, met1 above the gate bar
+   * - ``g``
+     - gate pad, met1 left of the diffusion
+   * - ``s``
+     - source bus, met1 below the diffusion
+   * - ``b``
+     - body tap strap, met1 below the source bus
+
+.. list-table:: Layers that each model adds to diffusion, poly and its implants
+   :header-rows: 1
+
+   * - Model
+     - Markers
+     - Shortest l
+   * - ``nfet_01v8_lvt``
+     - LVTN
+     - 0.15 um
+   * - ``pfet_01v8_lvt``
+     - LVTN, n-well 0.18 um around diffusion and tap
+     - 0.35 um
+   * - ``nfet_03v3_nvt``
+     - HVI, HVNTM, LVTN, LVID
+     - 0.5 um
+   * - ``nfet_05v0_nvt``
+     - HVI, HVNTM, LVTN
+     - 0.9 um
+   * - ``nfet_g5v0d10v5``
+     - HVI, HVNTM
+     - 0.5 um
+   * - ``pfet_g5v0d10v5``
+     - HVI over the whole n-well, which lies 0.33 um around diffusion and tap
+     - 0.5 um
+
+A p device's poly bar stands 0.235 um off the diffusion, because a poly contact keeps that distance from p diffusion (licon.9 with psdm.5a). ``Mos`` refuses a model outside this table, a length below the model's shortest, a width under 0.42 um, a finger count that is not a whole number of at least 1, and a finger width under 0.42 um or off the 5 nm grid, each with a ``ValueError`` that names the field. ``MOS_REFERENCES`` in rickl/params.py holds one reference cell of each model at one of the detector's sizes (table under Reference cells). Each is signed off by signoff/detector.toml, and its schematic and symbol are written by ``python -m rickl.schematic --detector``.
+
 Guard ring
 ----------
 
@@ -641,7 +687,7 @@ Before release the detector is the rectifier's only load, and the rail then rise
 
 Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
 
-``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them. The layout follows with the MOS primitive.
+``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them.
 
 .. list-table:: Parameters of ``Detector()``
    :header-rows: 1
@@ -665,10 +711,10 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
      - 3
      - ``e8`` devices against one ``p`` device in the conduction comparator
    * - ``pair``
-     - nfet_01v8_lvt, 8 um x 4 um
+     - nfet_01v8_lvt, 8 um x 4 um, 2 fingers
      - main pair; the conduction comparator uses half the width
    * - ``load``
-     - pfet_01v8_lvt, 16 um x 4 um
+     - pfet_01v8_lvt, 16 um x 4 um, 4 fingers
      - mirror loads and their copy; the drivers are 1.5 times as wide
    * - ``unit``
      - nfet_01v8_lvt, 1 um x 4 um
@@ -680,13 +726,13 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
      - nfet_03v3_nvt, 1 um x 0.9 um
      - hysteresis switch ``MH``
    * - ``pass_device``
-     - nfet_03v3_nvt, 40 um x 0.9 um
+     - nfet_03v3_nvt, 40 um x 0.9 um, 8 fingers
      - local-supply follower ``MP``
    * - ``clamp``
      - nfet_g5v0d10v5, 4 um x 2 um
      - two diodes on the follower's gate
    * - ``output``
-     - pfet_g5v0d10v5, 10 um x 0.5 um
+     - pfet_g5v0d10v5, 10 um x 0.5 um, 2 fingers
      - ``MO``, pulls ``valid`` to the rail
    * - ``pull_down``
      - nfet_05v0_nvt, 0.42 um x 4 um
@@ -694,106 +740,146 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
    * - ``hold``
      - nfet_05v0_nvt, 4 um x 2 um
      - ``MV``, gate capacitor from ``valid`` to ``vss``
+   * - ``ring``
+     - ``GuardRing(spacing=1.0, width=1.0)``
+     - the p-tap ring around the whole layout, ``vss``
+
+Layout
+~~~~~~
+
+``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. The cell measures 347.8 um by 94.8 um (32,977 um2, ring included).
+
+``make check-layout`` runs the layout check's rule 1 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1``): every diffusion must lie inside a closed p-tap ring on ``vss``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. tests/test_layout_check.py runs it on the clean detector and on one whose ring has a 1 um gap, where all 36 transistors fail the rule. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
 
 Release bench
 ~~~~~~~~~~~~~
 
-``python3 -m rickl.benches.release --top V`` ramps the rail from 0 V to V at 1 V/ms, down to the corner's vdd, holds it there for 200 us and ramps it down to 0 V. It prints ``vrel`` (V, the rail where ``valid`` first rises through half the rail), ``hyst`` (mV, vrel less the rail where it falls through half the rail on the way down), ``iq`` (nA, the mean rail current over the last 100 us of the hold) and ``vmax_1v8``, ``vmax_3v3`` and ``vmax_5v0`` (V, the largest voltage between two terminals of any device of each rating class, 1.95, 3.6 and 5.5 V). With ``--fast`` it only rises, at the slope that benches/release_slopes.csv gives for the corner, and prints ``vrel``. The run fails on a high ``valid`` anywhere the rail lies between 0.1 and 0.8 V on the way up, on more than one crossing on one ramp and on a missing crossing. The step limit is 4 us at 1 V/ms. At tt the detector's vrel moved by 0.04 mV and its falling threshold by 0.9 mV against a 1 us limit, and one run takes about 12 s on one core.
+``python3 -m rickl.benches.release --top V`` ramps the rail from 0 V at 1 V/ms to the knee, 0.1 V above the corner's vdd, on to V and back down to vdd at 10 V/ms, holds it there for 200 us and ramps it down to 0 V at 1 V/ms. ``valid`` crosses only below the knee, where the ramp is slow, and the fast stretch only serves the vmax rows. V must lie above the knee. It prints ``vrel`` (V, the rail where ``valid`` first rises through half the rail), ``hyst`` (mV, vrel less the rail where it falls through half the rail on the way down), ``iq`` (nA, the mean rail current over the last 100 us of the hold) and ``vmax_1v8``, ``vmax_3v3`` and ``vmax_5v0`` (V, the largest voltage between two terminals of any device of each rating class, 1.95, 3.6 and 5.5 V). With ``--fast`` it only rises, at the slope that benches/release_slopes.csv gives for the corner, and prints ``vrel``. The run fails on a high ``valid`` anywhere the rail lies between 0.1 and 0.8 V on the way up, on more than one crossing on one ramp and on a missing crossing. The step limit is 4 us throughout. Against a 1 us limit the schematic reads vrel 0.2 to 2.9 mV and hyst 1.0 to 4.3 mV lower over the seven corners. One run to 3.0 V takes about 10 s on one core, against 22 s with the whole ramp at 1 V/ms. In ``signoff sim signoff/detector.toml release --schematic --samples 0 -j 3`` on 23 December 2026 the fast stretch moved vmax by at most 0.4 mV and iq not at all, and vrel and hyst by at most 1.4 mV save at ss_cold, where both fell by 2.2 mV, to 1.0099 V and 48.65 mV, below the hysteresis stretch row's 50 mV. That shift comes from rounding at the 4 us limit and not from the ramp. The old ramp reads the same at ss_cold with its corners written out as numbers, and at a 1 us limit both ramps read 1.0123 V and 51.88 mV there. At 5 and 3 V/ms the ss_cold figures are the same.
 
 benches/release_slopes.csv holds, for each corner, the steepest slope of the extracted rectifier's cold start between 0.80 and 1.10 V, which always lies at 0.80 V: 0.088 V/us at ss_cold to 0.441 V/us at ff_hot into 1 MOhm, and 0.123 and 0.244 V/us at ss_cold and ff_cold into 20 MOhm, where that is steeper (``python -m rickl.benches.release_slopes -j 1``, 23 December 2026).
 
-Rows on the schematic
+Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the schematic, because the detector has no layout yet. Each row's item (``release``, ``release_mc`` and so on) fails because the layout is missing and stands in signoff/pending with that reason. A row missed on the schematic fails a second item, ``ROW/schematic``, which is not pending, so CI fails on it: the rows on the schematic gate CI through the sign-off itself. Only release_fast, which is missed, has its ``release_fast/schematic`` row in signoff/pending, with its figure. Stretch rows are printed and gate nothing. The figures below are from ``signoff sim signoff/detector.toml release --schematic -j 5`` on 23 December 2026 (5 min 36 s, working tree of the commit that added the hold capacitor ``MV``) and, for release_fast, from ``signoff sim signoff/detector.toml release_fast --schematic`` on the same tree. At the corners, vrel moved by at most 0.055 mV and hyst by at most 0.95 mV against the run before ``MV`` (the CI run of commit 159cb06), and iq and the vmax rows did not move; the samples differ, because the added device draws its own mismatch.
+``signoff run signoff/detector.toml`` runs every row on the netlist that Magic extracts from the layout, with its wiring capacitance. Stretch rows are printed and gate nothing. The figures below are from ``signoff run signoff/detector.toml -j 4`` on 23 December 2026 (spec check 538 s on an 8-core machine shared with other runs), on the working tree of the commit that added the layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic, worst
+     - Extracted, worst
      - Where
    * - release
      - 0.8 to 1.1 V
-     - 0.858 to 1.018 V
+     - 0.854 to 1.023 V
      - tt_hot, ff_cold
    * - release_mc (40 samples)
      - 0.8 to 1.1 V
-     - 0.931 to 1.000 V
+     - 0.934 to 1.002 V
      - tt
    * - release_mc_hot (40 samples, stretch)
      - 0.8 to 1.1 V
-     - 0.826 to 0.901 V
+     - 0.826 to 0.898 V
      - tt_hot
    * - release_mc_cold (40 samples, project row)
      - 0.8 to 1.1 V
-     - 0.984 to 1.049 V
+     - 0.990 to 1.054 V
      - tt_cold
    * - release_fast (project row)
      - 0.8 to 1.1 V
-     - missed: 1.869 to 2.683 V
+     - missed: 1.805 to 2.764 V
      - every corner
    * - hysteresis (stretch)
      - at least 50 mV
-     - 50.9 mV
+     - 62.1 mV
      - ss_cold
    * - quiescent (stretch)
      - at most 100 nA
-     - missed: 205 to 557 nA
+     - missed: 205 to 563 nA
      - ff_hot
    * - vmax_1v8, vmax_3v3, vmax_5v0 (project rows)
      - 1.95, 3.6, 5.5 V
-     - 1.758, 3.0, 3.0 V
+     - 1.756, 3.0, 3.0 V
      - ss_cold, every corner
 
-.. list-table:: Release threshold at every corner on the schematic, same run
+The table below sets the extracted release bench against the schematic's at every corner (``signoff sim signoff/detector.toml release --samples 0 -j 3``, once with ``--schematic``, 23 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
+
+.. list-table:: Release bench at every corner, schematic and extracted
    :header-rows: 1
 
    * - Corner
-     - vrel
-     - hyst
-     - iq
+     - vrel, schematic
+     - vrel, extracted
+     - Shift
+     - hyst, schematic
+     - hyst, extracted
+     - iq, extracted
    * - tt
-     - 0.959 V
-     - 134 mV
-     - 260 nA
+     - 0.9580 V
+     - 0.9619 V
+     - +4.0 mV
+     - 132.9 mV
+     - 140.8 mV
+     - 259.5 nA
    * - tt_cold
-     - 1.013 V
-     - 94 mV
-     - 217 nA
+     - 1.0100 V
+     - 1.0172 V
+     - +7.2 mV
+     - 88.8 mV
+     - 103.3 mV
+     - 216.9 nA
    * - tt_hot
-     - 0.858 V
-     - 141 mV
-     - 337 nA
+     - 0.8500 V
+     - 0.8540 V
+     - +4.0 mV
+     - 136.9 mV
+     - 144.8 mV
+     - 336.7 nA
    * - ss_cold
-     - 1.012 V
-     - 51 mV
-     - 235 nA
+     - 1.0060 V
+     - 1.0113 V
+     - +5.3 mV
+     - 52.8 mV
+     - 62.1 mV
+     - 233.6 nA
    * - ss_hot
-     - 0.869 V
-     - 172 mV
-     - 255 nA
+     - 0.8660 V
+     - 0.8734 V
+     - +7.4 mV
+     - 168.9 mV
+     - 183.0 mV
+     - 253.8 nA
    * - ff_cold
-     - 1.018 V
-     - 109 mV
-     - 205 nA
+     - 1.0182 V
+     - 1.0232 V
+     - +5.0 mV
+     - 108.0 mV
+     - 118.0 mV
+     - 204.7 nA
    * - ff_hot
-     - 0.890 V
-     - 105 mV
-     - 557 nA
+     - 0.8677 V
+     - 0.8737 V
+     - +6.0 mV
+     - 102.6 mV
+     - 116.5 mV
+     - 562.9 nA
 
-The mismatch samples spread vrel with a sigma of 15.0 to 17.6 mV, about 2 mV at the comparator's input. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
+Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 15 mV. Both come from the wiring. The comparators run at 10 to 30 nA, and their outputs now carry tens of femtofarads of track, so they answer a few microseconds late, which is a few millivolts of rail at 1 V/ms. With every extracted capacitor removed from the netlist, vrel at tt fell from 0.9628 to 0.9589 V, within 1 mV of the schematic (ngspice runs of the signoff sim decks, with the rail read at the step where ``valid`` crosses, which sits up to one step above the bench's interpolated figure). iq and the vmax rows move by under 1.5 nA and 2 mV.
+
+An earlier schematic with one finger per transistor (``nf=1`` at the full width) read vrel 0.8900 V at ff_hot, 16.3 mV above the extracted 0.8737 V, and within 3.3 to 5.7 mV of it elsewhere. That shift is not parasitic: without the extracted capacitors the extracted netlist still read 0.8688 V, with every junction area and perimeter set to zero in both netlists the gap stayed (0.8916 against 0.8669 V), and the one-finger schematic with ``nf`` set to the layout's finger counts read 0.8679 V. Each finger of the layout is narrower than the schematic's single device, so the models take other width bins, and at ff and 125 C that moves the balance between the comparator's 1.5-times driver and its mirror. The generated schematics have written ``nf`` since.
+
+After extraction the mismatch samples spread vrel with a sigma of 12.7 mV (tt_cold) to 14.8 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
 
 The quiescent row is traded for speed and for starvation margin. At tt, 214 of the 260 nA run through the local supply into the two comparators and their bias, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met: 1.869 V at ss_cold to 2.683 V at ff_cold (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row stays open in signoff/pending with its figure.
+The fast release is not met: 1.805 V at ff_hot to 2.764 V at ff_cold after extraction, in the run of the table above, and 1.869 to 2.683 V on the earlier one-finger schematic (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row stays open in signoff/pending with its figure.
 
-``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. In the run above the hand value was 0.9282 V and the bench read 0.9586 V, +3.3%, which is the offset that the wider driver adds. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 260.39 nA against 260.39 nA.
+``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 259.67 nA at the schematic's operating point against 259.49 nA from the extracted bench.
 
-The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the views with ``make cells`` and must fail ``spec:release/schematic``: in ``signoff run signoff/detector.toml --only faults -j 4`` on 23 December 2026 the release read 1.109 to 1.168 V, above 1.1 V at every corner, and the fault was caught. Until the layout exists the row is judged on the schematic, so the entry names the schematic's item.
+The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.171 V, above 1.1 V at every corner, and the fault was caught (41 s).
 
-doc/studies/crossings.rst runs the rectifier's startup bench (extracted) and the detector's release bench (schematic) at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there.
+doc/studies/crossings.rst runs the rectifier's startup bench and the detector's release bench, both extracted, at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there: the detector releases at 0.862 to 1.016 V.
 
 Reference cells
 ---------------
@@ -815,6 +901,18 @@ Reference cells
      - ``PnpArray(unit=0.68, rows=3, columns=3)``, centre unit on ``e1``, inside ``GuardRing()`` with its ring labelled ``c``
    * - ``poly_string``
      - ``PolyString(width=0.35, length=58.75, segments=60, taps=(10,))`` inside ``GuardRing()``
+   * - ``mos_nfet_01v8_lvt``
+     - ``Mos("nfet_01v8_lvt", 8.0, 4.0, 2)``, the detector's main pair
+   * - ``mos_pfet_01v8_lvt``
+     - ``Mos("pfet_01v8_lvt", 16.0, 4.0, 4)``, its mirror load
+   * - ``mos_nfet_03v3_nvt``
+     - ``Mos("nfet_03v3_nvt", 10.0, 0.9, 2)``
+   * - ``mos_nfet_05v0_nvt``
+     - ``Mos("nfet_05v0_nvt", 4.0, 2.0)``, the hold capacitor ``MV``
+   * - ``mos_nfet_g5v0d10v5``
+     - ``Mos("nfet_g5v0d10v5", 4.0, 2.0)``, a clamp diode
+   * - ``mos_pfet_g5v0d10v5``
+     - ``Mos("pfet_g5v0d10v5", 10.0, 0.5, 2)``, the output device ``MO``
 
 Schematics and netlists
 -----------------------
@@ -824,4 +922,4 @@ The schematics and symbols are in xschem/. The rectifier's are written from cell
 Sign-off
 --------
 
-``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the rectifier's own layout check (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml, and last the detector's hand and operating-point check (``make detector-check``). Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.
+``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the own layout check of the rectifier and the detector (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml, and last the detector's hand and operating-point check (``make detector-check``). Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.

@@ -4,15 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
+from rickl.layout.detector import detector
 from rickl.layout.draw import new_layout
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import mim_array
+from rickl.layout.mos import mos
 from rickl.layout.native_diode import native_diode
 from rickl.layout.pnp_array import pnp_array
 from rickl.layout.poly_string import poly_string
 from rickl.layout.rectifier import rectifier
 from rickl import sizes
-from rickl.params import GuardRing, MimArray, NativeDiode, PnpArray, PolyString
+from rickl.params import MOS_REFERENCES, Detector, GuardRing, MimArray, NativeDiode, PnpArray, PolyString
 
 
 def build_native_diode(layout):
@@ -37,6 +39,10 @@ def build_pnp_array(layout):
     return pnp_array(layout, PnpArray(unit=0.68, rows=3, columns=3))
 
 
+def build_detector(layout):
+    return detector(layout, Detector())
+
+
 def build_rectifier(layout):
     return rectifier(layout, sizes.baseline().params)
 
@@ -48,7 +54,17 @@ CELLS = {
     "rectifier": build_rectifier,
     "poly_string": build_poly_string,
     "pnp_array": build_pnp_array,
+    "detector": build_detector,
 }
+
+
+def reference_mos(name):
+    def build(layout):
+        return mos(layout, MOS_REFERENCES[name], name=name)
+    return build
+
+
+CELLS.update({name: reference_mos(name) for name in MOS_REFERENCES})
 
 
 def write(name, folder):

@@ -219,37 +219,57 @@ class Rectifier:
         return [f"n{index}" for index in range(2, self.stages, 2)]
 
 
+# Kit transistors: channel kind and shortest channel of each model's bins, in um
 MOS_MODELS = {
-    "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_03v3_nvt": "n", "nfet_05v0_nvt": "n",
-    "nfet_g5v0d10v5": "n", "pfet_g5v0d10v5": "p",
+    "nfet_01v8_lvt": ("n", 0.15), "pfet_01v8_lvt": ("p", 0.35), "nfet_03v3_nvt": ("n", 0.5),
+    "nfet_05v0_nvt": ("n", 0.9), "nfet_g5v0d10v5": ("n", 0.5), "pfet_g5v0d10v5": ("p", 0.5),
 }
+MOS_W_MIN = 0.42
 
 
 @dataclass(frozen=True)
 class Mos:
-    """One kit transistor: model without the sky130_fd_pr__ prefix, w and l in um."""
+    """One kit transistor: model without the sky130_fd_pr__ prefix, total w and l in um, fingers of w/fingers."""
 
     model: str
     w: float
     l: float
+    fingers: int = 1
 
     def __post_init__(self):
         if self.model not in MOS_MODELS:
             raise ValueError(f"Mos.model {self.model!r} is not one of {', '.join(MOS_MODELS)}")
-        _length("Mos", "w", self.w, 0.42)
-        _length("Mos", "l", self.l, 0.15)
+        _length("Mos", "w", self.w, MOS_W_MIN)
+        _length("Mos", "l", self.l, MOS_MODELS[self.model][1])
+        _count("Mos", "fingers", self.fingers, 1)
+        finger = self.w / self.fingers
+        if finger < MOS_W_MIN - 1e-9:
+            raise ValueError(f"Mos.w = {self.w} um over {self.fingers} fingers gives {finger:g} um a finger, "
+                             f"under {MOS_W_MIN} um")
+        _length("Mos", "w/fingers", finger, MOS_W_MIN)
 
     @property
     def kind(self):
-        return MOS_MODELS[self.model]
+        return MOS_MODELS[self.model][0]
 
 
-def _lvt(w, l):
-    return Mos("nfet_01v8_lvt", w, l)
+# Reference cell of each transistor model that the detector uses, at one of the detector's sizes
+MOS_REFERENCES = {
+    "mos_nfet_01v8_lvt": Mos("nfet_01v8_lvt", 8.0, 4.0, 2),
+    "mos_pfet_01v8_lvt": Mos("pfet_01v8_lvt", 16.0, 4.0, 4),
+    "mos_nfet_03v3_nvt": Mos("nfet_03v3_nvt", 10.0, 0.9, 2),
+    "mos_nfet_05v0_nvt": Mos("nfet_05v0_nvt", 4.0, 2.0),
+    "mos_nfet_g5v0d10v5": Mos("nfet_g5v0d10v5", 4.0, 2.0),
+    "mos_pfet_g5v0d10v5": Mos("pfet_g5v0d10v5", 10.0, 0.5, 2),
+}
 
 
-def _plvt(w, l):
-    return Mos("pfet_01v8_lvt", w, l)
+def _lvt(w, l, fingers=1):
+    return Mos("nfet_01v8_lvt", w, l, fingers)
+
+
+def _plvt(w, l, fingers=1):
+    return Mos("pfet_01v8_lvt", w, l, fingers)
 
 
 @dataclass(frozen=True)
@@ -268,22 +288,24 @@ class Detector:
     gate: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
     reference: PnpArray = PnpArray()
     enable_ratio: int = 3
-    pair: Mos = _lvt(8.0, 4.0)
-    load: Mos = _plvt(16.0, 4.0)
+    pair: Mos = _lvt(8.0, 4.0, 2)
+    load: Mos = _plvt(16.0, 4.0, 4)
     unit: Mos = _lvt(1.0, 4.0)
     logic_n: Mos = _lvt(1.0, 0.5)
     logic_p: Mos = _plvt(1.0, 0.5)
     switch: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
-    pass_device: Mos = Mos("nfet_03v3_nvt", 40.0, 0.9)
+    pass_device: Mos = Mos("nfet_03v3_nvt", 40.0, 0.9, 8)
     clamp: Mos = Mos("nfet_g5v0d10v5", 4.0, 2.0)
-    output: Mos = Mos("pfet_g5v0d10v5", 10.0, 0.5)
+    output: Mos = Mos("pfet_g5v0d10v5", 10.0, 0.5, 2)
     pull_down: Mos = Mos("nfet_05v0_nvt", 0.42, 4.0)
     hold: Mos = Mos("nfet_05v0_nvt", 4.0, 2.0)
+    ring: GuardRing = GuardRing(spacing=1.0, width=1.0)
 
     def __post_init__(self):
         for field in ("r1", "r2", "bias", "gate"):
             _part("Detector", field, getattr(self, field), PolyString)
         _part("Detector", "reference", self.reference, PnpArray)
+        _part("Detector", "ring", self.ring, GuardRing)
         _count("Detector", "enable_ratio", self.enable_ratio, 2)
         if len(self.r1.taps) != 1:
             raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")

@@ -425,3 +425,50 @@ def test_unit_side_off_the_database_unit_cannot_be_checked():
     with pytest.raises(check.CheckError, match="not a whole number of database units"):
         arrays = {"coarse": MimArray(unit_w=11.005, unit_l=11.0, rows=1, columns=1)}
         check.check_units(layout, top, arrays, print)
+
+
+def write_detector(path, gap=False):
+    """The detector from Detector(), with a piece of its ring's tap cut out when gap is set."""
+    from rickl.layout.detector import detector
+    layout = new_layout()
+    top = detector(layout)
+    if gap:
+        index = layer(layout, rules.TAP)
+        tap = db.Region(top.shapes(index))
+        right = tap.bbox().right
+        top.shapes(index).clear()
+        top.shapes(index).insert(tap - db.Region(db.Box(right - nm(1.5), nm(5.0), right + 10, nm(6.0))))
+    layout.write(str(path))
+
+
+def test_clean_detector_passes_rule_1(tmp_path):
+    write_detector(tmp_path / "detector.gds")
+    code, text = run(tmp_path / "detector.gds", "--rules", "1", arrays=())
+    assert code == 0, text
+    assert "rule 1 guard ring: PASS" in text
+    assert "rule 2 rf spacing: not run" in text
+
+
+def test_detector_ring_with_gap_fails(tmp_path):
+    write_detector(tmp_path / "gap.gds", gap=True)
+    code, text = run(tmp_path / "gap.gds", "--rules", "1", arrays=())
+    found = violations(text, 1)
+    assert code == 1
+    # Every transistor's diffusion leaves the ring; the PNP emitters keep the array's own ring
+    assert len(found) == 36, found[:3]
+    assert all("not inside a closed tap ring" in line for line in found)
+
+
+def test_rule_2_needs_the_rf_label_even_alone(tmp_path):
+    write_detector(tmp_path / "detector.gds")
+    code, text = run(tmp_path / "detector.gds", "--rules", "2", arrays=())
+    assert code == 2
+    assert "no 'rf' label" in text
+
+
+@pytest.mark.parametrize("chosen", ["", "5", "1,x", "0"])
+def test_garbled_rules_option(tmp_path, chosen):
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", "--rules", chosen)
+    assert code == 2
+    assert "--rules" in text

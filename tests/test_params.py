@@ -155,3 +155,41 @@ def test_detector_needs_one_hysteresis_tap():
     from rickl.params import Detector, PolyString
     with pytest.raises(ValueError, match="exactly one tap"):
         Detector(r1=PolyString(segments=60, taps=(10, 20)))
+
+
+@pytest.mark.parametrize("model, l", [("nfet_01v8_lvt", 0.145), ("pfet_01v8_lvt", 0.345),
+                                      ("nfet_03v3_nvt", 0.495), ("nfet_05v0_nvt", 0.895),
+                                      ("nfet_g5v0d10v5", 0.495), ("pfet_g5v0d10v5", 0.495)])
+def test_mos_length_just_past_its_model(model, l):
+    from rickl.params import Mos
+    print(f"Mos {model} l={l} must be refused, and l + 5 nm taken")
+    with pytest.raises(ValueError, match="Mos.l"):
+        Mos(model, 1.0, l)
+    assert Mos(model, 1.0, round(l + 0.005, 3)).l == pytest.approx(l + 0.005)
+
+
+@pytest.mark.parametrize("w, fingers, message", [
+    (0.835, 2, "under 0.42 um"),
+    (1.3, 3, "off the 0.005 um grid"),
+    (1.0, 0, "Mos.fingers"),
+    (1.0, 1.5, "whole number"),
+    (1.0, True, "whole number"),
+])
+def test_mos_fingers_refused(w, fingers, message):
+    from rickl.params import Mos
+    print(f"Mos w={w} over {fingers!r} fingers must be refused")
+    with pytest.raises(ValueError, match=message):
+        Mos("nfet_01v8_lvt", w, 4.0, fingers)
+
+
+def test_mos_fingers_at_limit():
+    from rickl.params import MOS_REFERENCES, Mos
+    assert Mos("nfet_01v8_lvt", 0.84, 4.0, 2).fingers == 2
+    assert {mos.model for mos in MOS_REFERENCES.values()} == {
+        "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt", "nfet_05v0_nvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5"}
+
+
+def test_detector_ring_must_be_a_guard_ring():
+    from rickl.params import Detector
+    with pytest.raises(ValueError, match="Detector.ring"):
+        Detector(ring=(1.0, 1.0))

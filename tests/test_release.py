@@ -27,7 +27,7 @@ SWITCH_VGS = 0.73
 
 
 def ramp_data(ramp=SLOW, rises=(1.0,), falls=(0.9,), floating=0.0, currents=(500e-9, 100e-9)):
-    """Made-up run at 1 mV of rail per point: valid toggles each time the rail passes a level.
+    """Made-up run at 1 mV of rail per point below the knee: valid toggles each time the rail passes a level.
 
     Below floating, valid sits at the rail. The rail current is currents[0] until the last 100 us of the hold
     and currents[1] after.
@@ -45,8 +45,9 @@ def ramp_data(ramp=SLOW, rises=(1.0,), falls=(0.9,), floating=0.0, currents=(500
             high = not high
             pending.pop(0)
         valid.append(volts if high or volts < floating else 0.0)
+    # Switch the current half a point early, because the window's start need not fall on a point
     start = ramp.hold_end - release.IQ_WINDOW
-    current = [currents[0] if time < start else currents[1] for time in times]
+    current = [currents[0] if time < start - step / 2 else currents[1] for time in times]
     return {"time": times, "v(vdd)": rail, "v(valid)": valid, "i(vrail)": current}
 
 
@@ -321,25 +322,36 @@ def test_fast_ramp_rises_at_the_table_slope(monkeypatch, tmp_path, capsys):
     assert printed(shown(capsys).out) == {"vrel": pytest.approx(1.05, abs=1e-3)}
     bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
     print("\n".join(bench))
-    assert bench[0] == ".param t1=1.5e-05 t2=3e-05 t3=4.5e-05 t4=6e-05"
+    assert bench[0] == ".param t1=1.5e-05 t2=3e-05 t3=4.5e-05 t4=6e-05 t5=7.5e-05"
     assert bench[-1] == ".tran 4e-08 1.5e-05 0 4e-08"
 
 
 def test_slow_ramp_bench_file(monkeypatch, tmp_path, capsys):
-    print("1 V/ms to 1.5 V, down to 1.2 V, 200 us hold, down to 0 V, at a 4 us step")
+    print("1 V/ms to 1.3 V, 10 V/ms to 1.5 V and down to 1.2 V, 200 us hold, 1 V/ms down to 0 V, at a 4 us step")
     stub_run(monkeypatch, tmp_path, ramp_data())
     assert release.main(["--top", "1.5"]) == 0
     bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
     print("\n".join(bench))
-    assert bench[:3] == [".param t1=0.0015 t2=0.0018 t3=0.002 t4=0.0032", ".param v1=1.5 v2=1.2 v3=1.2 v4=0",
-                         ".save v(vdd) v(valid) i(vrail)"]
+    assert bench[:3] == [".param t1=0.0013 t2=0.00132 t3=0.00135 t4=0.00155 t5=0.00275",
+                         ".param v1=1.3 v2=1.5 v3=1.2 v4=1.2 v5=0", ".save v(vdd) v(valid) i(vrail)"]
     assert bench[3] == ".save v(xdut.a_n7_n300#)"
-    assert bench[-1] == ".tran 4e-06 0.0032 0 4e-06"
+    assert bench[-1] == ".tran 4e-06 0.00275 0 4e-06"
 
 
-@pytest.mark.parametrize("top", ["1.2", "0.9"])
-def test_top_must_lie_above_the_hold(monkeypatch, tmp_path, capsys, top):
-    print(f"--top {top} V with the hold at 1.2 V: exit 2")
+def test_slow_ramp_keeps_1_v_per_ms_where_valid_can_cross():
+    ramp = Ramp(3.0, 1.2, release.SLOW_SLOPE)
+    times, levels = zip(*ramp.points)
+    slopes = [(levels[index + 1] - levels[index]) / (times[index + 1] - times[index]) for index in range(5)]
+    print(f"ramp to 3 V of the signoff run: corners {ramp.points}, slopes {slopes} V/s")
+    assert levels == pytest.approx((0.0, 1.3, 3.0, 1.2, 1.2, 0.0))
+    assert slopes == pytest.approx([1e3, 10e3, -10e3, 0.0, -1e3])
+    assert ramp.hold_end - ramp.hold_start == pytest.approx(release.HOLD)
+    assert ramp.stop == pytest.approx(3.05e-3)
+
+
+@pytest.mark.parametrize("top", ["1.3", "1.2", "0.9"])
+def test_top_must_lie_above_the_knee(monkeypatch, tmp_path, capsys, top):
+    print(f"--top {top} V with the hold at 1.2 V and the knee at 1.3 V: exit 2")
     signoff_environment(monkeypatch, tmp_path, CASES / "extracted.spice")
     assert release.main(["--top", top]) == 2
     assert "must lie above SIGNOFF_VDD" in shown(capsys).err

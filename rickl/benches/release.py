@@ -16,15 +16,22 @@ SLOPES = BENCHES / "release_slopes.csv"
 CELL = "detector"
 PORTS = ("vdd", "valid", "0")
 
-# Slow ramp in V/s, hold and current window in s
+# Slopes in V/s, knee above the hold in V, hold and current window in s
+# Run the stretch from the knee to the top and back to the hold at 10 V/ms, because it only sets the vmax rows.
+# In signoff sim of the schematic at the seven corners against 1 V/ms throughout, vmax moved by at most 0.4 mV,
+# iq not at all, and vrel and hyst by at most 1.4 mV save at ss_cold, where both moved by 2.2 mV. A run took 11 s
+# in place of 20 s. The ss_cold shift comes from rounding at the 4 us step limit, which the old ramp also shows
+# with its corners written out as numbers, and at a 1 us limit the two ramps' vrel and hyst agree within 0.14 mV.
 SLOW_SLOPE = 1e3
+TOP_SLOPE = 10e3
+KNEE = 0.1
 HOLD = 200e-6
 IQ_WINDOW = 100e-6
 LOW_RAIL = 0.8
 
 # Rail that one step may cover, which sets the step limit to 4 us at 1 V/ms and 40 ns at 0.1 V/us.
-# ngspice still shortens its steps at the output's edges: at tt the detector's vrel moved by 0.04 mV
-# and its falling threshold by 0.9 mV against a 1 us limit, at a fifth of the run time (50 s to 12 s).
+# At this limit the detector's schematic reads vrel 0.2 to 2.9 mV and hyst 1.0 to 4.3 mV lower than at a 1 us
+# limit over the seven corners, at about a quarter of the run time.
 RESOLUTION = 4e-3
 
 # Points at or below 0.1 V of rail are not judged, because nothing in the detector conducts there and valid floats
@@ -57,28 +64,42 @@ class Run:
 
 @dataclass
 class Ramp:
-    """Rail waveform: up to top, down to hold_level, held there, and down to 0 V, unless it only rises."""
+    """Rail waveform: up to top, down to hold_level, held there, and down to 0 V, unless it only rises.
+
+    The full ramp runs at top_slope between the knee, KNEE above hold_level, and the top, and at slope elsewhere.
+    """
 
     top: float
     hold_level: float
     slope: float
+    top_slope: float = TOP_SLOPE
     rising_only: bool = False
 
     @property
+    def knee(self):
+        return self.hold_level + KNEE
+
+    @property
     def peak(self):
-        return self.top / self.slope
+        if self.rising_only:
+            return self.top / self.slope
+        return self.knee / self.slope + (self.top - self.knee) / self.top_slope
+
+    @property
+    def hold_start(self):
+        return self.peak + (self.top - self.hold_level) / self.top_slope
 
     @property
     def hold_end(self):
-        return self.peak + (self.top - self.hold_level) / self.slope + HOLD
+        return self.hold_start + HOLD
 
     @property
     def points(self):
-        # The deck's source takes four corners, and a rising ramp holds its top through those that it does not use
+        # The deck's source takes five corners, and a rising ramp holds its top through those that it does not use
         if self.rising_only:
-            return [(0.0, 0.0)] + [(index * self.peak, self.top) for index in range(1, 5)]
-        down = self.peak + (self.top - self.hold_level) / self.slope
-        return [(0.0, 0.0), (self.peak, self.top), (down, self.hold_level), (self.hold_end, self.hold_level),
+            return [(0.0, 0.0)] + [(index * self.peak, self.top) for index in range(1, 6)]
+        return [(0.0, 0.0), (self.knee / self.slope, self.knee), (self.peak, self.top),
+                (self.hold_start, self.hold_level), (self.hold_end, self.hold_level),
                 (self.hold_end + self.hold_level / self.slope, 0.0)]
 
     @property
@@ -276,11 +297,13 @@ def main(argv=None):
             print(f"* {run.corner}: rising ramp to {args.top:g} V at {ramp.slope / 1e6:g} V/us, "
                   f"step {1e9 * ramp.step:.4g} ns")
         else:
-            if not args.top > run.vdd:
-                raise BenchError(f"--top {args.top:g} V must lie above SIGNOFF_VDD {run.vdd:g} V")
             ramp = Ramp(args.top, run.vdd, SLOW_SLOPE)
+            if not args.top > ramp.knee:
+                raise BenchError(f"--top {args.top:g} V must lie above SIGNOFF_VDD {run.vdd:g} V "
+                                 f"by more than {KNEE:g} V")
             devices = kit_devices(run.netlist)
-            print(f"* {run.corner}: ramp to {args.top:g} V and back at 1 V/ms, hold at {run.vdd:g} V, "
+            print(f"* {run.corner}: ramp to {args.top:g} V and back, {SLOW_SLOPE / 1e3:g} V/ms below "
+                  f"{ramp.knee:g} V and {TOP_SLOPE / 1e3:g} V/ms above, hold at {run.vdd:g} V, "
                   f"step {1e6 * ramp.step:.4g} us, {len(devices)} rated transistors")
 
         # Simulate and judge the edges

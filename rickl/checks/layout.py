@@ -423,11 +423,25 @@ def check_units(layout, top, arrays, out):
     return violations
 
 
-def run(path, cell_name=None, out=print, arrays=None):
+def parse_rules(text):
+    """A --rules value such as 1 or 1,2 as a sorted tuple of rule numbers."""
+    try:
+        chosen = sorted({int(word) for word in text.split(",")})
+    except ValueError:
+        raise CheckError(f"--rules {text!r} is not a list of rule numbers such as 1,2") from None
+    unknown = [number for number in chosen if number not in RULES]
+    if unknown or not chosen:
+        raise CheckError(f"--rules {text!r} names no rule or an unknown one; the rules are "
+                         f"{', '.join(map(str, RULES))}")
+    return tuple(chosen)
+
+
+def run(path, cell_name=None, out=print, arrays=None, chosen=tuple(RULES)):
     """Check one cell; return the violations as (rule, message) pairs.
 
     `arrays` maps MiM array cell names to their MimArray. Without it, the cells that
     rectifier() names below the checked cell are taken with the parameter set Rectifier().
+    `chosen` names the rules to run; a block without an rf net or MiM arrays runs rule 1 alone.
     """
     layout, top = load(path, cell_name)
     out(f"checking cell {top.name} of {path}")
@@ -436,15 +450,20 @@ def run(path, cell_name=None, out=print, arrays=None):
         raise CheckError(f"no device (diff {rules.DIFF[0]}/{rules.DIFF[1]} or capm "
                          f"{rules.CAPM[0]}/{rules.CAPM[1]}) in {top.name}")
     nets = Nets(flat)
+    for number, title in RULES.items():
+        if number not in chosen:
+            out(f"rule {number} {title} is not run on this cell")
 
-    # Find the rf and vss nets from the top-cell labels
-    rf = labelled(flat, nets, RF, out)
-    if not rf:
-        raise CheckError(f"no '{RF}' label on a metal shape in the top cell {top.name}")
-    for _, metal, where in rf.values():
-        out(f"rf net from the label on {metal} at {position(where, layout.dbu)}")
-    if len(rf) > 1:
-        out(f"the '{RF}' labels sit on {len(rf)} separate nets; all of them count as rf")
+    # Find the rf net for rules 2 and 3, and the vss net, from the top-cell labels
+    rf = {}
+    if 2 in chosen or 3 in chosen:
+        rf = labelled(flat, nets, RF, out)
+        if not rf:
+            raise CheckError(f"no '{RF}' label on a metal shape in the top cell {top.name}")
+        for _, metal, where in rf.values():
+            out(f"rf net from the label on {metal} at {position(where, layout.dbu)}")
+        if len(rf) > 1:
+            out(f"the '{RF}' labels sit on {len(rf)} separate nets; all of them count as rf")
     vss = [net for net, _, _ in labelled(flat, nets, VSS, out).values()]
     if not vss:
         raise CheckError(f"no '{VSS}' label on a metal shape in the top cell {top.name}")
@@ -456,9 +475,14 @@ def run(path, cell_name=None, out=print, arrays=None):
     out(f"device cells: {', '.join(cells) or 'none'} ({len(flat.instances)} placements); "
         f"a device cell is named {' or '.join(DEVICE_CELLS)} or draws diff or capm itself")
     names = net_names(flat, nets)
-    violations = check_rings(flat, nets, vss, out)
-    violations += check_spacing(flat, nets, rf, names, out)
-    violations += check_plates(flat, nets, rf, out)
+    violations = check_rings(flat, nets, vss, out) if 1 in chosen else []
+    if 2 in chosen:
+        violations += check_spacing(flat, nets, rf, names, out)
+    if 3 in chosen:
+        violations += check_plates(flat, nets, rf, out)
+    if 4 not in chosen:
+        out("left out: the substrate, so taps join only through metal")
+        return violations
 
     # Take the array parameter sets from Rectifier() unless they are given
     source = "as given"
@@ -480,6 +504,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the top cell)")
     parser.add_argument("--size", help="parameter file whose arrays rule 4 takes (default: Rectifier())")
+    parser.add_argument("--rules", default=",".join(map(str, RULES)),
+                        help="rules to run, such as 1 for a block with no rf net or MiM array (default: all)")
     parser.add_argument("--array", action="append", metavar="CELL=UNIT_W,UNIT_L,ROWS,COLUMNS",
                         help="MiM array cell and its parameter set for rule 4, repeated for each "
                              "array (default: the arrays of Rectifier())")
@@ -504,7 +530,8 @@ def main(argv=None):
                 name, params = parse_array(text)
                 if arrays.setdefault(name, params) != params:
                     raise CheckError(f"--array gives {name} twice with different parameter sets")
-        violations = run(args.gds, args.cell, out, arrays)
+        chosen = parse_rules(args.rules)
+        violations = run(args.gds, args.cell, out, arrays, chosen)
     except (CheckError, OSError, RuntimeError) as error:
         out(f"ERROR {error}")
         return 2
@@ -512,6 +539,9 @@ def main(argv=None):
         out(f"VIOLATION rule {rule} {RULES[rule]}: {message}")
     for rule, title in RULES.items():
         count = sum(1 for number, _ in violations if number == rule)
+        if rule not in chosen:
+            out(f"rule {rule} {title}: not run")
+            continue
         out(f"rule {rule} {title}: {'PASS' if count == 0 else f'FAIL, {count} violation(s)'}")
     out("PASS" if not violations else f"FAIL, {len(violations)} violation(s)")
     return 1 if violations else 0

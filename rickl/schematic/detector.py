@@ -1,7 +1,9 @@
 """Detector schematic and symbol."""
 
+from dataclasses import replace
+
 from rickl.params import Detector
-from rickl.schematic import poly_string
+from rickl.schematic import mos, poly_string
 from rickl.schematic.labels import MOS_SYMBOLS, PNP_ARRAY, POLY_STRING, Sheet, box_symbol, mos_attributes
 from rickl.schematic.rectifier import number
 
@@ -12,12 +14,12 @@ PORTS = (("vdd", "iopin"), ("valid", "opin"), ("vss", "iopin"))
 
 def half(mos):
     """The enable pair's device: half the main pair's width."""
-    return type(mos)(mos.model, mos.w / 2, mos.l)
+    return replace(mos, w=mos.w / 2)
 
 
 def driver(mos):
     """The second stage's driver: one and a half times its load's width."""
-    return type(mos)(mos.model, mos.w * 1.5, mos.l)
+    return replace(mos, w=mos.w * 1.5)
 
 
 def comparator(p, tag, net, diode_side, output_side):
@@ -125,4 +127,5 @@ def views(params=Detector(), source="rickl/params.py (Detector())", generator=GE
         "detector.sym": symbol(params, source, generator),
         f"{R2_CELL}.sch": poly_string.schematic(params.r2, source, generator),
         f"{R2_CELL}.sym": poly_string.symbol(params.r2, source, generator),
+        **mos.views(),
     }

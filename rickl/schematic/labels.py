@@ -50,8 +50,8 @@ class Sheet:
 
 
 def mos_attributes(name, mos):
-    """Kit transistor attributes in the form of the kit's own symbols, junctions of a one-finger device."""
-    return (f"name={name}\nL={number(mos.l)}\nW={number(mos.w)}\nnf=1\nmult=1\n"
+    """Kit transistor attributes in the form of the kit's own symbols, with the layout's finger count."""
+    return (f"name={name}\nL={number(mos.l)}\nW={number(mos.w)}\nnf={mos.fingers}\nmult=1\n"
             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\n"

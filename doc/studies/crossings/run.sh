@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Crossing study: the shortest bench of each block once at each crossing corner, outside CI.
-# The rectifier's startup bench runs on its extracted layout, the detector's release bench on its
-# schematic (the detector has no layout yet). Usage, from the project's root after make all:
+# Both run on the extracted layout: the rectifier's startup bench and the detector's release bench.
+# Usage, from the project's root after make all:
 #   bash doc/studies/crossings/run.sh [JOBS]
 # Each run writes build/crossings/BLOCK/CORNER/ and its printout to build/crossings/BLOCK/CORNER.txt.
 set -euo pipefail
@@ -11,7 +11,7 @@ corners="ss_cold_high ff_hot_high ss_hot_low ff_cold_low ss_27_low ss_27_high ff
 runs=""
 for corner in $corners; do
   runs+="rectifier startup_crossing $corner --samples 0"$'\n'
-  runs+="detector release $corner --schematic --samples 0"$'\n'
+  runs+="detector release $corner --samples 0"$'\n'
 done
 printf '%s' "$runs" | xargs -P "$jobs" -L 1 bash -c '
   block=$0 bench=$1 corner=$2; shift 2
