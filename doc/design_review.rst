@@ -57,13 +57,13 @@ Findings of the first review
      - With R1/R2 = 5.4, Vrel is 0.831 to 0.84 V at 125 C. Comparator offset reaches Vrel multiplied by about 7.4, so 4 to 6 mV of offset fails the release row at the hot corners, which a 27 C Monte Carlo run cannot show.
      - medium
      - R1/R2 of about 5.95 (1.026, 0.970 and 0.874 V), a comparator offset under 10 mV at every corner, and a stretch mismatch row at tt_hot.
-     - Met on the schematic, open until the layout. R1/R2 is 60/11 = 5.45, centred with the comparator's own offset: the release row reads 0.858 to 1.018 V over the seven corners, release_mc 0.931 to 1.000 V and release_mc_hot 0.826 to 0.901 V over 40 samples (``signoff sim signoff/detector.toml release --schematic``, 23 December 2026, user guide, Detector). The rows run in every CI on the schematic, and a miss there fails CI as the item ``release/schematic`` or ``release_mc/schematic``.
+     - Met after extraction. R1/R2 is 60/11 = 5.45, centred with the comparator's own offset: the release row reads 0.854 to 1.023 V over the seven corners, release_mc 0.934 to 1.002 V and release_mc_hot 0.826 to 0.898 V over 40 samples on the extracted layout (``signoff run signoff/detector.toml``, 23 December 2026, user guide, Detector). The rows run in every CI on the extracted netlist.
    * - 8
      - The divider draws too much current when hot.
      - Two R1 and one R2 come to 16,400 squares, not 9,000, and res_xhigh_po falls 0.25% per kelvin, so the divider alone draws 107 to 139 nA at 1.2 V when hot.
      - low
      - Size for ff_hot (about 28,500 squares, 0.012 mm2), or trade the stretch row against area and say which. The output is held low below 0.4 V by a long-channel pull-down.
-     - Traded and missed. The stretch row quiescent reads 205 to 557 nA on the schematic. The two R1 draw 45 nA at tt, and the rest runs through the comparators, whose current was kept for starvation margin (user guide, Detector). The output is held low by a long-channel native pull-down gated by the logic.
+     - Traded and missed. The stretch row quiescent reads 205 to 563 nA after extraction. The two R1 draw 45 nA at tt, and the rest runs through the comparators, whose current was kept for starvation margin (user guide, Detector). The output is held low by a long-channel native pull-down gated by the logic.
    * - 9
      - The kit's pnp_05v5 ignores mult.
      - With mult = 8 on one instance the two branches never cross below 1.3 V.
@@ -74,7 +74,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-A second reading of the plan raised two cases, each checked by the short runs in doc/studies/second_review.rst. Both held for the plan. The detector's case is covered by its release bench on the schematic. The rectifier's case is settled by its port table and a row of the project's own configuration.
+A second reading of the plan raised two cases, each checked by the short runs in doc/studies/second_review.rst. Both held for the plan. The detector's case is covered by its release bench on the extracted layout. The rectifier's case is settled by its port table and a row of the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,7 @@ A second reading of the plan raised two cases, each checked by the short runs in
      - The detector can release at a rail of 0.4 to 0.65 V, where its comparator inputs are nearly equal.
      - At -40 C the two inputs stay within 10 mV of each other from 0 V to 0.663 V, so a 10 mV offset toward ``n`` can release the output there, drop it and release it again at 0.934 V. The same offset moves the 125 C release to 0.777 V.
      - ``valid`` stays low until a branch-current detector shows that the PNPs conduct. The release bench fails on any high ``valid`` below 0.8 V, and runs cold mismatch samples and a ramp at the rectifier's own rate.
-     - Met on the schematic. The conduction comparator holds ``valid`` low until ``p`` lies n Vt ln 3 above ``e8``, and a starved comparator defaults to below-threshold. With a ratio of 1 to 2 and an equal driver, 6 of 40 cold samples released at 0.668 V; the project row release_mc_cold now reads 0.984 to 1.049 V over 40 samples at tt_cold, and the bench fails any high ``valid`` between 0.1 and 0.8 V. On the fast ramp ``valid`` rose above half a 0.1 V rail through ``MO``'s drain junction until the gate capacitor ``MV`` was added; it now stays low there at every corner.
+     - Met after extraction. The conduction comparator holds ``valid`` low until ``p`` lies n Vt ln 3 above ``e8``, and a starved comparator defaults to below-threshold. With a ratio of 1 to 2 and an equal driver, 6 of 40 cold samples released at 0.668 V; the project row release_mc_cold now reads 0.990 to 1.054 V over 40 samples at tt_cold on the extracted layout, and the bench fails any high ``valid`` between 0.1 and 0.8 V. On the fast ramp ``valid`` rose above half a 0.1 V rail through ``MO``'s drain junction until the gate capacitor ``MV`` was added; it now stays low there at every corner.
    * - 2
      - The rectifier needs a DC path through ``rf``, which only an ideal bench source provides.
      - Fed through a 10 pF series capacitor, ``rf`` settles 0.66 V below ground and the output loses 118 mV at ss -40 C (1.029 V left, 2 pF storage, ideal capacitors). A native diode from ground to ``rf`` restores it.
@@ -99,7 +99,7 @@ A second reading of the plan raised two cases, each checked by the short runs in
 Findings of the second round
 ----------------------------
 
-The plan was read again after the rectifier landed. The findings on the rectifier's fault, on the CI budget and on the committed views are settled here. The detector's findings are met on its schematic, except the fast ramp of finding 12, and stay open until its layout exists.
+The plan was read again after the rectifier landed. The findings on the rectifier's fault, on the CI budget and on the committed views are settled here. The detector's findings are met on its extracted layout, except the fast ramp of finding 12.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The plan was read again after the rectifier landed. The findings on the rectifie
      - Before release the detector is the rectifier's only load, and the rail reached 2.56 V at ff_hot, over the 1.95 V rating of the 1.8 V devices. At ss and -40 C the 5 V devices need 0.69 to 0.92 V of gate drive for 10 nA, so a PMOS-mirror comparator has no headroom at a 1.0 V rail.
      - high
      - Only 5 V-rated and native devices on the rail, or a 1.8 V core behind a clamped supply. The release bench ramps to the highest rail of the extracted rectifier with the detector as its only load.
-     - Met on the schematic. Only 5 V, 3.3 V native and passive devices sit on the rail, and a 1.8 V low-threshold core runs from a clamped local supply. The highest rail with the detector as the only load lies under 2.53 V (ff_hot, 10 MOhm), and the release bench ramps to 3.0 V: vmax_1v8 reads 1.758 V at most, vmax_3v3 and vmax_5v0 3.0 V. The release row passes at ss_cold (1.012 V).
+     - Met after extraction. Only 5 V, 3.3 V native and passive devices sit on the rail, and a 1.8 V low-threshold core runs from a clamped local supply. The highest rail with the detector as the only load lies under 2.53 V (ff_hot, 10 MOhm), and the release bench ramps to 3.0 V: vmax_1v8 reads 1.756 V at most, vmax_3v3 and vmax_5v0 3.0 V. The release row passes at ss_cold (1.011 V).
    * - 11
      - The deeper pump cut would run every startup run to its stop time.
      - A chain that never reaches 0.9 V ran each startup run to 60 us, after its warm run. The faults check runs the seven corners of pump_cap_cut_startup in series on one core, 17 minutes or more.
@@ -128,13 +128,13 @@ The plan was read again after the rectifier landed. The findings on the rectifie
      - Near a 0.1 V rail the cold start rises at 0.96 V/us at ff_cold, and the detector did not release by 1.5 V. At the slopes where the rail crosses 1.0 V it released at 1.038 V and 1.079 V with an ideal comparator.
      - high
      - The fast ramp uses the slope of the extracted cold start where it crosses the threshold, at each corner, and divider and comparator delay are budgeted against the margin.
-     - Open and missed. benches/release_slopes.csv holds the cold-start slopes (0.12 to 0.44 V/us at 0.80 V). The detector releases at 1.869 to 2.683 V on them, because the divider's 20 MOhm strings and the comparators at 10 to 30 nA lag the ramp; three attempts beyond the built design (smaller pair, half the divider's resistance, a bias boost from the rail, a compensated divider) reached 1.176 to 1.547 V at best (doc/studies/release_fast.rst). Rows ``detector:spec:release_fast`` and ``detector:spec:release_fast/schematic`` in signoff/pending.
+     - Open and missed. benches/release_slopes.csv holds the cold-start slopes (0.12 to 0.44 V/us at 0.80 V). The extracted detector releases at 1.805 to 2.764 V on them (1.869 to 2.683 V on the one-finger schematic), because the divider's 20 MOhm strings and the comparators at 10 to 30 nA lag the ramp; three attempts beyond the built design (smaller pair, half the divider's resistance, a bias boost from the rail, a compensated divider) reached 1.176 to 1.547 V at best (doc/studies/release_fast.rst). Row ``detector:spec:release_fast`` in signoff/pending.
    * - 13
      - The offset gain is 8.0, not 7.4, and mismatch outside the comparator was not budgeted.
      - The PNP's resistance at the crossing is R2 / ln 8, so the rail's gain into v(n) - v(p) is 0.1245. PNP mismatch adds 3 to 5 mV of sigma.
      - medium
      - Comparator, PNP and resistor error together within about 7 mV input-referred over the worst of 40 samples, with the PNP unit fixed first.
-     - Met on the schematic. The PNP unit is the reference 0.68 um array and R1/R2 is centred for it. Comparator, PNP and resistor mismatch spread vrel with a sigma of 15.0 to 17.6 mV, about 2 mV at the comparator's input, and all 120 samples lie inside 0.8 to 1.1 V.
+     - Met after extraction. The PNP unit is the reference 0.68 um array and R1/R2 is centred for it. Comparator, PNP and resistor mismatch spread vrel with a sigma of 12.7 to 14.8 mV on the extracted layout, about 2 mV at the comparator's input, and all 120 samples lie inside 0.8 to 1.1 V.
    * - 14
      - The rebuilt check compared a view with its own copy.
      - ``make lef`` copied build/lef into lef/ before ``signoff run``, so a stale committed LEF still passed.

@@ -803,7 +803,7 @@ Rows after extraction
      - 1.756, 3.0, 3.0 V
      - ss_cold, every corner
 
-The table below sets the extracted release bench against the schematic's at every corner (``signoff sim signoff/detector.toml release --samples 0 -j 3``, once with ``--schematic``, 23 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
+The table below sets the extracted release bench against the schematic's at every corner (``bash doc/studies/detector_extraction/run.sh 4``, 23 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
 
 .. list-table:: Release bench at every corner, schematic and extracted
    :header-rows: 1
@@ -817,7 +817,7 @@ The table below sets the extracted release bench against the schematic's at ever
      - iq, extracted
    * - tt
      - 0.9580 V
-     - 0.9619 V
+     - 0.9620 V
      - +4.0 mV
      - 132.9 mV
      - 140.8 mV
@@ -865,9 +865,7 @@ The table below sets the extracted release bench against the schematic's at ever
      - 116.5 mV
      - 562.9 nA
 
-Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 15 mV. Both come from the wiring. The comparators run at 10 to 30 nA, and their outputs now carry tens of femtofarads of track, so they answer a few microseconds late, which is a few millivolts of rail at 1 V/ms. With every extracted capacitor removed from the netlist, vrel at tt fell from 0.9628 to 0.9589 V, within 1 mV of the schematic (ngspice runs of the signoff sim decks, with the rail read at the step where ``valid`` crosses, which sits up to one step above the bench's interpolated figure). iq and the vmax rows move by under 1.5 nA and 2 mV.
-
-An earlier schematic with one finger per transistor (``nf=1`` at the full width) read vrel 0.8900 V at ff_hot, 16.3 mV above the extracted 0.8737 V, and within 3.3 to 5.7 mV of it elsewhere. That shift is not parasitic: without the extracted capacitors the extracted netlist still read 0.8688 V, with every junction area and perimeter set to zero in both netlists the gap stayed (0.8916 against 0.8669 V), and the one-finger schematic with ``nf`` set to the layout's finger counts read 0.8679 V. Each finger of the layout is narrower than the schematic's single device, so the models take other width bins, and at ff and 125 C that moves the balance between the comparator's 1.5-times driver and its mirror. The generated schematics have written ``nf`` since.
+Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 15 mV. Both come from the wiring capacitance on the comparators' outputs, which at 10 to 30 nA answer a few microseconds late: with every extracted capacitor removed, the extracted netlist reads the schematic's vrel at tt exactly and within 1.1 mV at ff_hot. iq and the vmax rows move by under 1.5 nA and 2.1 mV. Against the earlier schematic with one finger per transistor, ff_hot shifted by 16.3 mV, because each narrower finger of the layout takes another model bin, so the generated schematics now write the layout's ``nf``. doc/studies/detector_extraction.rst gives the variants and the commands.
 
 After extraction the mismatch samples spread vrel with a sigma of 12.7 mV (tt_cold) to 14.8 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
 

@@ -309,12 +309,10 @@ class Detector:
         _count("Detector", "enable_ratio", self.enable_ratio, 2)
         if len(self.r1.taps) != 1:
             raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")
-        for field in ("pair", "load", "unit", "logic_n", "logic_p", "switch", "pass_device", "clamp",
-                      "output", "pull_down", "hold"):
-            _part("Detector", field, getattr(self, field), Mos)
         for field, kind in (("pair", "n"), ("load", "p"), ("unit", "n"), ("logic_n", "n"), ("logic_p", "p"),
                             ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
                             ("pull_down", "n"), ("hold", "n")):
+            _part("Detector", field, getattr(self, field), Mos)
             if getattr(self, field).kind != kind:
                 raise ValueError(f"Detector.{field} must be an {kind}-channel device")
 

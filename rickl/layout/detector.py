@@ -18,7 +18,7 @@ COLUMN = {False: 0.6, True: 1.0}  # pin column pitch right of a transistor, belo
 DEVICE_GAP = 1.5          # last pin column to the next transistor's outline
 CHANNEL_MARGIN = 1.5      # device rows to the first and last track
 TRACK = 0.7               # track pitch in the channel
-TOP_GAP = 3.0             # between the strings and the PNP array
+TOP_GAP = 3.0             # between neighbouring parts above the channel
 
 # Transistors below the channel from left to right: supply, bias, main comparator, enable comparator.
 # Each comparator's input pair sits side by side, so that both gates see the same stub and track.
@@ -36,6 +36,9 @@ TRACK_ORDER = ("vss", "valid", "o4", "o5", "gm", "o3", "e3", "om", "em", "o2", "
                "etail", "nn", "p", "e8", "th", "nb", "vc1", "vg", "vloc", "vdd")
 
 PNP_NETS = {"e1": "p", "e8": "e8", "b": "vss", "c": "vss"}
+
+# String taps that nothing else joins, so they get no track
+UNROUTED = ("t1a", "tb", "tg")
 
 
 def labels(cell):
@@ -125,29 +128,34 @@ def detector(layout, params=Detector(), name="detector"):
             continue
         if part == "XQ":
             cell = pnp_array(layout, params.reference, name=f"{name}_pnp", ring=GuardRing())
-            ports = {port: (pair, px, py) for port, (pair, px, py) in pnp_ports(params.reference).items()}
+            ports = pnp_ports(params.reference)
             nets = PNP_NETS
         else:
             part_params = string_params[part]
-            key = part_params
-            if key not in string_cells:
-                string_cells[key] = poly_string(layout, part_params, name=f"{name}_string{len(string_cells) + 1}",
-                                                ports=False)
-            cell = string_cells[key]
+            if part_params not in string_cells:
+                string_cells[part_params] = poly_string(layout, part_params, ports=False,
+                                                        name=f"{name}_string{len(string_cells) + 1}")
+            cell = string_cells[part_params]
             ports = string_ports(part_params)
             _, nets = string_table[part]
         outline = cell.bbox()
         origin = db.Vector(x - outline.left, top_base - outline.bottom)
         core.insert(db.CellInstArray(cell.cell_index(), db.Trans(origin)))
         for port, net in nets.items():
-            if port not in ports or net not in track_y:
+            # A string's vss is its body, the substrate, which the ring ties
+            if net in UNROUTED or (part != "XQ" and port == "vss"):
                 continue
+            if port not in ports:
+                raise ValueError(f"{part} has no port label {port}")
             pair, px, py = ports[port]
             pins.append((net, origin.x + px, origin.y + py, LABEL_METALS[pair], True))
         x = origin.x + outline.right + nm(TOP_GAP)
 
     # Stubs: met2 up from the row, met4 down from the strings and the array, each to its net's track
     spans = {}
+    missing = sorted({net for net, *_ in pins if net not in track_y})
+    if missing:
+        raise ValueError(f"nets without a track in TRACK_ORDER: {', '.join(missing)}")
     for net, px, py, metal, from_above in pins:
         px = snap(px)
         py = snap(py)

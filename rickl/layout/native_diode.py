@@ -2,7 +2,9 @@
 
 from rickl.layout import mos, rules
 from rickl.layout.draw import box, cut_row, label, nm
-from rickl.layout.mos import (BAR_CONTACT, CONTACT, MCON, MCON_SPACE, STRAP, TAP_CENTRE, TAP_HALF,
+
+# STRIP stays importable from here for code that places diodes beside their strips
+from rickl.layout.mos import (BAR_CONTACT, CONTACT, MCON, MCON_SPACE, STRAP, STRIP, TAP_CENTRE, TAP_HALF,
                               UPPER_BOTTOM, UPPER_TOP, fingers, markers, tap_row)
 from rickl.params import NativeDiode
 

@@ -11,8 +11,9 @@ The library so far holds the native diode, the guard ring, the MiM capacitor arr
 | `mim_array` | four 11 um x 11 um sky130_fd_pr__cap_mim_m3_1 units in parallel, about 1 pF | `top`, `bot` |
 | `poly_string` | 60 straight sky130_fd_pr__res_xhigh_po segments of 0.35 um x 58.75 um in series, one R1 of the detector's divider (about 26 MOhm), with a tap after 10 segments, inside the p-tap guard ring | `p`, `n`, `t10`, `vss` |
 | `pnp_array` | 3 x 3 sky130_fd_pr__pnp_05v5 units of 0.68 um inside the p-tap guard ring, the centre unit on `e1` and the eight around it on `e8` | `e1`, `e8`, `b`, `c` |
+| `mos_<model>` | one fingered transistor of each model that the detector uses (nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt, nfet_05v0_nvt, nfet_g5v0d10v5, pfet_g5v0d10v5), with its own body tap | `d`, `g`, `s`, `b` |
 | `rectifier` | the 15-stage zero-threshold multiplier, built from the cells above inside one guard ring, from cells/sizes/rectifier.toml | `rf`, `out`, `vss` |
-| `detector` | the power-on and wake-up detector, schematic only so far: PNP reference and poly divider on the rail, two comparators of 1.8 V devices on a clamped local supply, output stage on the rail, written from `Detector()` | `vdd`, `valid`, `vss` |
+| `detector` | the power-on and wake-up detector: PNP reference and poly divider on the rail, two comparators of 1.8 V devices on a clamped local supply, output stage on the rail, schematic and layout written from `Detector()`, inside one guard ring | `vdd`, `valid`, `vss` |
 
 cells/sizes/rectifier_s21.toml gives a 21-stage rectifier for a higher rail and cells/sizes/rectifier_s5.toml a 5-stage one. `make size SIZE=rectifier_s21` writes every view of such a file under build/sizes/rectifier_s21/.
 
@@ -23,7 +24,7 @@ make
 make test
 ```
 
-`make` checks that the tools are installed and builds every view: the rectifier's generated schematic in build/xschem, the xschem netlists in build/netlist, the layouts in build/gds, the LEF abstracts in build/lef and the views of the other rectifier sizes in build/sizes. `make test` runs the unit tests, the project's own checks and then `signoff run` on every configuration in signoff/. The user guide's Sign-off section lists its steps. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic, a parameter file or a layout, run `make views`, which copies the built netlists into cells/, the rectifier's schematic and symbol into xschem/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
+`make` checks that the tools are installed and builds every view: the rectifier's generated schematic in build/xschem, the xschem netlists in build/netlist, the layouts in build/gds, the LEF abstracts in build/lef and the views of the other rectifier sizes in build/sizes. `make test` runs the unit tests, the project's own checks and then `signoff run` on every configuration in signoff/. The user guide's Sign-off section lists its steps. These targets write under build/ only, and CI fails when they leave the committed tree changed. After you change a schematic, a parameter file or a layout, run `make views`, which copies the built netlists into cells/, the generated schematics and symbols into xschem/ and the LEF abstracts into lef/, and commit them. The rebuilt check of `signoff run` then compares each committed view with a fresh build.
 
 ## Tools
 
