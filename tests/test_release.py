@@ -147,11 +147,16 @@ def test_missing_rise_fails():
         release.release_rail(ramp_data(rises=(), falls=()), SLOW.peak)
 
 
-@pytest.mark.parametrize("falls", [(), (0.05,)])
+@pytest.mark.parametrize("falls", [(), (0.05,), (0.395,)])
 def test_missing_fall_fails(falls):
-    print(f"valid falls at {falls} V, never or only below the floor")
+    print(f"valid falls at {falls} V, never, only below the floor or only past the run's stop at 0.4 V")
     with pytest.raises(ReleaseFault, match="does not fall"):
         release.fall_rail(ramp_data(falls=falls), SLOW.peak)
+
+
+def test_fall_just_above_the_stop_rail_is_read():
+    print("valid falls at 0.405 V, just above the rail where the run stops")
+    assert release.fall_rail(ramp_data(falls=(0.405,)), SLOW.peak) == pytest.approx(0.405, abs=1e-3)
 
 
 def test_hysteresis_and_quiescent_current():
@@ -327,7 +332,7 @@ def test_fast_ramp_rises_at_the_table_slope(monkeypatch, tmp_path, capsys):
 
 
 def test_slow_ramp_bench_file(monkeypatch, tmp_path, capsys):
-    print("1 V/ms to 1.3 V, 10 V/ms to 1.5 V and down to 1.2 V, 200 us hold, 1 V/ms down to 0 V, at a 4 us step")
+    print("1 V/ms to 1.3 V, 10 V/ms to 1.5 V and down to 1.2 V, 200 us hold, 1 V/ms down to 0.4 V, at a 4 us step")
     stub_run(monkeypatch, tmp_path, ramp_data())
     assert release.main(["--top", "1.5"]) == 0
     bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
@@ -335,7 +340,7 @@ def test_slow_ramp_bench_file(monkeypatch, tmp_path, capsys):
     assert bench[:3] == [".param t1=0.0013 t2=0.00132 t3=0.00135 t4=0.00155 t5=0.00275",
                          ".param v1=1.3 v2=1.5 v3=1.2 v4=1.2 v5=0", ".save v(vdd) v(valid) i(vrail)"]
     assert bench[3] == ".save v(xdut.a_n7_n300#)"
-    assert bench[-1] == ".tran 4e-06 0.00275 0 4e-06"
+    assert bench[-1] == ".tran 4e-06 0.00235 0 4e-06"
 
 
 def test_slow_ramp_keeps_1_v_per_ms_where_valid_can_cross():
@@ -346,7 +351,8 @@ def test_slow_ramp_keeps_1_v_per_ms_where_valid_can_cross():
     assert levels == pytest.approx((0.0, 1.3, 3.0, 1.2, 1.2, 0.0))
     assert slopes == pytest.approx([1e3, 10e3, -10e3, 0.0, -1e3])
     assert ramp.hold_end - ramp.hold_start == pytest.approx(release.HOLD)
-    assert ramp.stop == pytest.approx(3.05e-3)
+    assert ramp.stop == pytest.approx(2.65e-3)
+    assert ramp.points[-1][0] - ramp.stop == pytest.approx(release.STOP_RAIL / release.SLOW_SLOPE)
 
 
 @pytest.mark.parametrize("top", ["1.3", "1.2", "0.9"])

@@ -29,6 +29,10 @@ HOLD = 200e-6
 IQ_WINDOW = 100e-6
 LOW_RAIL = 0.8
 
+# Rail at which the run stops on the way down. The falling threshold lies at 0.67 V or more at every corner
+# (ss_hot, extracted), and a detector that has not fallen by 0.4 V fails on the missing crossing.
+STOP_RAIL = 0.4
+
 # Rail that one step may cover, which sets the step limit to 4 us at 1 V/ms and 40 ns at 0.1 V/us.
 # At this limit the detector's schematic reads vrel 0.2 to 2.9 mV and hyst 1.0 to 4.3 mV lower than at a 1 us
 # limit over the seven corners, at about a quarter of the run time.
@@ -104,7 +108,9 @@ class Ramp:
 
     @property
     def stop(self):
-        return self.peak if self.rising_only else self.points[-1][0]
+        if self.rising_only:
+            return self.peak
+        return self.hold_end + (self.hold_level - STOP_RAIL) / self.slope
 
     @property
     def step(self):
