@@ -754,7 +754,7 @@ Layout
 Release bench
 ~~~~~~~~~~~~~
 
-``python3 -m rickl.benches.release --top V`` ramps the rail from 0 V at 1 V/ms to the knee, 0.1 V above the corner's vdd, on to V and back down to vdd at 10 V/ms, holds it there for 200 us and ramps it down at 1 V/ms until the rail reaches 0.4 V, where the run stops. ``valid`` crosses only below the knee, where the ramp is slow, and the fast stretch only serves the vmax rows. The falling threshold lies at 0.67 V or more at every corner, and a detector that has not fallen by 0.4 V fails on the missing crossing. Stopping there left every figure of the extracted release bench unchanged to the digits it prints at the seven corners (``signoff sim signoff/detector.toml release --samples 0 -j 4``, 23 December 2026). V must lie above the knee. It prints ``vrel`` (V, the rail where ``valid`` first rises through half the rail), ``hyst`` (mV, vrel less the rail where it falls through half the rail on the way down), ``iq`` (nA, the mean rail current over the last 100 us of the hold) and ``vmax_1v8``, ``vmax_3v3`` and ``vmax_5v0`` (V, the largest voltage between two terminals of any device of each rating class, 1.95, 3.6 and 5.5 V). With ``--fast`` it only rises, at the slope that benches/release_slopes.csv gives for the corner, and prints ``vrel``. The run fails on a high ``valid`` anywhere the rail lies between 0.1 and 0.8 V on the way up, on more than one crossing on one ramp and on a missing crossing. The step limit is 4 us throughout. Against a 1 us limit the schematic reads vrel 0.2 to 2.9 mV and hyst 1.0 to 4.3 mV lower over the seven corners. One run to 3.0 V took about 10 s on one core before the early stop, against 22 s with the whole ramp at 1 V/ms, and the stop saves a further 0.4 ms of the 3.05 ms. In ``signoff sim signoff/detector.toml release --schematic --samples 0 -j 3`` on 23 December 2026 the fast stretch moved vmax by at most 0.4 mV and iq not at all, and vrel and hyst by at most 1.4 mV save at ss_cold, where both fell by 2.2 mV, to 1.0099 V and 48.65 mV, below the hysteresis stretch row's 50 mV. That shift comes from rounding at the 4 us limit and not from the ramp. The old ramp reads the same at ss_cold with its corners written out as numbers, and at a 1 us limit both ramps read 1.0123 V and 51.88 mV there. At 5 and 3 V/ms the ss_cold figures are the same.
+``python3 -m rickl.benches.release --top V`` ramps the rail from 0 V at 1 V/ms to the knee, 0.1 V above the corner's vdd, on to V and back down to vdd at 10 V/ms, holds it there for 200 us and ramps it down at 1 V/ms until the rail reaches 0.4 V, where the run stops. ``valid`` crosses only below the knee, where the ramp is slow, and the fast stretch only serves the vmax rows. The falling threshold lies at 0.67 V or more at every corner, and a detector that has not fallen by 0.4 V fails on the missing crossing. Stopping there left every figure of the extracted release bench unchanged to the digits it prints at the seven corners (``signoff sim signoff/detector.toml release --samples 0 -j 4``, 23 December 2026). A mismatch sample, a run with ``SIGNOFF_SEED`` set, stops at the knee and prints ``vrel`` alone, because the sampled rows read nothing else, which halves the detector's spec check. The 120 samples of ``signoff sim signoff/detector.toml release -j 4`` (23 December 2026) read the same vrel to the digits printed as with the whole ramp. V must lie above the knee. It prints ``vrel`` (V, the rail where ``valid`` first rises through half the rail), ``hyst`` (mV, vrel less the rail where it falls through half the rail on the way down), ``iq`` (nA, the mean rail current over the last 100 us of the hold) and ``vmax_1v8``, ``vmax_3v3`` and ``vmax_5v0`` (V, the largest voltage between two terminals of any device of each rating class, 1.95, 3.6 and 5.5 V). With ``--fast`` it only rises, at the slope that benches/release_slopes.csv gives for the corner, and prints ``vrel``. The run fails on a high ``valid`` anywhere the rail lies between 0.1 and 0.8 V on the way up, on more than one crossing on one ramp and on a missing crossing. The step limit is 4 us throughout. Against a 1 us limit the schematic reads vrel 0.2 to 2.9 mV and hyst 1.0 to 4.3 mV lower over the seven corners. One run to 3.0 V took about 10 s on one core before the early stop, against 22 s with the whole ramp at 1 V/ms, and the stop saves a further 0.4 ms of the 3.05 ms. In ``signoff sim signoff/detector.toml release --schematic --samples 0 -j 3`` on 23 December 2026 the fast stretch moved vmax by at most 0.4 mV and iq not at all, and vrel and hyst by at most 1.4 mV save at ss_cold, where both fell by 2.2 mV, to 1.0099 V and 48.65 mV, below the hysteresis stretch row's 50 mV. That shift comes from rounding at the 4 us limit and not from the ramp. The old ramp reads the same at ss_cold with its corners written out as numbers, and at a 1 us limit both ramps read 1.0123 V and 51.88 mV there. At 5 and 3 V/ms the ss_cold figures are the same.
 
 benches/release_slopes.csv holds, for each corner, the steepest slope of the extracted rectifier's cold start between 0.80 and 1.10 V, which always lies at 0.80 V: 0.088 V/us at ss_cold to 0.441 V/us at ff_hot into 1 MOhm, and 0.123 and 0.244 V/us at ss_cold and ff_cold into 20 MOhm, where that is steeper (``python -m rickl.benches.release_slopes -j 1``, 23 December 2026).
 

@@ -398,3 +398,48 @@ def test_stand_in_detector_against_its_hand_values(monkeypatch, tmp_path, capsys
     output = shown(capsys)
     assert "above half the rail below 0.8 V" in output.err
     assert printed(output.out) == {}
+
+
+# Mismatch samples
+
+SAMPLE = Ramp(1.3, 1.3, release.SLOW_SLOPE, rising_only=True)
+
+
+def test_sample_stops_at_the_knee_and_prints_vrel_alone(monkeypatch, tmp_path, capsys):
+    print("sample 7: 1 V/ms to the knee at 1.3 V and no further, vrel only")
+    stub_run(monkeypatch, tmp_path, ramp_data(SAMPLE, rises=(1.0,), falls=()))
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert release.main(["--top", "3.0"]) == 0
+    assert printed(shown(capsys).out) == {"vrel": pytest.approx(1.0, abs=1e-3)}
+    bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
+    print("\n".join(bench))
+    assert bench[0] == ".param t1=0.0013 t2=0.0026 t3=0.0039 t4=0.0052 t5=0.0065"
+    assert bench[-1] == ".tran 4e-06 0.0013 0 4e-06"
+
+
+def test_empty_seed_runs_the_whole_ramp(monkeypatch, tmp_path, capsys):
+    print("an empty SIGNOFF_SEED is a corner run: every figure")
+    ramp = Ramp(3.0, 1.2, release.SLOW_SLOPE)
+    stub_run(monkeypatch, tmp_path, ramp_data(ramp))
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert release.main(["--top", "3.0"]) == 0
+    assert set(printed(shown(capsys).out)) == {"vrel", "hyst", "iq", "vmax_1v8", "vmax_3v3", "vmax_5v0"}
+
+
+def test_sample_releasing_past_the_knee_fails(monkeypatch, tmp_path, capsys):
+    print("sample 3 releases at 1.35 V, past the knee where its run stops")
+    stub_run(monkeypatch, tmp_path, ramp_data(SAMPLE, rises=(1.35,), falls=()))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert release.main(["--top", "3.0"]) == 1
+    assert "vrel" not in printed(shown(capsys).out)
+
+
+def test_fast_sample_keeps_the_fast_ramp(monkeypatch, tmp_path, capsys):
+    print("a sample of the fast bench still rises at the table slope to the top")
+    ramp = Ramp(1.5, 1.5, 0.1e6, rising_only=True)
+    stub_run(monkeypatch, tmp_path, ramp_data(ramp, rises=(1.05,), falls=()))
+    tenth(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    assert release.main(["--fast", "--top", "1.5"]) == 0
+    bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
+    assert bench[-1] == ".tran 4e-08 1.5e-05 0 4e-08"

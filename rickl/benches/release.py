@@ -307,6 +307,15 @@ def main(argv=None):
             if not args.top > ramp.knee:
                 raise BenchError(f"--top {args.top:g} V must lie above SIGNOFF_VDD {run.vdd:g} V "
                                  f"by more than {KNEE:g} V")
+
+        # Stop a mismatch sample at the knee, because the sampled rows read vrel alone
+        sample = not args.fast and os.environ.get("SIGNOFF_SEED", "").strip() != ""
+        if sample:
+            ramp = Ramp(ramp.knee, ramp.knee, SLOW_SLOPE, rising_only=True)
+            devices = []
+            print(f"* {run.corner} sample {os.environ['SIGNOFF_SEED']}: rising ramp to {ramp.top:g} V at "
+                  f"{SLOW_SLOPE / 1e3:g} V/ms, step {1e6 * ramp.step:.4g} us, vrel only")
+        elif not args.fast:
             devices = kit_devices(run.netlist)
             print(f"* {run.corner}: ramp to {args.top:g} V and back, {SLOW_SLOPE / 1e3:g} V/ms below "
                   f"{ramp.knee:g} V and {TOP_SLOPE / 1e3:g} V/ms above, hold at {run.vdd:g} V, "
@@ -317,7 +326,8 @@ def main(argv=None):
         data = simulate(run, DECK, "release_fast" if args.fast else "release")
         vrel = release_rail(data, ramp.peak)
         print(f"* valid rises at {vrel:.4f} V")
-        if not args.fast:
+        full = not args.fast and not sample
+        if full:
             vfall = fall_rail(data, ramp.peak)
             print(f"* valid falls at {vfall:.4f} V")
             iq = quiescent(data, ramp)
@@ -331,7 +341,7 @@ def main(argv=None):
         print(f"release: ERROR {error}", file=sys.stderr)
         return 2
     print(f"vrel = {vrel:.6f}")
-    if not args.fast:
+    if full:
         print(f"hyst = {1e3 * (vrel - vfall):.4f}")
         print(f"iq = {iq:.4f}")
         for rating, (volts, _) in worst.items():
