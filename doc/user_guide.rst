@@ -649,9 +649,11 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need three windows (29 of the 31 schematic runs of the CI run below, one needed four). The pump-cut faults need four to five, because the table holds the unfaulted state.
 
-The whole of ``.ci/run`` on a clean clone of commit 1bd9dc4 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, took 53 min 28 s on 23 December 2026, against the 60 minute limit. Within it, the unit tests took 5 min 1 s, the rectifier's spec check 248 s and its faults check 604 s, the spec check of signoff/rectifier_sizes.toml 662 s, the spec check of signoff/detector.toml, which runs the detector's rows on its schematic (129 release runs and 7 fast ones, at ``-j 2``), 853 s, and its faults check (divider_missized) 48 s. At commit 159cb06, before the fault and the hold capacitor, the same run took 51 min 37 s, with the detector's spec check at 827 s. The same run at commit 8dd722e, before the detector's rows, took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s. A review run of the same kind, made before the window moved to 10 ps and the pump cut deepened, took 19.1 minutes.
+The whole of ``.ci/run`` on a clean clone of commit f3c6870 with an empty HOME, pinned to two cores with ``taskset -c 2,3``, took 53 min 36 s on 23 December 2026, against the 60 minute limit. For its first 16 minutes another CI run shared the machine on two other cores. Within it, the unit tests took 6 min 38 s, the rectifier's spec check 322 s and its faults check 717 s, the spec check of signoff/rectifier_sizes.toml 772 s, and the spec check of signoff/detector.toml, which runs the detector's rows on its extracted layout (7 corners and 7 fast ramps with the whole bench, 120 mismatch samples that stop at the knee, at ``-j 2``), 384 s, with its fault 40 s. This machine runs about a fifth slower than the one of the earlier figures below (the rectifier's spec check took 305 s here against 248 s there). The run of the commit before, 7ee1ed3, whose samples ran the whole ramp, took 62 min 8 s pinned to ``taskset -c 0,1`` on the same machine, with the detector's spec check at 762 s, over the limit. The run above shared the machine with its last 16 minutes. That is why a sample now stops at the knee.
 
-The reference cells of the detector's configuration add little: ``signoff run signoff/detector.toml -j 2`` took 4.9 s with the poly string and the PNP array alone (drc, lvs, pex, lef and rebuilt, 23 December 2026, before the detector's rows), and their characterisation in ``make characterise`` adds two extractions and five short DC runs. With the layout, the detector's rows will run once on the extracted netlist in ``signoff run`` and once on the schematic, which would add about 14 minutes at ``-j 2`` to a CI run that has about 6 minutes left. The release bench's 6.2 ms of slow ramp at a 4 us step limit is the place to save time then.
+On the earlier machine, the same run of commit 1bd9dc4, with the detector's rows on its schematic, took 53 min 28 s, with the unit tests at 5 min 1 s, the rectifier's spec check at 248 s and its faults check at 604 s, signoff/rectifier_sizes.toml's spec check at 662 s and the detector's at 853 s. At commit 8dd722e, before the detector's rows, it took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s.
+
+The reference cells of the detector's configuration add little: their drc, lvs, pex, lef and rebuilt checks take seconds, and their characterisation in ``make characterise`` adds two extractions and five short DC runs.
 
 The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
 
