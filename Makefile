@@ -13,13 +13,13 @@ JOBS ?= $(shell nproc)
 SIZES := $(basename $(notdir $(filter-out cells/sizes/rectifier.toml,$(wildcard cells/sizes/*.toml))))
 SIZE ?= rectifier_s21
 
-.PHONY: all check-tools netlists cells views gds lef sizes size check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean
+.PHONY: all check-tools netlists cells views gds lef sizes size size-signoff check-layout characterise schematic-rows dickson energy-balance start-table signoff test clean osdi model-table model-fit model-tracking wakeup
 
-all: check-tools netlists gds lef sizes
+all: check-tools netlists gds lef sizes osdi
 
 # Tools the flow needs
 check-tools:
-	@for tool in xschem magic netgen ngspice klayout signoff; do \
+	@for tool in xschem magic netgen ngspice klayout signoff openvaf; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@$(PYTHON) -c "import klayout.db, rickl" || { echo "rickl or klayout not importable"; exit 1; }
@@ -55,7 +55,7 @@ $(MOS:%=build/netlist/%.spice): build/netlist/%.spice: $(DETECTOR_VIEWS) xschem/
 	bash scripts/netlist.sh $* build/netlist build/xschem/$*.sch
 
 # Layouts
-LAYOUT_SOURCES := $(filter-out rickl/lef.py,$(wildcard rickl/*.py rickl/layout/*.py))
+LAYOUT_SOURCES := $(filter-out rickl/lef.py rickl/size_signoff.py,$(wildcard rickl/*.py rickl/layout/*.py))
 
 gds: $(CELLS:%=build/gds/%.gds)
 
@@ -70,14 +70,16 @@ lef: $(CELLS:%=build/lef/%.lef)
 build/lef/%.lef: build/gds/%.gds rickl/lef.py
 	$(PYTHON) -m rickl.lef $< $* $@ $(LEF_PINS)
 
-build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT
+build/lef/rectifier.lef: LEF_PINS = --pin rf=INPUT --pin out=OUTPUT:POWER
 build/lef/detector.lef: LEF_PINS = --pin valid=OUTPUT
 build/lef/mos_%.lef: LEF_PINS = --pin g=INPUT
 
 # Every view of one parameter file under build/sizes/NAME: schematic, symbol, netlist, GDS and LEF
 sizes: $(SIZES:%=build/sizes/%/views)
 
-size: build/sizes/$(SIZE)/views
+# Name a missing parameter file, which make's own message would not
+size: $(if $(wildcard cells/sizes/$(SIZE).toml),build/sizes/$(SIZE)/views)
+	@test -f cells/sizes/$(SIZE).toml || { echo "make size: no parameter file cells/sizes/$(SIZE).toml" >&2; exit 1; }
 
 build/sizes/%/views: cells/sizes/%.toml $(SCHEMATIC_SOURCES) $(LAYOUT_SOURCES) $(PRIMITIVES) xschem/xschemrc scripts/netlist.sh rickl/lef.py
 	@name=$$($(PYTHON) -m rickl.sizes $<) || exit 1; \
@@ -85,8 +87,16 @@ build/sizes/%/views: cells/sizes/%.toml $(SCHEMATIC_SOURCES) $(LAYOUT_SOURCES) $
 	$(PYTHON) -m rickl.schematic --size $< --out build/sizes/$*/xschem && \
 	bash scripts/netlist.sh $$name build/sizes/$*/netlist build/sizes/$*/xschem/$$name.sch && \
 	$(PYTHON) -m rickl.build --size $< --out build/sizes/$*/gds && \
-	$(PYTHON) -m rickl.lef build/sizes/$*/gds/$$name.gds $$name build/sizes/$*/lef/$$name.lef --pin rf=INPUT --pin out=OUTPUT && \
+	$(PYTHON) -m rickl.lef build/sizes/$*/gds/$$name.gds $$name build/sizes/$*/lef/$$name.lef --pin rf=INPUT --pin out=OUTPUT:POWER && \
 	touch $@
+
+# Sign-off configuration of one size against the locked rows, then the start table of its steady bench
+size-signoff: $(if $(wildcard cells/sizes/$(SIZE).toml),build/sizes/$(SIZE)/views signoff/size_$(SIZE).toml)
+	@test -f cells/sizes/$(SIZE).toml || { echo "make size-signoff: no parameter file cells/sizes/$(SIZE).toml" >&2; exit 1; }
+	$(PYTHON) -m rickl.benches.start_table -j $(JOBS) --config signoff/size_$(SIZE).toml --size cells/sizes/$(SIZE).toml
+
+signoff/size_%.toml: cells/sizes/%.toml signoff/rectifier.toml rickl/size_signoff.py rickl/sizes.py
+	$(PYTHON) -m rickl.size_signoff $< --out $@
 
 # Copy built views into the committed folders, before a commit and in a fault's copy of the project
 cells: netlists
@@ -97,11 +107,13 @@ views: cells lef
 	mkdir -p lef
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
-# Own layout rules of the rectifier: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes.
-# The detector has no rf net and no MiM array, so only its guard ring is checked.
-check-layout: build/gds/rectifier.gds build/gds/detector.gds sizes
+# Own layout rules: guard ring, RF spacing, MiM bottom plates off the RF net, MiM unit sizes, poly segment sizes.
+# The detector has no rf net and no MiM array, so its guard ring and strings are checked, and the poly_string
+# reference cell has no diffusion, so only its string is.
+check-layout: build/gds/rectifier.gds build/gds/detector.gds build/gds/poly_string.gds sizes
 	$(PYTHON) -m rickl.checks.layout build/gds/rectifier.gds --size cells/sizes/rectifier.toml
-	$(PYTHON) -m rickl.checks.layout build/gds/detector.gds --rules 1
+	$(PYTHON) -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector
+	$(PYTHON) -m rickl.checks.layout build/gds/poly_string.gds --rules 5 --reference poly_string
 	@for size in $(SIZES); do \
 	  name=$$($(PYTHON) -m rickl.sizes cells/sizes/$$size.toml) || exit 1; \
 	  $(PYTHON) -m rickl.checks.layout build/sizes/$$size/gds/$$name.gds --size cells/sizes/$$size.toml || exit 1; \
@@ -120,9 +132,15 @@ characterise-poly-string: netlists gds
 	signoff extract signoff/detector.toml poly_string
 	$(PYTHON) -m rickl.checks.poly_string
 
-# Rectifier rows on the schematic at every corner; signoff sim exits non-zero on a missed row
+# Binding rows on the schematics; signoff sim exits non-zero on a missed row
+# The rectifier's runs start from the schematic's own settled table, so each needs one window.
+# The detector's second run replaces every row's corners by tt, so its cold and hot sample rows print the
+# same 40 tt samples as release_mc; signoff run judges them at tt_cold and tt_hot on the extracted netlist.
 schematic-rows: netlists
-	signoff sim signoff/rectifier.toml steady startup --schematic -j $(JOBS) --out build/signoff/rectifier.schematic
+	RICKL_START=schematic signoff sim signoff/rectifier.toml steady startup --schematic -j $(JOBS) \
+	  --out build/signoff/rectifier.schematic
+	signoff sim signoff/detector.toml release --schematic --samples 0 -j $(JOBS) --out build/signoff/detector.schematic
+	signoff sim signoff/detector.toml release --schematic --corner tt -j $(JOBS) --out build/signoff/detector.schematic_mc
 
 # Reported figures of the schematic rows against the Dickson model; misses are listed, not failed
 dickson:
@@ -131,11 +149,37 @@ dickson:
 
 # Energy balance and step check of the steady window at tt and 900 MHz; signoff sim exits 1 when the check fails
 energy-balance: netlists
-	signoff sim signoff/rectifier.toml energy --schematic --corner tt --at freq=900e6 --out build/signoff/rectifier.energy
+	RICKL_START=schematic signoff sim signoff/rectifier.toml energy --schematic --corner tt --at freq=900e6 --out build/signoff/rectifier.energy
 
-# Settled node voltages that the steady and startup benches start from
-start-table: netlists
+# Settled node voltages that the steady and startup benches start from, extracted and on the schematic
+start-table: netlists gds
 	$(PYTHON) -m rickl.benches.start_table -j $(JOBS)
+	$(PYTHON) -m rickl.benches.start_table --schematic -j $(JOBS)
+
+# Behavioural models, compiled for ngspice's OSDI loader
+osdi: build/osdi/rectifier.osdi build/osdi/detector.osdi
+
+build/osdi/%.osdi: veriloga/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# Extracted tables that the models are fitted to; long runs, which make test never starts
+model-table: netlists gds
+	$(PYTHON) -m rickl.model.rectifier_table -j $(JOBS)
+	$(PYTHON) -m rickl.model.detector_table -j $(JOBS)
+
+# Model cards from the committed tables
+model-fit: osdi
+	$(PYTHON) -m rickl.model.rectifier_fit
+	$(PYTHON) -m rickl.model.detector_fit
+
+# Models against the tables at every point, and two points again at transistor level
+model-tracking: osdi gds
+	$(PYTHON) -m rickl.model.tracking
+
+# The tag's wake-up with both models at every corner and the worst samples; misses must be listed
+wakeup: osdi
+	$(PYTHON) -m rickl.model.wakeup
 
 # Sign-off of every configuration
 signoff: netlists gds lef sizes
@@ -150,6 +194,8 @@ test: netlists gds lef sizes
 	$(MAKE) characterise
 	$(MAKE) schematic-rows
 	$(MAKE) dickson
+	$(MAKE) model-tracking
+	$(MAKE) wakeup
 	$(MAKE) signoff
 	$(MAKE) detector-check
 

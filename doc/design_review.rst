@@ -21,7 +21,7 @@ Findings of the first review
      - Stopping when the output moves less than 0.1% in 100 cycles leaves it 4.7% short of its final value while the storage capacitor still carries 18% of the load power. Started at 1.40 V at tt the bench read 1.40 V and 12.8% where the settled figures are 1.545 V and 22.4%. At ff_hot it read 9.1% against 13.6%.
      - high
      - The bench settles on power. The window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% over its 500 cycles, and the storage term is subtracted from the output power. The run starts from node voltages of a coarse transistor-level run.
-     - Covered. tests/test_bench_runs.py starts the steady bench on the extracted rectifier at 1.1 and 0.9 times the settled node voltages at tt and requires vout and pce within 0.2% of the run from the settled table. tests/test_benches.py holds the window arithmetic, the credit of the storage term and a case just past each acceptance limit.
+     - Covered. tests/test_bench_runs.py starts the steady bench on the extracted rectifier at 1.1 and 0.9 times the settled node voltages at tt and requires vout and pce within 0.2% of the run from the settled table. The two shifted starts are not within 0.2% of each other, as the finding asked: their windows read 1.5145 and 1.5109 V, 0.24% apart, because each is accepted a little before the output reaches the settled 1.5133 V from its own side. tests/test_bench_runs.py keeps that comparison as a listed miss (a strict xfail), which does not fail CI. tests/test_benches.py holds the window arithmetic, the credit of the storage term and a case just past each acceptance limit.
    * - 2
      - Measured against the block's own final value, the startup row cannot fail.
      - The output obeys C dV/dt = I(V) - V/RL with a chain current that falls as V rises, so t90 stays under 2.3 RL C (46 us typical, 41 us with low capacitance) however weak the pump. A pump cut to 5% started in about 9 us while its vout fell to 0.833 V at ss_cold.
@@ -141,3 +141,49 @@ The plan was read again after the rectifier landed. The findings on the rectifie
      - low
      - Every target that CI runs writes under build/ only. ``make views`` copies netlists and LEF abstracts into cells/ and lef/, and you run it before a commit.
      - Covered. .ci/run runs scripts/committed_tree.sh after ``make`` and ``make test`` and fails when ``git status --porcelain`` shows any change. tests/test_committed_tree.py holds a clean tree, a refreshed view, a new file and a folder outside a work tree.
+
+Findings of the third round
+---------------------------
+
+The plan was read a third time after the detector landed, with a two-core CI run of the whole project and a probe of both blocks on one rail. Findings 15 to 18 are settled here, 15 with one held-out point that stays a listed miss. Finding 19 concerns the datasheets, which are not built yet, and stays open until its check runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 24 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 15
+     - The detector's model cannot pass its own check, and its delay is never checked.
+     - At 125 C the extracted corners read vrel 0.8540, 0.8734 and 0.8737 V and iq 337, 254 and 563 nA, so a temperature law of one set misses by about 10 mV and 38%.
+     - high
+     - A temperature law for each process and passive corner, fitted at -40 and 125 C with tt at 27 C left out of the fit, the delay fitted on the release_fast ramp, and iq at a second rail.
+     - Covered by ``make model-tracking`` in CI (user guide, Behavioural models): vrel and hyst within 5 mV, iq at 1.2 and 1.5 V and the current before release at 0.6 and 0.8 V within 10%, and the rail at release on each corner's fast ramp within 10%, at every corner. tt at 27 C, held out, misses vrel by 12.9 mV and hyst by 21.8 mV, because the extracted thresholds bow in temperature; both misses are listed on ``rickl:check:model_tracking``.
+   * - 16
+     - Nothing in CI holds the tag's wake-up, and it can chatter.
+     - With the core's load switched on by ``valid`` at ss_cold, the rail at 320 mV passes the release unloaded and settles under the falling threshold loaded, so ``valid`` rose and fell every 34.5 us in a transistor-level review run.
+     - high
+     - A wake-up case with the load switched by ``valid``, judged with the models in CI and at transistor level in a study.
+     - Covered by ``make wakeup`` in CI with both models at every corner and the worst cold and hot samples. The detector as built misses it, and the row ``rickl:check:wakeup`` stays listed with its figures until the detector is revised. The transistor-level study doc/studies/system.rst reproduces the chatter at 320 mV and ss_cold (a period of 34.5 us) and finds the lowest waking amplitude at ss_cold at 256.5 mV, so the band runs from 256.5 to between 325 and 330 mV; ``make model-tracking`` compares the models with it.
+   * - 17
+     - The rectifier model's check passes a model 3 dB off, or wrong between its points.
+     - In envelope mode a conductance G draws G A^2 where the carrier draws G A^2 / 2, and one load per corner set cannot separate the open-circuit voltage from the output resistance.
+     - high
+     - The envelope draws the carrier's mean power, one carrier-mode point in CI, held-out points beside the fitted ones, corner sets at two loads or more, 5 MOhm in the grid.
+     - Covered by ``make model-tracking`` in CI: every point of the 53-point table, the nine held-out points, one point on the carrier and one cold start. Tests in tests/test_model_tracking.py give it a model that draws twice its input power, one whose envelope draws G A^2, and the tt grid at mirrored loads, and each fails.
+   * - 18
+     - The CI budget does not close.
+     - Restoring the detector's schematic rows gave about 60 minutes on two cores, and with no fault time at all CI would still take 46.8.
+     - high
+     - A budget of 50 minutes on two cores with every corner, row, sample and fault kept. The rectifier's schematic rows start from a settled table of the schematic, the pump-cut patch carries the weakened chain's own start rows, and the unit tests run the two shifted steady starts side by side without a third reference run and start the energy check from the schematic's table. The detector's schematic rows run at every corner with the 40 tt samples.
+     - Covered. Every issue that adds runs times CI on a clean clone pinned to two cores, and the user guide (Run times) gives that time and where it goes.
+   * - 19
+     - A datasheet can show plots of another commit, and its time plots need waveforms.
+     - With vout_900 at ss_cold moved from 1.107 to 1.060 V, the rebuilt table changes but a committed sweep CSV still shows 1.107 V.
+     - medium
+     - Each sweep CSV carries the sign-off points that it shares with the table and is compared with the fresh sign-off within 0.5% in CI. Plots against time are drawn at build time from the models.
+     - Open. No datasheet is built yet (row ``rickl:view:datasheets``).

@@ -215,7 +215,7 @@ The divider is two R1 and one R2 with R1/R2 about 5.95, and finding 8 of the des
 Characterisation of the poly resistor string
 --------------------------------------------
 
-``make characterise-poly-string``, which ``make characterise`` runs, extracts the reference cell with ``signoff extract signoff/detector.toml poly_string`` and runs benches/poly_string_dc.sp on it at tt with ``python -m rickl.checks.poly_string``. Three copies of the cell, each with its substrate at ground, take 1 V from ``p`` to ``n``, from ``p`` to ``t10`` and from ``t10`` to ``n``, and each resistance is read from the source current at -40, 27 and 125 C. At 27 C each of the three must lie within 5% of its hand value. The temperature coefficient of the whole string is the slope from -40 to 125 C over the 27 C value, and it is reported, not judged. LVS does not compare resistor bodies, and it merges segments in series, so it counts neither their size nor their number. This bench is the only check of the value. The check also reads the extracted netlist and fails unless it holds exactly 60 res_xhigh_po devices of 0.35 um by 58.75 um. Magic writes every segment as sky130_fd_pr__res_xhigh_po_0p35 with l = 58.75, the drawn size.
+``make characterise-poly-string``, which ``make characterise`` runs, extracts the reference cell with ``signoff extract signoff/detector.toml poly_string`` and runs benches/poly_string_dc.sp on it at tt with ``python -m rickl.checks.poly_string``. Three copies of the cell, each with its substrate at ground, take 1 V from ``p`` to ``n``, from ``p`` to ``t10`` and from ``t10`` to ``n``, and each resistance is read from the source current at -40, 27 and 125 C. At 27 C each of the three must lie within 5% of its hand value. The temperature coefficient of the whole string is the slope from -40 to 125 C over the 27 C value, and it is reported, not judged. LVS merges the segments of a string in series and compares the merged length with the schematic's within its 1% size tolerance. Shorting one segment of the 60, 1.7% of the length, failed LVS in three fault draws out of three (L 3525 vs 3466.2), but a change under 1% passes, and a string of the right total length passes whatever its segment count. Rule 5 of the layout check holds every segment to its exact width and length and every string to its segment count (doc/studies/layout_check.rst). This bench is the only check of the resistance itself. The check also reads the extracted netlist and fails unless it holds exactly 60 res_xhigh_po devices of 0.35 um by 58.75 um. Magic writes every segment as sky130_fd_pr__res_xhigh_po_0p35 with l = 58.75, the drawn size.
 
 The hand value of one segment follows the subcircuit sky130_fd_pr__res_xhigh_po in libs.tech/combined/continuous/models_resistors.spice, with the tt sheet resistance of 2000 Ohm from continuous/parameters_res_nom.spice::
 
@@ -356,6 +356,62 @@ Parameter files
 
 Every view of the rectifier comes from one parameter file under cells/sizes/. cells/sizes/rectifier.toml is the baseline and equals ``Rectifier()``. A file gives ``block = "rectifier"``, the stage count, the design load in ohms (``load``, which the benches use when a row sets none) and the tables ``[diode]``, ``[pump]``, ``[coupling]``, ``[storage]`` and ``[ring]`` with every field of ``NativeDiode``, ``MimArray`` and ``GuardRing``. An optional ``name`` sets the cell name, which defaults to ``rectifier``. A missing file, a key that the block does not take, a missing field, a value out of its range, an even stage count or a file that is not TOML is refused with a message that names the file and the field, for example ``cells/sizes/x.toml: stages: must be an odd whole number of at least 3 (2k + 1), got 14``.
 
+.. list-table:: Keys of a rectifier parameter file
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Allowed values
+     - Meaning
+   * - ``block``
+     -
+     - ``"rectifier"``
+     - block that the file describes
+   * - ``name``
+     -
+     - lower-case identifier, default ``rectifier``
+     - cell name of every view
+   * - ``stages``
+     -
+     - odd whole number, at least 3
+     - diodes in the chain
+   * - ``load``
+     - ohm
+     - 1e3 to 1e9
+     - design load, used where a row sets none
+   * - ``diode.w``
+     - um
+     - at least 0.42
+     - width of one finger
+   * - ``diode.l``
+     - um
+     - 0.5 to 0.905
+     - channel length
+   * - ``diode.fingers``
+     -
+     - whole number, at least 1
+     - gate fingers
+   * - ``unit_w``, ``unit_l`` of ``[pump]``, ``[coupling]`` and ``[storage]``
+     - um
+     - 2 to 30
+     - capm sides of one MiM unit
+   * - ``rows``, ``columns`` of ``[pump]``, ``[coupling]`` and ``[storage]``
+     -
+     - whole number, at least 1
+     - units of the array, all in parallel
+   * - ``ring.spacing``
+     - um
+     - at least 0.27
+     - gap from the wrapped cell's bounding box to the p-tap ring
+   * - ``ring.width``
+     - um
+     - at least 0.29
+     - width of the ring
+
+Every length must lie on the 0.005 um grid. An array holds rows x columns units, and one unit gives 248.6 fF at 11 um by 11 um and 812.0 fF at 20 um by 20 um, the hand value of ``capacitance()`` in rickl/layout/mim_array.py (see the MiM array's characterisation).
+
+A ``name`` that a library cell or one of its subcells already has is refused, for example ``mim_array``, ``rectifier_capacitor`` or ``detector_r2``. So is a name that would give the size's own core, diode or array cell such a name (``native`` would draw ``native_diode``), because xschem and a merged GDS would then hold two cells of one name. The refused names are read from the reference cells that rickl/build.py draws and from the detector's generated schematics, so they grow with the library. ``rectifier`` itself is allowed, for a size that is built in its own folder.
+
 .. list-table::
    :header-rows: 1
 
@@ -369,6 +425,10 @@ Every view of the rectifier comes from one parameter file under cells/sizes/. ce
      - build/sizes/STEM/xschem, netlist, gds and lef, for cells/sizes/STEM.toml
    * - ``make sizes``
      - the views of every file in cells/sizes/ except the baseline (part of ``make``)
+   * - ``python -m rickl.size_signoff FILE [--out CONFIG]``
+     - the size's sign-off configuration, signoff/size_STEM.toml by default
+   * - ``make size-signoff SIZE=STEM``
+     - the views, signoff/size_STEM.toml and then benches/steady_start_STEM.csv (see Signing off a new size)
 
 The generated schematic places the primitives' own symbols at the file's sizes. ``native_diode.sym`` takes ``W`` (the total width of all fingers, as on the kit's transistor symbol), ``L`` and ``nf``, and ``mim_array.sym`` takes the unit sides ``W`` and ``L`` and the unit count ``MF``. Their subcircuits carry the reference cells' sizes as defaults. The first lines of every generated file name the generator and the parameter file. The baseline's schematic and symbol are committed as xschem/rectifier.sch and xschem/rectifier.sym and its netlist as cells/rectifier.spice, and the rebuilt check compares them with a fresh build. The other sizes are built under build/sizes/ and not committed.
 
@@ -381,9 +441,9 @@ Layout
 
 ``rectifier(layout, Rectifier())`` builds the cell from ``native_diode``, ``mim_array`` and ``guard_ring`` alone. The diodes form one row, and a met1 strap in each gap joins the cathode bus of one diode to the anode bus of the next. The pump arrays sit below the row with their met4 feed towards it, and a via stack takes each odd node down to its feed. The coupling arrays sit above the row, mirrored so that their met3 bottom-plate spine lies over the node strap, which a via stack takes up to met3. Their met4 feeds join into the RF feed, which runs on met4 along the top of the coupling arrays and down a riser west of the first diode to its anode. The storage array is turned by 90 degrees east of the row, so that its feed faces the last strap, and ``out`` runs to it on met4. One guard ring wraps everything, and met3 straps with via stacks tie the bottom plates of the pump and storage arrays to it. The diodes are spaced so that every two of them carry one array on each side, with 2 um between arrays, over the 1.34 um that Magic keeps between capm and unrelated met3.
 
-The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. All three go through the kit's DRC and LVS in CI: the 15-stage baseline in signoff/rectifier.toml, and the 21-stage and 5-stage files (cells/sizes/rectifier_s21.toml and rectifier_s5.toml) in signoff/rectifier_sizes.toml. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction.
+The baseline cell measures 325 um by 109 um (35,429 um2, ring included). Any odd stage count of three or more builds, and tests/test_rectifier_layout.py builds 5, 15 and 21 stages and runs the layout check on each. All three go through the kit's DRC and LVS in CI: the 15-stage baseline in signoff/rectifier.toml, and the 21-stage and 5-stage files (cells/sizes/rectifier_s21.toml and rectifier_s5.toml) in signoff/rectifier_sizes.toml. ``make lef`` writes the LEF abstract of every cell with ``python -m rickl.lef``. Pins are the metal under each port label, and all other metal is obstruction. The rectifier's ``out`` is an output of USE POWER, because it is the rail that the detector's ``vdd`` pin (also USE POWER) takes, and every size's LEF gives it the same way.
 
-The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds four rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that the parameter file gives it (``--size``, ``Rectifier()`` without it), to the database unit, which catches a unit that LVS's size tolerance lets through. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
+The project's own layout check, ``make check-layout`` (``python -m rickl.checks.layout``), holds five rules that the kit's DRC does not know. Every device must lie inside one closed p-tap ring. No RF routing may come within 1.0 um of another net on the same metal. No MiM bottom plate may be on the RF net. Every MiM array must hold exactly rows x columns units of exactly the unit size that the parameter file gives it (``--size``, ``Rectifier()`` without it), to the database unit, which catches a unit that LVS's size tolerance lets through. Every poly string must hold exactly its segment count of bodies of exactly its segment size, and the rectifier, which has no string, must hold no resistor body at all. Device terminals and MiM plates are left out of the spacing rule, because the first diode's own anode and cathode straps lie less than 1 um apart, and doc/studies/layout_check.rst says exactly what is left out.
 
 DC path through ``rf``
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -473,11 +533,13 @@ Benches
 
 The benches are commands that signoff runs for each corner: ``python3 -m rickl.benches.steady`` and ``python3 -m rickl.benches.startup``. Each writes the run's parameters, initial conditions and analysis to bench.spice in its run folder and runs benches/steady.sp or benches/startup.sp, plain ngspice decks with Gear integration on one thread.
 
-The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). The 21-stage size reads benches/steady_start_rectifier_s21.csv, written by ``python -m rickl.benches.start_table -j 4 --config signoff/rectifier_sizes.toml --size cells/sizes/rectifier_s21.toml`` in 36.8 minutes on 23 December 2026. Every bench takes the parameter file with ``--size`` and reads the chain's nodes, the storage capacitance, the default load and its start table from it. A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, the chain is scaled so that its output sits at the secant's target again, and a new window runs, six times at most. The coarse relaxation drifts back towards its own fixed point, which lies slightly below the 10 ps one, and before the rescaling was added the 21-stage chain stalled at one level for four windows at ss_cold and ff_hot, 960 MHz. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
+The steady bench starts every chain node from benches/steady_start.csv, the settled node voltages of a coarse run of the extracted layout at a 100 ps step limit for each corner, frequency and series capacitance (``cseries``, 0 for the straight feed) that a steady row asks for (``make start-table`` regenerates it after a change to the layout). The 21-stage size reads benches/steady_start_rectifier_s21.csv, written by ``python -m rickl.benches.start_table -j 4 --config signoff/rectifier_sizes.toml --size cells/sizes/rectifier_s21.toml`` in 36.8 minutes on 23 December 2026. For the longer chain the coarse fixed point at 900 and 960 MHz lies 0.3 to 0.7% below the window's own, so those windows needed two or three attempts (in the two-core CI run of 24 December 2026 at d7dbbc3). Their rows were then replaced by the node voltages at the end of the bench's accepted window, with ``--refine --freq 9e8 --freq 9.6e8 --cseries 0 --update``, which runs the bench ``refine`` (the steady bench with ``--refine``) from the table's own rows. The startup bench's warm run, at 100 ps, starts from the same rows. Every bench takes the parameter file with ``--size`` and reads the chain's nodes, the storage capacitance, the default load and its start table from it. A series-fed row also holds the settled ``rf`` and ``return``, and the bench starts them there, while a straight feed starts them at 0 V. A run whose corner and ``cseries`` have no row fails. It then runs 100 lead cycles and a window of exactly 500 carrier cycles at a 10 ps step limit, and averages the output voltage, the load power, the source power and the storage term C V dV/dt over the window. The power that the storage capacitor takes is credited to the output. A window is accepted only when the storage term is under 1% of the load power and the output drifts less than 0.02% between the first and the last 50 cycles. Otherwise the output is moved towards the point where it stops drifting (a secant on the drift, with a first step of one eighth of the load's RC), the inner nodes relax for 3000 cycles at 100 ps, the chain is scaled so that its output sits at the secant's target again, and a new window runs, six times at most. The coarse relaxation drifts back towards its own fixed point, which lies slightly below the 10 ps one, and before the rescaling was added the 21-stage chain stalled at one level for four windows at ss_cold and ff_hot, 960 MHz. The bench prints ``vout`` (V), ``pce`` (%), ``storage_pct``, ``drift_pct`` and ``attempts``, and exits non-zero when no window is accepted.
 
 The startup bench starts cold, with every initial value of the settled table scaled by 0, and runs at a 100 ps step limit in 5 us pieces. It first runs until the output reaches 0.9 V, the lowest target that the row allows, or until 50.5 us, just past the row's limit. Only when 0.9 V is reached does it make the warm run from the settled table, settled by the steady bench's rule at a 100 ps step limit, which gives the final value. The cold start then goes on until the output first reaches 90% of the larger of that final value and 1.0 V, again no later than 50.5 us. The bench prints ``vstart``, which must be 0 V or the bench fails, ``vfinal`` where the warm run was made, ``t90`` (us) and ``t90_reached``. Where the output never reaches its target, ``t90`` is the 50.5 us stop time and ``t90_reached`` is 0, so the row fails. A pump too weak to give 0.9 V therefore costs one cold run of 50.5 us and no warm run, which keeps the pump-cut fault within the CI budget (design review, finding 11). With ``--nearest-start`` the warm run starts from the table's corner of the same process and temperature, or tt at that temperature, for a corner that the table does not hold; only the crossing study uses it (doc/studies/crossings.rst).
 
-``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row.
+``make schematic-rows`` runs both benches on the schematic at every corner with ``signoff sim`` and fails on any missed row. The schematic settles a little higher than the extracted layout (1.146 against 1.107 V at ss_cold), so from the extracted table a schematic run needed three windows. ``RICKL_START=schematic`` makes the benches start from benches/steady_start_schematic.csv, the same coarse settling run on the schematic (``python -m rickl.benches.start_table --schematic``, part of ``make start-table``), and ``make schematic-rows`` and ``make energy-balance`` set it. Any other value of ``RICKL_START`` than ``extracted`` (the default) and ``schematic`` stops the bench. The table only sets where a run starts. A window is accepted by the same rule whichever table it starts from, and tests/test_bench_runs.py holds two runs started 10% above and 10% below the settled state to 0.2% of each other.
+
+The same command runs the detector's binding rows on its schematic: ``release`` at every corner, and the 40 samples of ``release_mc`` at tt. The second run replaces every row's corners by tt, so signoff prints the cold and hot sample rows there too, from the same 40 tt samples. Those rows are judged at tt_cold and tt_hot only on the extracted netlist, by ``signoff run``.
 
 .. list-table:: Rectifier rows, worst corner, from the ``signoff run signoff/rectifier.toml`` and ``make schematic-rows`` of ``.ci/run`` at commit 334b725, 23 December 2026
    :header-rows: 1
@@ -563,6 +625,19 @@ The same configuration runs drc, lvs, pex and lef on the 5-stage file, cells/siz
 
 The extracted netlist carries 1811 fF of wiring capacitance (figure rectifier.wiring_fF of ``signoff run signoff/rectifier.toml -j 8`` at commit 90576cb, 23 December 2026), most of it the met4 over met3 that Magic counts inside every MiM array (see the MiM array's characterisation). The real parasitics cost about 40 mV of output at ss_cold, the difference between the extracted and the schematic columns above.
 
+Signing off a new size
+~~~~~~~~~~~~~~~~~~~~~~
+
+A new size is signed off against the same locked rows as the 21-stage size, in a configuration of its own. The locked rows of signoff/rectifier.limits.toml name the cell ``rectifier`` and read the steady and startup benches, and the steady bench starts from a start table of the size, so a configuration that only includes the limits file, or only lists the cell, cannot run. ``python -m rickl.size_signoff`` writes a configuration that holds all of it: the limits file, a ``[[cell]]`` named ``rectifier`` with the views under build/sizes/STEM/, the steady, startup and settle benches of signoff/rectifier.toml with ``--size`` added, and the project rows of signoff/rectifier.toml (the series-fed row ``vout_900_series``). Its first lines say that it is generated and from what.
+
+1. Write cells/sizes/STEM.toml with no ``name``, or with ``name = "rectifier"``, because the locked rows name that cell. A size of another name is refused with a message that names the file and the field. Such a size can be signed off only through drc, lvs, pex and lef, as signoff/rectifier_sizes.toml does for the 5-stage file. The baseline is refused too, because signoff/rectifier.toml signs it off.
+2. Run ``make size SIZE=STEM``, which writes the views under build/sizes/STEM/. A missing parameter file is named (``make size: no parameter file cells/sizes/STEM.toml``) and make exits non-zero.
+3. Run ``make size-signoff SIZE=STEM``. It writes signoff/size_STEM.toml and then the start table benches/steady_start_STEM.csv with ``python -m rickl.benches.start_table --config signoff/size_STEM.toml --size cells/sizes/STEM.toml``, at ``-j`` of ``JOBS``. The table settles every corner and feed of the steady rows. For the 21-stage size it took 36.8 minutes at ``-j 4`` on 23 December 2026, so start it in the background. If the steady windows then need more than one attempt, as the 21-stage size's did at 900 and 960 MHz, replace those rows by the ends of accepted windows with ``python -m rickl.benches.start_table --config signoff/size_STEM.toml --size cells/sizes/STEM.toml --refine --freq F --cseries 0 --update`` (see Benches).
+4. Run ``signoff run signoff/size_STEM.toml -j 4``. The size is signed off when the last line is ``SIGNOFF PASS``.
+5. Commit the parameter file, signoff/size_STEM.toml and the start table together.
+
+The configuration is written into signoff/ and not build/, because the start table's first line names it as the configuration that the table was settled from. make writes it again when the parameter file, signoff/rectifier.toml or the generator changes. CI signs off only the configurations in the Makefile's ``CONFIGS``, so add signoff/size_STEM.toml there to have every run sign it off. Each one adds a spec check about as long as that of signoff/rectifier_sizes.toml, so check CI's time against its limit first (see Run times).
+
 Faults
 ~~~~~~
 
@@ -624,6 +699,8 @@ The depth of the pump cut was chosen from a sweep of the extracted rectifier at 
      - 0.812 V
      - not reached
 
+The patch also carries the weakened chain's own rows of the start table at 900 MHz with the straight feed, the only condition that its two entries run, so that each steady run and each warm run of the startup bench starts near its settled state. ``bash scripts/fault_start_rows.sh tests/faults/pump_cap_cut.patch 2`` plants the patch in a copy of the work tree, rebuilds it, settles the seven corners there with ``python -m rickl.benches.start_table --freq 9e8 --cseries 0 --update`` and rewrites the patch with those rows, in 15 min 19 s on two cores (24 December 2026). Run it again whenever the start table is regenerated, because the patch no longer applies to a changed table, and a fault whose build fails is reported as an error, not as a catch.
+
 The 4.0 um cut stays only 4 mV under the target, which extraction noise can close. At 3.0 um the steady bench did not settle at ff_hot within its six windows, and a bench that ends in an error is no catch. The patch therefore cuts each pump to one 3.5 um unit. Its cold start stays under 0.858 V through 60 us, 42 mV under the target, and the steady bench settles at every corner in four or five windows. Both rows fail at ss_cold alone, and the cut also fails pce_900 at ff_hot (9.15%), which no fault entry asks for.
 
 Run times
@@ -647,15 +724,99 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
      - 23.3 s
      - 75 s
 
-The start table holds the extracted layout's settled state for each feed, so a steady run on the extracted netlist needs one window. The schematic runs start from the extracted state and need three windows (29 of the 31 schematic runs of the CI run below, one needed four). The pump-cut faults need four to five, because the table holds the unfaulted state.
+Each steady run starts from a settled table of its own netlist: benches/steady_start.csv for the extracted layout and benches/steady_start_schematic.csv for the schematic. Every steady run of the CI run below, schematic and extracted, was accepted at its first window. The pump-cut faults start from the weakened chain's own rows, which the patch carries, and need one or two.
 
-The whole of ``.ci/run`` on a clean clone of commit f3c6870 with an empty HOME, pinned to two cores with ``taskset -c 2,3``, took 53 min 36 s on 23 December 2026, against the 60 minute limit. For its first 16 minutes another CI run shared the machine on two other cores. Within it, the unit tests took 6 min 38 s, the rectifier's spec check 322 s and its faults check 717 s, the spec check of signoff/rectifier_sizes.toml 772 s, and the spec check of signoff/detector.toml, which runs the detector's rows on its extracted layout (7 corners and 7 fast ramps with the whole bench, 120 mismatch samples that stop at the knee, at ``-j 2``), 384 s, with its fault 40 s. This machine runs about a fifth slower than the one of the earlier figures below (the rectifier's spec check took 305 s here against 248 s there). The run of the commit before, 7ee1ed3, whose samples ran the whole ramp, took 62 min 8 s pinned to ``taskset -c 0,1`` on the same machine, with the detector's spec check at 762 s, over the limit. The run above shared the machine with its last 16 minutes. That is why a sample now stops at the knee.
+The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section, f6cf6d9 after them, and 2e9446c, which added the behavioural models, their tracking check and the wake-up row. At d7dbbc3 the detector's rows did not run on its schematic.
 
-On the earlier machine, the same run of commit 1bd9dc4, with the detector's rows on its schematic, took 53 min 28 s, with the unit tests at 5 min 1 s, the rectifier's spec check at 248 s and its faults check at 604 s, signoff/rectifier_sizes.toml's spec check at 662 s and the detector's at 853 s. At commit 8dd722e, before the detector's rows, it took 39 min 40 s, and at commit 334b725, before the second size, 26 min 41 s.
+.. list-table:: Two-core CI by source
+   :header-rows: 1
+
+   * - Source
+     - Runs
+     - d7dbbc3
+     - f6cf6d9
+     - 2e9446c
+   * - packages and views (``make all``)
+     -
+     - not recorded
+     - 19 s
+     - 22 s
+   * - unit tests
+     - 751 cases at f6cf6d9, 790 at 2e9446c
+     - 379 s
+     - 196 s
+     - 215 s
+   * - ``make check-layout`` and ``make characterise``
+     -
+     - 29 s
+     - 22 s
+     - 21 s
+   * - rectifier's schematic rows
+     - 35 (21 steady, 7 series, 7 startup)
+     - 517 s
+     - 149 s
+     - 124 s
+   * - detector's schematic rows
+     - 7 corners and 40 tt samples
+     - not run
+     - 84 s
+     - 101 s
+   * - ``make model-tracking``
+     - both models at every table point, 2 extracted points
+     - not run
+     - not run
+     - 33 s
+   * - ``make wakeup``
+     - both models, 9 cases
+     - not run
+     - not run
+     - 12 s
+   * - signoff/rectifier.toml, drc, lvs, pex, lef, rebuilt
+     - 4 cells
+     - not recorded
+     - 13 s
+     - 11 s
+   * - signoff/rectifier.toml, spec
+     - 35 (21 steady, 7 series, 7 startup)
+     - 311 s
+     - 236 s
+     - 244 s
+   * - signoff/rectifier.toml, faults
+     - 7 steady and 7 startup for the pump cut, drc, 2 lvs, the layout check
+     - 671 s
+     - 242 s
+     - 252 s
+   * - signoff/rectifier_sizes.toml, spec (21 stages)
+     - 35
+     - 712 s
+     - 349 s
+     - 326 s
+   * - signoff/detector.toml, spec
+     - 7 release, 7 release_fast, 120 samples
+     - 325 s
+     - 362 s
+     - 320 s
+   * - signoff/detector.toml, fault
+     - 7 release
+     - 45 s
+     - 32 s
+     - 35 s
+   * - signoff/detector.toml, drc, lvs, pex, lef, rebuilt
+     - 9 cells
+     - not recorded
+     - 7 s
+     - 8 s
+   * - whole ``.ci/run``
+     -
+     - 50 min 12 s
+     - 28 min 16 s
+     - 28 min 30 s
+
+The rectifier's schematic rows fell from three windows a run to one. The pump-cut runs fell from four or five windows to one or two. The 21-stage size's runs at 900 and 960 MHz fell from two or three windows to one, since their rows in benches/steady_start_rectifier_s21.csv are now the ends of accepted windows. The unit tests run the two shifted steady starts side by side and start the energy check from the schematic's table. The runs shared the machine with other work, so their figures can differ by a fifth from run to run. Earlier runs, on 23 December 2026, took 53 min 36 s at f3c6870 and 62 min 8 s at 7ee1ed3, whose mismatch samples still ran the whole ramp.
 
 The reference cells of the detector's configuration add little: their drc, lvs, pex, lef and rebuilt checks take seconds, and their characterisation in ``make characterise`` adds two extractions and five short DC runs.
 
-The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. With the 5% cut and a 25 ps window it took 363 s (-j 8, 22 December 2026 sources, run on 23 December 2026), of which pump_cap_cut_startup took 360 s and did not catch its fault. With the 2.7% cut, the 10 ps window and the early stop, pump_cap_cut_vout took 711 s and pump_cap_cut_startup 591 s (``signoff run --only faults -j 3``, 23 December 2026, on a machine shared with two other simulations). The ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run. Without the early stop, the seven runs would each have gone to 60 us after a warm run of four or five windows.
+The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. In the f6cf6d9 run it took 242 s for all six entries. Its ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run, because the weakened output never reaches 0.9 V.
 
 Checks beside the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -751,7 +912,7 @@ Layout
 
 ``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. The cell measures 347.8 um by 94.8 um (32,977 um2, ring included).
 
-``make check-layout`` runs the layout check's rule 1 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1``): every diffusion must lie inside a closed p-tap ring on ``vss``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. tests/test_layout_check.py runs it on the clean detector and on one whose ring has a 1 um gap, where all 36 transistors fail the rule. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
+``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 36 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
 
 Release bench
 ~~~~~~~~~~~~~
@@ -873,13 +1034,456 @@ After extraction the mismatch samples spread vrel with a sigma of 12.7 mV (tt_co
 
 The quiescent row is traded for speed and for starvation margin. At tt, 214 of the 260 nA run through the local supply into the two comparators and their bias, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met: 1.805 V at ff_hot to 2.764 V at ff_cold after extraction, in the run of the table above, and 1.869 to 2.683 V on the earlier one-finger schematic (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row stays open in signoff/pending with its figure.
+The fast release is not met: 1.805 V at ff_hot to 2.764 V at ff_cold after extraction, in the run of the table above, and 1.869 to 2.683 V on the earlier one-finger schematic (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
 
 ``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 259.67 nA at the schematic's operating point against 259.49 nA from the extracted bench.
 
 The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.171 V, above 1.1 V at every corner, and the fault was caught (41 s).
 
 doc/studies/crossings.rst runs the rectifier's startup bench and the detector's release bench, both extracted, at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there: the detector releases at 0.862 to 1.016 V.
+
+Using the detector in your own design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector is placed in your schematic as xschem/detector.sym, with ``vdd`` on the rectifier's ``out``, ``vss`` on ground and ``valid`` on the enable input of the core that the rail feeds. The checkout, the xschemrc lines and the model library are those of the rectifier (see Using the rectifier in your own design).
+
+The figures of this section come from ``taskset -c 6 bash doc/studies/detector_usage/run.sh`` (24 December 2026, ngspice-45, working tree on commit d7dbbc3), on the schematic netlist and one core. The script first runs ``signoff sim signoff/detector.toml release release_fast --schematic --samples 0 -j 1``, and its own decks in doc/studies/detector_usage/ include the header and netlist that this run writes for each corner, so they use the corners of signoff/detector.limits.toml. The runs are kept under build/usage/. None of them was made on the extracted netlist.
+
+The detector draws its current from the rail before release as well as after it, so count it in the rectifier's load from the start. supply.sp ramps the rail from 0 to 2.5 V at 0.1 V/ms, a tenth of the release bench's slope, and reads the rail current on the way up. At 1.2 V it reads the release bench's iq within 0.04 nA at every corner. Extraction moves iq by less than 1.5 nA (see Rows after extraction), so the extracted 204.7 to 562.9 nA at 1.2 V stand for the layout. At 0.5 and 0.8 V the detector has not released at any corner. Rails between the falling and the rising threshold give the current of whichever state the detector is in, and are not listed.
+
+.. list-table:: Rail current (nA) on a rising ramp of 0.1 V/ms, schematic
+   :header-rows: 1
+
+   * - Corner
+     - 0.5 V
+     - 0.8 V
+     - 1.2 V
+     - 1.5 V
+     - 2.0 V
+     - 2.5 V
+   * - tt
+     - 48.9
+     - 138.4
+     - 259.7
+     - 346.6
+     - 449.7
+     - 531.8
+   * - tt_cold
+     - 28.3
+     - 99.7
+     - 217.1
+     - 322.1
+     - 447.9
+     - 534.1
+   * - tt_hot
+     - 105.7
+     - 218.1
+     - 336.9
+     - 404.6
+     - 497.1
+     - 577.5
+   * - ss_cold
+     - 20.6
+     - 108.7
+     - 234.1
+     - 356.8
+     - 514.6
+     - 618.8
+   * - ss_hot
+     - 68.1
+     - 156.4
+     - 254.3
+     - 312.8
+     - 392.7
+     - 462.0
+   * - ff_cold
+     - 32.5
+     - 100.2
+     - 204.5
+     - 295.4
+     - 398.2
+     - 471.4
+   * - ff_hot
+     - 219.9
+     - 490.9
+     - 561.8
+     - 644.7
+     - 758.2
+     - 856.4
+
+``valid`` is pulled up by ``MO`` and down by ``MD``, both driven by the inverter on ``vloc``. After release the inverter holds ``MO``'s gate at 0 V, so its gate drive is the rail itself. Just above the release threshold that is barely more than the threshold of a 5 V PMOS at the cold corners, and the output stage is at its weakest exactly when ``valid`` rises. output.sp ramps the rail at 1 V/ms to 1.2 V, or to 2.5 V, brings it down to the rail in the table and holds it there. A source on ``valid`` then sweeps it from 0 V to the rail in 1 ms, and the table gives the current that ``valid`` sources at 90% of the rail. For the low state the rail rises only to 0.5 or 0.8 V, below every release threshold, and the table gives the current that ``valid`` sinks at 10% of the rail. The source holds ``valid`` at 0 V until the sweep, which does not change the detector's state, because ``valid`` drives no gate inside the block. A rail of 1.0 V, reached from 1.2 V, lies inside the hysteresis at the three cold corners, whose releases lie at 1.006 to 1.018 V.
+
+.. list-table:: Drive of ``valid`` (uA), schematic
+   :header-rows: 1
+
+   * - Corner
+     - Sourced at 1.0 V rail
+     - Sourced at 1.2 V rail
+     - Sourced at 2.5 V rail
+     - Sunk at 0.5 V rail
+     - Sunk at 0.8 V rail
+   * - tt
+     - 3.45
+     - 20.9
+     - 235
+     - 0.20
+     - 0.55
+   * - tt_cold
+     - 0.34
+     - 11.3
+     - 278
+     - 0.23
+     - 0.65
+   * - tt_hot
+     - 12.1
+     - 28.9
+     - 197
+     - 0.17
+     - 0.43
+   * - ss_cold
+     - 0.091
+     - 5.75
+     - 260
+     - 0.17
+     - 0.51
+   * - ss_hot
+     - 8.54
+     - 23.9
+     - 184
+     - 0.14
+     - 0.35
+   * - ff_cold
+     - 1.17
+     - 18.5
+     - 298
+     - 0.29
+     - 0.81
+   * - ff_hot
+     - 16.1
+     - 34.1
+     - 210
+     - 0.21
+     - 0.50
+
+rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to ground and reads the time that ``valid`` takes from 10% to 90% of the rail, at a step limit of 0.5 us. Times under that limit rest on ngspice's own step control, so the two at tt that came out under 0.1 us are given only as a bound. The rail at which ``valid`` passes half the rail moves up with the load, by 21.5 mV at ss_cold with 10 pF.
+
+.. list-table:: Rise of ``valid`` into a load capacitance on a ramp of 1 V/ms, schematic
+   :header-rows: 1
+
+   * - Load
+     - Rise, ss_cold
+     - Rail at half, ss_cold
+     - Rise, tt
+     - Rail at half, tt
+   * - none
+     - 0.25 us
+     - 1.0063 V
+     - under 0.1 us
+     - 0.9589 V
+   * - 100 fF
+     - 0.74 us
+     - 1.0066 V
+     - under 0.1 us
+     - 0.9589 V
+   * - 1 pF
+     - 5.1 us
+     - 1.0090 V
+     - 0.36 us
+     - 0.9591 V
+   * - 10 pF
+     - 33.0 us
+     - 1.0278 V
+     - 3.05 us
+     - 0.9605 V
+
+``valid`` therefore suits a capacitive load with no DC path, such as the gate input of a CMOS stage or of a thick-oxide power switch, up to about 1 pF where a rise of 5 us at ss_cold is acceptable. It swings to the rail, which can stand at up to about 2.5 V before the core draws its load, so the gate that it drives must be rated for the rail. Use a 5 V device, never a 1.8 V one, whose rating is 1.95 V. The gate drive that ``valid`` gives is the rail, and at ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so a switch gated by ``valid`` conducts little until the rail stands well above the release threshold at the cold corners. No power switch was simulated here. ``valid`` does not suit a load that draws DC current, such as a pull-down resistor, a biased input or a current-mode level shifter, because at ss_cold and a 1.0 V rail a load of more than 91 nA pulls it below 90% of the rail. Nor does it suit loads of 10 pF or more, or use as a supply. Drive such loads through a buffer of your own that works at the release threshold. While ``valid`` is low, ``MD`` sinks 0.14 to 0.29 uA at a 0.5 V rail and 0.35 to 0.81 uA at 0.8 V with ``valid`` at 10% of the rail, and current fed into ``valid`` before release, for example by leakage from a pull-up, must stay well below that.
+
+The kit's sky130_fd_pr__res_xhigh_po_0p35 computes its body resistance from its own terminal voltages, which makes the body a behavioural element, and the detector holds 251 segments (four strings of 60 and the 11 of R2). Their evaluation sets the detector's simulation time. cost.sp runs the release bench's own ramp at each corner and prints ngspice's ``rusage``. The transient took 8.26 ms (tt_cold) to 12.64 ms (ff_cold) of CPU time per time point, 697 to 753 points and 5.8 to 9.5 s per run, of which 69 to 77% is the loading of the device equations. doc/studies/detector_usage/poly_linear.spice holds a linear stand-in that keeps the kit's head and body resistance and the substrate capacitance of each segment and drops the voltage coefficients. With it the same ramp took 0.30 to 0.42 ms per time point, 22 to 31 times less, and read the kit's vrel within 2.2 mV, hyst within 2.1 mV and iq within 0.14 nA at every corner. For system runs in which the detector's own thresholds are not under test, you can include the stand-in and rename the segments' subcircuit to ``poly_linear`` in the detector's netlist, as run.sh does. Sign off with the kit's model.
+
+The string's body carries no temperature coefficient in ngspice (see Characterisation of the poly resistor string). With ``tc=1`` the stand-in applies the tc1 and tc2 of the kit's model card, which segment.sp puts at 507.6 kOhm at -40 C and 337.8 kOhm at 125 C against the kit's 433.1 kOhm at every temperature. With them the release ramp read iq 12.6 to 14.0% lower at -40 C and 15.5 to 27.8% higher at 125 C, vrel within 4.0 mV and hyst within 10.2 mV of the kit. Every iq and hysteresis figure of this guide at the cold and hot corners is computed without that coefficient.
+
+The release rows are measured on a ramp of 1 V/ms. On a cold start as fast as the rectifier's own (0.12 to 0.44 V/us near the threshold, benches/release_slopes.csv), the divider's 20 MOhm strings and the 10 to 30 nA comparators lag the rail, and ``valid`` rises late, at a higher rail. The row release_fast reads 1.805 to 2.764 V after extraction (see Rows after extraction) and 1.857 V (ss_cold) to 2.675 V (ff_cold) on the schematic in the run of this section. This is a delay and not a second threshold. On the schematic ramps ``valid`` rose 2.5 us (ff_hot) to 7.2 us (tt_cold) after the rail had passed the corner's slow-ramp release, 4.5 to 15.2 us after the ramp began, and it stayed low below 0.8 V as the bench requires. On a fast cold start your core is therefore released later than on a slow one and at a higher rail, and in none of these runs at a lower rail than the release threshold. On those ramps the rail had passed the threshold by 0.85 V (ss_cold) to 1.66 V (ff_cold) when ``valid`` rose. How far a real rail gets in that time depends on your rectifier and its load, which no run of this section includes. In a review probe of 24 December 2026, which is not a project run, the extracted rectifier and detector on one rail at 350 mV with the load always connected saw ``valid`` rise once at every corner, 5.8 us (ff_hot) to 23.5 us (ss_cold) after the start.
+
+Not run for this section are the extracted netlist for the output stage and the rise, mismatch samples, the falling edge of ``valid`` into a load, a load on ``valid`` during the fast ramp, a power switch or core on ``valid``, and the detector together with the rectifier, except in the review probe above.
+
+Behavioural models
+------------------
+
+Each block has a Verilog-A model for system simulation: veriloga/rectifier.va and veriloga/detector.va. ``make osdi`` compiles both with OpenVAF into build/osdi/, and ``make all`` does it too, so CI fails when openvaf is missing or a model does not compile. The parameter sets are ``.model`` cards in veriloga/rectifier_models.spice and veriloga/detector_models.spice, which ``make model-fit`` writes from the committed tables of extracted runs. A transistor-level transient of both blocks on one rail costs minutes of CPU per simulated microsecond, so the tag's wake-up is judged with the models.
+
+The rectifier's model takes the amplitude of the carrier from an envelope node, which follows the rectified input through a 20 ns time constant. The amplitude sets an open-circuit voltage ``voc``, a diode voltage ``vd`` and an output resistance ``rout``. The output current passes a diode law of fixed saturation current (0.1 uA) and then ``rout`` into ``out``, where ``cout`` holds the chain's and the storage array's charge. The input draws the carrier's mean power through a conductance G, so that the power is G A^2 / 2 at amplitude A. That power is ``kin`` times the output current times ``voc``, plus a loss term in A.
+
+The detector's model holds its state on an internal node with a first-order delay. Its threshold is the rising one while ``valid`` is low and drops by the hysteresis as ``valid`` rises. ``valid`` is the state times the rail. The rising threshold is never below 0.8 V, so ``valid`` stays low below 0.8 V of rail on the way up. Before release the supply current rises about linearly from a soft knee, and after it follows a power law of the rail. The model mixes the two by its state. The linear law before release was chosen because a power law through the two fitted rails drew about 210 nA at ss_cold and 0.99 V of rail, where the transistor-level study reads 167 to 172 nA, and that moved the lowest waking amplitude by about 7 mV.
+
+Using the models
+~~~~~~~~~~~~~~~~
+
+Load the compiled models before the circuit is read, and run ngspice on one thread, because OSDI evaluates in an OpenMP region. Either put these lines in the .spiceinit beside your deck:
+
+.. code-block:: text
+
+   set num_threads=1
+   osdi /path/to/rickl/build/osdi/rectifier.osdi
+   osdi /path/to/rickl/build/osdi/detector.osdi
+
+or give ``pre_osdi build/osdi/rectifier.osdi`` and ``pre_osdi build/osdi/detector.osdi`` in a ``.control`` section ahead of ``run``. An OSDI instance's name begins with ``N``:
+
+.. code-block:: spice
+
+   .include /path/to/rickl/veriloga/rectifier_models.spice
+   .include /path/to/rickl/veriloga/detector_models.spice
+   vrf rf 0 pwl(0 0 1n 0.35)
+   n1 rf vdd 0 rectifier_ss_cold envelope=1
+   n2 vdd valid 0 detector_ss_low
+   .temp -40
+
+Set the temperature with ``.temp``. ngspice reads an OSDI instance's ``temp=`` as kelvin, and it only warns about a misspelt model parameter ("unrecognized parameter"). The project's decks therefore refuse ``temp=`` on an instance and fail on that warning (rickl/model/osdi.py).
+
+The rectifier's cards are ``rectifier_CORNER`` for the seven corners. The detector's cards are ``detector_SET``, one for each process and passive corner, with a temperature law inside. Use them as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rectifier card
+     - Detector card
+     - ``.temp``
+   * - tt, tt_cold, tt_hot
+     - ``rectifier_tt``, ``rectifier_tt_cold``, ``rectifier_tt_hot``
+     - ``detector_tt``
+     - 27, -40, 125
+   * - ss_cold
+     - ``rectifier_ss_cold``
+     - ``detector_ss_low``
+     - -40
+   * - ss_hot
+     - ``rectifier_ss_hot``
+     - ``detector_ss_high``
+     - 125
+   * - ff_cold
+     - ``rectifier_ff_cold``
+     - ``detector_ff_high``
+     - -40
+   * - ff_hot
+     - ``rectifier_ff_hot``
+     - ``detector_ff_low``
+     - 125
+
+The rectifier's model has one instance parameter, ``envelope``. With ``envelope=0`` (the default) ``rf`` takes the carrier, and the model needs a time step of about 20 ps, like the chain itself. With ``envelope=1``, ``rf`` takes the amplitude as a voltage, and a 10 ns step serves. Both modes draw the same mean power.
+
+.. list-table:: Parameters of the rectifier's model
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+   * - ``envelope``
+     - 0 or 1
+     - instance parameter, amplitude input when 1
+   * - ``voc0``, ``voc1``, ``voc2``
+     - V, V/V, V/V^2
+     - open-circuit voltage, quadratic in (A - 0.35 V)
+   * - ``lrout0``, ``lrout1``, ``lrout2``
+     - ln Ohm and per V, per V^2
+     - natural logarithm of ``rout``, quadratic in (A - 0.35 V)
+   * - ``vd0``, ``vd1``
+     - V, V/V
+     - diode voltage, linear in (A - 0.35 V), at least 10 mV
+   * - ``isat``
+     - A
+     - saturation current of the diode law, fixed at 0.1 uA, because the table has no point near open circuit
+   * - ``cout``
+     - F
+     - output capacitance, 21 to 28 pF in the fitted sets
+   * - ``kin``, ``gloss0``, ``gloss1``
+     - none, S, S/V
+     - input power: ``kin`` times the output current times ``voc``, plus (``gloss0`` + ``gloss1`` (A - 0.35 V)) A^2 / 2
+   * - ``cin0``, ``cin1``
+     - F, F/V
+     - input capacitance on the carrier, 0 in every fitted set
+   * - ``tenv``, ``amin``, ``aref``
+     - s, V, V
+     - envelope time constant (20 ns), floor of the amplitude (20 mV), centre of the amplitude laws (0.35 V)
+
+.. list-table:: Parameters of the detector's model
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Meaning
+   * - ``vrel_cold``, ``vrel_hot``
+     - V
+     - rising threshold at -40 and 125 C, linear in temperature between and beyond
+   * - ``hyst_cold``, ``hyst_hot``
+     - V
+     - hysteresis, linear in temperature
+   * - ``iq_cold``, ``iq_hot``
+     - A
+     - supply current after release at ``vq`` = 1.2 V, log-linear in temperature
+   * - ``nq_cold``, ``nq_hot``
+     - none
+     - exponent of the rail in the current after release
+   * - ``gpre_cold``, ``gpre_hot``
+     - S
+     - slope of the supply current before release, log-linear in temperature
+   * - ``vpre_cold``, ``vpre_hot``
+     - V
+     - rail at which that current starts, through a soft knee of ``vknee`` = 50 mV, linear in temperature
+   * - ``tau_cold``, ``tau_hot``
+     - s
+     - time constant of the delay of ``valid``, log-linear in temperature
+   * - ``vwidth``, ``vfloor``
+     - V
+     - width of the threshold (1 mV) and floor of the rising threshold (0.8 V)
+
+The models leave out the carrier's harmonics and the rectifier's reactive input, so they cannot design a matching network. The rectifier's model holds only the 15-stage baseline at 900 MHz and one load range (250 kOhm to 5 MOhm), and it is extrapolated below 0.25 V and above 0.5 V of amplitude. The detector's model has no mismatch, no noise, no output resistance on ``valid`` and no current drawn by the load on ``valid``. Its delay is one time constant fitted on the fast ramp of each corner, so it does not follow the comparators' dependence on overdrive. Neither model holds the rectifier's ripple or the detector's supply rejection.
+
+Tables and fit
+~~~~~~~~~~~~~~
+
+The rectifier's table, benches/model_rectifier.csv, holds 53 extracted points at 900 MHz: amplitudes 0.25, 0.30, 0.35, 0.40 and 0.50 V by loads 250 kOhm, 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm at tt, and at each other corner 350 mV at 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm, with 0.30 and 0.40 V at 1 MOhm at ss_cold and ff_hot. Each point comes from the bench ``point`` (``steady --point``), which starts from the start table scaled by the Dickson model's output, runs coarse for four output time constants and then applies the steady bench's acceptance rule. A point that does not settle within the bench's six windows fails the table's build. The table keeps vout, input power, PCE, t90 of the bench ``point_startup`` where the cold start reaches its target, and every node voltage at the end of the accepted window. The points 0.30 and 0.40 V at 500 kOhm at tt and 350 mV at 2 MOhm at every other corner are held out of the fit.
+
+The detector's table, benches/model_detector.csv, holds the extracted release, release_fast and currents benches for each parameter set at -40 and 125 C, and tt at 27 C, held out. The currents bench holds the rail at 0.6, 0.8, 1.5 and 1.2 V for 300 us each, 1 V/ms between, and averages the supply current over the last 100 us of each hold. benches/model_detector_samples.csv holds the mismatch sample of highest release at tt_cold and at tt_hot.
+
+``make model-table`` builds all three. It is never started by ``make test``. On 24 December 2026 at ``-j 3`` on a shared machine, the rectifier's table took 34 min 12 s and the detector's 5 min 14 s, and the samples a few minutes more. The table's first line names its run. ``make model-fit`` then writes the cards. The rectifier's fit takes the open-circuit voltage, output resistance and diode voltage at each amplitude by linear least squares, then refines the tt set by Levenberg-Marquardt on the relative output error. Each other corner keeps tt's amplitude terms and fits its own offsets at two loads or more, and ``kin`` and the loss terms come from linear least squares on the input power. ``cout`` is set by bisection so that the mean log error of the set's cold starts is zero, with the cold start that the tracking check judges left out. The detector's fit starts from each temperature's figures and corrects the thresholds, the delay and the currents in six rounds of model runs on the benches' own ramps.
+
+Tracking
+~~~~~~~~
+
+``make model-tracking`` (in ``make test``) runs the models at every point of both tables, the rectifier's model once on the carrier and once from a cold start, both models on the cases of the wake-up study, and two grid points again at transistor level. It fails on any miss that signoff/pending does not list by name on the row ``rickl:check:model_tracking``, and on a listed name that no longer misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Holds
+     - Worst, run of 24 December 2026
+   * - rectifier, held-out points
+     - vout within 5%, input power within 10%
+     - vout +0.20% (ss_cold, 2 MOhm), input power +1.00% (tt, 0.40 V, 500 kOhm)
+   * - rectifier, every fitted point
+     - vout within 5%, input power within 10%
+     - vout 0.27%, input power -4.3% (tt, 0.50 V, 5 MOhm)
+   * - rectifier on the carrier, 350 mV, 1 MOhm, tt
+     - vout within 5%, input power within 10%
+     - vout -0.21%, input power +1.48%
+   * - rectifier cold start, 350 mV, 1 MOhm, tt
+     - t90 within 10%
+     - 7.64 us against 7.73 us, -1.1%
+   * - transistor-level runs of tt at 0.25 V, 5 MOhm and 0.50 V, 250 kOhm from the table's node voltages
+     - vout and input power within 0.5% of the table
+     - 0.02%, each accepted at its first window
+   * - detector, every fitted corner
+     - vrel and hyst within 5 mV, currents within 10%, rail at release on the fast ramp within 10%
+     - all within
+   * - detector, tt at 27 C, held out
+     - the same
+     - vrel -12.9 mV and hyst -21.8 mV, both listed misses; vrel_fast -4.8%, current before release at 0.6 V +9.98%, the other currents within 2%
+
+The two misses at tt and 27 C come from the temperature law. The extracted thresholds bow between -40 and 125 C, and a law through two temperatures cannot follow a bow. At tt, vrel at 27 C lies 11.0 mV above the straight line through -40 and 125 C, and the hysteresis 20.7 mV above it. Runs of the other four sets at 27 C on 24 December 2026 (``signoff sim signoff/detector.toml release release_fast currents --corner ss_cold,ss_hot,ff_cold,ff_hot --at temp=27``) gave bows of -0.2 to 7.6 mV in vrel and 21.7 to 33.5 mV in hysteresis, so a bow taken from them would still miss tt by about 7 mV in each. In the same runs, ``valid`` crossed half the rail three times on the fast ramp at ff_hot's passives and 27 C (at 2.134, 2.280 and 2.414 V), which no locked corner shows.
+
+The same check compares both models with the transistor-level wake-up study, doc/studies/system.rst, from doc/studies/system/results.csv. At 350 mV the settled rail with the core on agrees within 0.16% at every corner, and at ss_cold and 256.5 mV the rail with the core on within 5.6 mV. The first rise of ``valid`` comes 23 to 35% early at every corner, against 10%, and those seven misses are listed. The detector's delay is one time constant fitted on the release_fast ramp, where the overdrive grows to about 1.5 V, while on the tag's rail it stays near 0.5 V and the comparators are slower.
+
+The tests in tests/test_model_tracking.py give the check a model that draws twice its input power, one whose envelope mode draws G A^2, and the tt grid simulated at the mirrored loads, and each misses. The model's input power at tt, 350 mV and 1 MOhm, 10.12 uW, lies within 2% of the energy balance's source power on the schematic, 10.306 uW (Energy balance).
+
+The tag's wake-up
+~~~~~~~~~~~~~~~~~
+
+``make wakeup`` (in ``make test``) judges the project row ``rickl:check:wakeup`` with both models at every corner and at the worst cold and hot mismatch samples, each sample taken as its corner's set with the rising threshold moved by the sample's offset. Each case runs from a cold start in envelope mode for 300 us at a 50 ns step. The lowest amplitude at which ``valid`` rises with the core off is bisected to 0.5 mV. At that amplitude, with the core's 1 MOhm switched on by ``valid``, ``valid`` must rise once and never fall, and the rail with the core on must settle at least 10 mV above the falling threshold. At 350 mV the rail with the core on must settle at least 30 mV above the worst release of the corners and samples (1.0537 V, tt_cold sample 6). The check fails on a miss that signoff/pending does not list on the row.
+
+The detector as built misses the row, as expected, and the row stays in signoff/pending with these figures (run of 24 December 2026):
+
+.. list-table:: Wake-up with both models, ``make wakeup``
+   :header-rows: 1
+
+   * - Case
+     - Lowest waking amplitude
+     - Rises and falls of ``valid`` in 300 us there
+     - Rail with the core on there
+     - Falling threshold
+     - Rail with the core on at 350 mV
+   * - tt
+     - 169.1 mV
+     - 2 and 2
+     - 0.6275 V
+     - 0.8351 V
+     - 1.4481 V
+   * - tt_cold
+     - 232.4 mV
+     - 1 and 1
+     - 0.6674 V
+     - 0.9199 V
+     - 1.2234 V
+   * - tt_hot
+     - 103.5 mV
+     - 3 and 3
+     - 0.6029 V
+     - 0.7111 V
+     - 1.6973 V
+   * - ss_cold
+     - 259.0 mV
+     - 2 and 2
+     - 0.6634 V
+     - 0.9567 V
+     - 1.0678 V
+   * - ss_hot
+     - 116.0 mV
+     - 2 and 2
+     - 0.5702 V
+     - 0.6939 V
+     - 1.5983 V
+   * - ff_cold
+     - 203.5 mV
+     - 2 and 2
+     - 0.6850 V
+     - 0.9125 V
+     - 1.3836 V
+   * - ff_hot
+     - 164.5 mV
+     - 8 and 8
+     - 0.7106 V
+     - 0.7583 V
+     - 1.7577 V
+   * - tt_cold sample 6
+     - 239.5 mV
+     - 2 and 2
+     - 0.6985 V
+     - 0.9564 V
+     - 1.2234 V
+   * - tt_hot sample 6
+     - 112.9 mV
+     - 3 and 3
+     - 0.6393 V
+     - 0.7551 V
+     - 1.6973 V
+
+``valid`` chatters at the lowest waking amplitude in every case, because the rail with the core on settles 48 to 293 mV under the falling threshold there. At tt_cold one period is longer than 150 us, so a 150 us run would have shown a single rise. At 350 mV the rail with the core on stands 14.1 mV above the worst release at ss_cold, against the 30 mV that the row asks, and 170 to 704 mV above it elsewhere. The lowest waking amplitudes at tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot and both samples lie below 0.25 V, where the rectifier's model is extrapolated, so those amplitudes are estimates. At ss_cold, where the verdict is closest, the models wake from 259.0 mV against 256.5 mV in the transistor-level study, and their rail with the core on at 256.5 mV lies 5.6 mV under the study's (doc/studies/system.rst).
+
+Speed
+~~~~~
+
+``python -m rickl.model.speed FOLDER`` times, one after another on one core, a 50 us cold start at tt, 350 mV and 1 MOhm on the extracted rectifier at a 100 ps step (the startup bench's step), on the model on the carrier at 20 ps, and on the model in envelope mode at 10 ns, and then the wake-up case with both models for 150 us. FOLDER is a run folder of the extracted rectifier at tt that holds header.spice and cells.spice, such as one that ``make model-tracking`` leaves under build/model/tracking/. On 24 December 2026, on a machine shared with other runs, the CPU times were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Ratio to the extracted rectifier
+   * - extracted rectifier, 100 ps
+     - 66.2 s
+     - 1
+   * - model on the carrier, 20 ps
+     - 13.4 s
+     - 4.9
+   * - model in envelope mode, 10 ns
+     - 0.029 s
+     - 2266
+   * - both models, wake-up case at tt, 150 us
+     - 0.032 s
+     -
+
+The envelope mode meets the plan's goal of a ratio of at least 100. On the carrier the model is only about five times faster, because it must resolve the carrier too, so use the envelope mode for anything longer than a few carrier cycles. The wake-up case with both models took 0.032 s for 150 us, where the transistor-level study (doc/studies/system.rst) took 15 to 19 minutes of one core for 150 us at ss_cold, with the detector's poly segments replaced by linear resistors, and 4.3 to 6.3 minutes for 45 to 60 us at 350 mV, a ratio of roughly 30,000.
 
 Reference cells
 ---------------
@@ -922,4 +1526,4 @@ The schematics and symbols are in xschem/. The rectifier's are written from cell
 Sign-off
 --------
 
-``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the own layout check of the rectifier and the detector (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the rectifier's rows on its schematic at every corner (``make schematic-rows``), the comparison with the Dickson model (``make dickson``) then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml, and last the detector's hand and operating-point check (``make detector-check``). Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.
+``make test`` runs, in this order, the unit tests (``pytest -v -s``, so that their progress shows), the own layout check of the rectifier, the detector and the poly_string reference cell (``make check-layout``), the characterisation of the extracted reference cells (``make characterise``), the binding rows of the rectifier and the detector on their schematics (``make schematic-rows``), the comparison with the Dickson model (``make dickson``), the models' tracking check (``make model-tracking``) and the wake-up row (``make wakeup``), then ``signoff run`` on signoff/rectifier.toml, signoff/rectifier_sizes.toml and signoff/detector.toml, and last the detector's hand and operating-point check (``make detector-check``). Each configuration also plants its faults in a copy of the project and must see them caught. The MiM array's fault, tests/faults/mim_spacing.patch, cuts the capm spacing rule in rickl/layout/rules.py to 0.60 um, and DRC must fail on the reference array. A configuration is signed off only when its last line is ``SIGNOFF PASS``. Items that are not met yet stand in signoff/pending with their reason, and CI prints that list after every run.

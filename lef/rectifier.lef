@@ -10,7 +10,7 @@ MACRO rectifier
   SYMMETRY X Y ;
   PIN out
     DIRECTION OUTPUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER met4 ;
         RECT 191.045 -1.700 205.260 -0.200 ;

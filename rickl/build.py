@@ -29,10 +29,13 @@ def build_mim_array(layout):
     return mim_array(layout, MimArray(unit_w=11.0, unit_l=11.0, rows=2, columns=2))
 
 
+# String cells of the reference cells, with their parameter sets
+STRINGS = {"poly_string": {"poly_string_core": PolyString(width=0.35, length=58.75, segments=60, taps=(10,))}}
+
+
 def build_poly_string(layout):
-    string = poly_string(layout, PolyString(width=0.35, length=58.75, segments=60, taps=(10,)),
-                         name="poly_string_core")
-    return guard_ring(string, GuardRing(), name="poly_string")
+    (name, params), = STRINGS["poly_string"].items()
+    return guard_ring(poly_string(layout, params, name=name), GuardRing(), name="poly_string")
 
 
 def build_pnp_array(layout):

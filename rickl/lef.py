@@ -173,8 +173,8 @@ def write(gds, name, out, mapping=None):
 
 def pin_option(value):
     name, _, rest = value.partition("=")
-    direction, _, use = rest.upper().partition(":")
-    if not name or direction not in DIRECTIONS or (use and use not in USES):
+    direction, colon, use = rest.upper().partition(":")
+    if not name or direction not in DIRECTIONS or (colon and use not in USES):
         raise argparse.ArgumentTypeError(
             f"{value!r}: give NAME=DIRECTION[:USE], DIRECTION one of {' '.join(DIRECTIONS)}, "
             f"USE one of {' '.join(USES)}")

@@ -1,12 +1,15 @@
 """Parameter files of the blocks."""
 
 import argparse
+import functools
 import math
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
+from rickl.layout.draw import new_layout
+from rickl.layout.rectifier import array_names
 from rickl.params import GuardRing, MimArray, NativeDiode, Rectifier
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,6 +74,56 @@ def _part(path, data, part):
         _fail(path, f"{part}.{field}" if field else part, str(error))
 
 
+def own_cells(name, params):
+    """Cells of a rectifier layout named name: the top cell, its core, its diode and its arrays."""
+    return {name, f"{name}_core", f"{name}_diode", *array_names(params, name).values()}
+
+
+@functools.cache
+def library_cells():
+    """Every cell name of the library's other cells and views, each with the library cell that holds it."""
+    from rickl import build
+    from rickl.schematic import detector
+
+    # Draw each reference cell in a layout of its own, so that no name is changed to keep it unique
+    held = {}
+    for top, make in build.CELLS.items():
+        if top == "rectifier":
+            continue
+        layout = new_layout()
+        make(layout)
+        for cell in layout.each_cell():
+            held.setdefault(cell.name, top)
+
+    # Add the detector's generated schematics
+    for view in detector.views():
+        held.setdefault(Path(view).stem, "detector")
+    return held
+
+
+@functools.cache
+def rectifier_cells():
+    """Cells of the baseline rectifier, with its arrays shared or not, which only a size named rectifier may hold."""
+    shared = Rectifier()
+    split = replace(shared, coupling=replace(shared.pump, columns=shared.pump.columns + 1))
+    return {name: "rectifier" for name in own_cells("rectifier", shared) | own_cells("rectifier", split)}
+
+
+def _check_name(path, name, params):
+    """Refuse a cell name that a library cell or one of its subcells already has."""
+    taken = dict(library_cells())
+    if name != "rectifier":
+        taken.update(rectifier_cells())
+    if name in taken:
+        holder = taken[name]
+        where = "a library cell" if holder == name else f"a cell of the library's {holder}"
+        _fail(path, "name", f"{name!r} is already {where}; give the size a name of its own")
+    for cell in sorted(own_cells(name, params) - {name}):
+        if cell in taken:
+            _fail(path, "name", f"{name!r} would name its subcell {cell}, which the library's "
+                  f"{taken[cell]} already holds; give the size a name of its own")
+
+
 def read(path):
     """Read a rectifier parameter file; every failure names the file and the field."""
     path = Path(path)
@@ -108,6 +161,7 @@ def read(path):
         params = Rectifier(stages=stages, **parts)
     except ValueError as error:
         _fail(path, "stages", str(error))
+    _check_name(path, name, params)
     return Size(path, name, params, float(load))
 
 
@@ -116,10 +170,19 @@ def baseline():
     return read(BASELINE)
 
 
-def start_table(size):
-    """Start table of the steady bench for a parameter file; the baseline keeps benches/steady_start.csv."""
+NETLISTS = ("extracted", "schematic")
+
+
+def start_table(size, netlist="extracted"):
+    """Start table of the steady bench for a parameter file and netlist.
+
+    The baseline's extracted table is benches/steady_start.csv; the schematic's carries _schematic.
+    """
+    if netlist not in NETLISTS:
+        raise SizeError(f"no start table for a {netlist!r} netlist; the netlists are {', '.join(NETLISTS)}")
+    kind = "" if netlist == "extracted" else f"_{netlist}"
     suffix = "" if size.stem == "rectifier" else f"_{size.stem}"
-    return ROOT / "benches" / f"steady_start{suffix}.csv"
+    return ROOT / "benches" / f"steady_start{kind}{suffix}.csv"
 
 
 def main(argv=None):

@@ -10,13 +10,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def command(bench, corner, out, extra=()):
+    return ["signoff", "sim", "signoff/rectifier.toml", bench, "--corner", corner, "-j", "1", "--out", str(out), *extra]
+
+
 def simulate(bench, corner, out, environ=None, extra=()):
     print(f"signoff sim {bench} at {corner} into {out}")
-    result = subprocess.run(
-        ["signoff", "sim", "signoff/rectifier.toml", bench, "--corner", corner,
-         "-j", "1", "--out", str(out), *extra],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
-        env={**os.environ, **(environ or {})})
+    result = subprocess.run(command(bench, corner, out, extra), cwd=ROOT, capture_output=True, text=True,
+                            timeout=600, env={**os.environ, **(environ or {})})
     print(result.stdout[-2000:])
     return result
 
@@ -27,19 +28,37 @@ def figures(text, bench):
 
 
 @pytest.fixture(scope="module")
-def reference(tmp_path_factory):
-    return simulate("steady", "tt", tmp_path_factory.mktemp("table"), extra=("--at", "freq=900e6", "--at", "cseries=0"))
+def starts(tmp_path_factory):
+    """Steady runs at tt from the settled table and from 1.1 and 0.9 times it, all three at once."""
+    folder = tmp_path_factory.mktemp("starts")
+    print("steady at tt from the settled table and from 1.1 and 0.9 times it, side by side")
+    runs = {}
+    for scale in ("1", "1.1", "0.9"):
+        runs[scale] = subprocess.Popen(command("steady", "tt", folder / scale, ("--at", "freq=900e6", "--at", "cseries=0")),
+                                       cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                       env={**os.environ, "RICKL_START_SCALE": scale})
+    outputs = {scale: run.communicate(timeout=900) for scale, run in runs.items()}
+    for scale, (stdout, stderr) in outputs.items():
+        print(f"start at {scale}:\n{stdout[-1500:]}{stderr[-500:]}")
+        assert runs[scale].returncode == 0, scale
+    return {scale: figures(stdout, "steady") for scale, (stdout, _) in outputs.items()}
 
 
 @pytest.mark.parametrize("scale", ["1.1", "0.9"])
-def test_steady_start_does_not_matter(tmp_path, reference, scale):
-    shifted = simulate("steady", "tt", tmp_path / "shifted", {"RICKL_START_SCALE": scale},
-                       ("--at", "freq=900e6", "--at", "cseries=0"))
-    assert reference.returncode == 0 and shifted.returncode == 0
-    first, second = figures(reference.stdout, "steady"), figures(shifted.stdout, "steady")
-    print(f"start at {scale} of the settled values: {second} against {first}")
+def test_steady_start_does_not_matter(starts, scale):
+    print(f"start at {scale} of the settled values: {starts[scale]} against {starts['1']}")
     for name in ("vout", "pce"):
-        assert abs(second[name] / first[name] - 1) < 0.002, name
+        assert abs(starts[scale][name] / starts["1"][name] - 1) < 0.002, name
+
+
+# A listed miss: from above and from below the accepted windows lie 0.24% apart in vout at tt
+# (1.5145 and 1.5109 V, 24 December 2026), each within 0.2% of the settled run
+@pytest.mark.xfail(strict=True, reason="listed miss: starts from above and below differ by more than 0.2% in vout")
+def test_starts_from_above_and_below_agree(starts):
+    high, low = starts["1.1"], starts["0.9"]
+    print(f"from above {high}, from below {low}")
+    for name in ("vout", "pce"):
+        assert abs(high[name] / low[name] - 1) < 0.002, name
 
 
 def test_warm_start_fails_the_startup_row(tmp_path):

@@ -1,6 +1,7 @@
 """Energy balance check of the rectifier."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -211,10 +212,10 @@ def test_window_start_refuses_bad_benches(tmp_path, name):
 
 
 def test_check_at_tt_900_mhz(tmp_path):
-    print("signoff sim of the energy bench at tt, 900 MHz; about 90 s")
+    print("signoff sim of the energy bench at tt, 900 MHz, from the schematic's start table; about 60 s")
     result = subprocess.run(["signoff", "sim", "signoff/rectifier.toml", "energy", "--schematic",
                              "--corner", "tt", "--at", "freq=900e6", "--out", str(tmp_path)],
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True, timeout=300, env={**os.environ, "RICKL_START": "schematic"})
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     verdicts = list(tmp_path.glob("spec/energy/*/verdict"))

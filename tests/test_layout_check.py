@@ -1,4 +1,4 @@
-"""Project layout check on small chains."""
+"""Project layout check on small chains, the detector and the poly string."""
 
 import contextlib
 import io
@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
+from rickl import build
 from rickl.build import build_mim_array
 from rickl.checks import layout as check
 from rickl.layout import rules
@@ -15,7 +16,8 @@ from rickl.layout.draw import box, label, layer, new_layout, nm
 from rickl.layout.guard_ring import guard_ring
 from rickl.layout.mim_array import mim_array
 from rickl.layout.native_diode import native_diode
-from rickl.params import GuardRing, MimArray, NativeDiode
+from rickl.layout.poly_string import pitch, poly_string
+from rickl.params import Detector, GuardRing, MimArray, NativeDiode, PolyString
 
 SECOND_DIODE_X = 8.0
 ARRAY_Y = 7.5
@@ -466,9 +468,314 @@ def test_rule_2_needs_the_rf_label_even_alone(tmp_path):
     assert "no 'rf' label" in text
 
 
-@pytest.mark.parametrize("chosen", ["", "5", "1,x", "0"])
+@pytest.mark.parametrize("chosen", ["", "6", "1,x", "0"])
 def test_garbled_rules_option(tmp_path, chosen):
     write_chain(tmp_path / "chain.gds")
     code, text = run(tmp_path / "chain.gds", "--rules", chosen)
     assert code == 2
     assert "--rules" in text
+
+
+# Segment of the bias string XRB that the fault draw of seed 20261224 cut, and its cut length in um
+DRAWN_SEGMENT = 29
+DRAWN_LENGTH = 49.695
+SEGMENT = PolyString()
+DETECTOR_RULES = ("--rules", "1,5", "--detector")
+REFERENCE_RULES = ("--rules", "5", "--reference", "poly_string")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    for name in ("detector", "poly_string"):
+        print(f"building {build.write(name, folder)}")
+    return folder
+
+
+def edited(built, name, edit, path):
+    """The built cell `name` with `edit(layout)` applied, written to `path`."""
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    edit(layout)
+    layout.write(str(path))
+    return path
+
+
+def segment_shapes(layout, cell_name, index):
+    """Poly bar and body marker of one segment of a string cell, by its index from p."""
+    cell = layout.cell(cell_name)
+    x = index * pitch(SEGMENT)
+    found = []
+    for pair in (rules.POLY, rules.POLYRES):
+        shapes = cell.shapes(layer(layout, pair))
+        found.append((shapes, next(shape for shape in shapes.each() if shape.bbox().left == x)))
+    return found
+
+
+def resize_segment(cell_name, index, width=SEGMENT.width, length=SEGMENT.length):
+    """Redraw one body at `width` x `length` um from its lower left corner; the poly bar follows the width."""
+
+    def edit(layout):
+        (poly, bar), (marker, body) = segment_shapes(layout, cell_name, index)
+        left = body.bbox().left
+        poly.replace(bar, db.Box(left, bar.bbox().bottom, left + nm(width), bar.bbox().top))
+        marker.replace(body, db.Box(left, 0, left + nm(width), nm(length)))
+
+    return edit
+
+
+def remove_segment(cell_name, index):
+    def edit(layout):
+        for shapes, shape in segment_shapes(layout, cell_name, index):
+            shapes.erase(shape)
+
+    return edit
+
+
+def add_segment(cell_name, count):
+    """One more bar and body past the last of `count` segments."""
+
+    def edit(layout):
+        (_, bar), (_, body) = segment_shapes(layout, cell_name, count - 1)
+        step = db.Vector(pitch(SEGMENT), 0)
+        cell = layout.cell(cell_name)
+        cell.shapes(layer(layout, rules.POLY)).insert(bar.bbox().moved(step))
+        cell.shapes(layer(layout, rules.POLYRES)).insert(body.bbox().moved(step))
+
+    return edit
+
+
+def test_clean_detector_passes_rule_5(built):
+    code, text = run(built / "detector.gds", *DETECTOR_RULES, arrays=())
+    assert code == 0, text
+    assert ("rule 5 string cells: detector_string1 60 segments of 0.350 x 58.750 um; "
+            "detector_string2 11 segments of 0.350 x 58.750 um") in text
+    assert "rule 5 checks 251 segment(s) in 5 placement(s)" in text
+    assert "rule 5 poly segment size: PASS" in text
+    for number in (2, 3, 4):
+        assert f"rule {number} {check.RULES[number]}: not run" in text
+
+
+def test_detector_strings_follow_the_parameter_set():
+    print("r2 of 12 segments gets a cell of its own, bias of 0.69 um another")
+    params = Detector(r2=PolyString(segments=12), bias=PolyString(width=0.69, length=30.0, segments=60,
+                                                                  taps=(10,)))
+    strings = check.detector_strings("block", params)
+    print(strings)
+    assert strings == {"block_string1": params.r1, "block_string2": params.r2, "block_string3": params.bias}
+
+
+def test_clean_reference_string_passes_rule_5(built):
+    code, text = run(built / "poly_string.gds", *REFERENCE_RULES, arrays=())
+    assert code == 0, text
+    assert "rule 5 string cells: poly_string_core 60 segments of 0.350 x 58.750 um" in text
+    assert "rule 5 checks 60 segment(s) in 1 placement(s)" in text
+    for number in (1, 2, 3, 4):
+        assert f"rule {number} {check.RULES[number]}: not run" in text
+
+
+def test_drawn_bias_segment_fails(built, tmp_path):
+    print(f"the draw of seed 20261224: segment {DRAWN_SEGMENT} of XRB cut to {DRAWN_LENGTH} um, in a copy "
+          f"of its string cell that XRB alone places")
+
+    def cut_bias(layout):
+        shared = layout.cell("detector_string1")
+        copy = layout.create_cell("detector_string_bias")
+        copy.copy_tree(shared)
+        core = layout.cell("detector_core")
+        # XRB is the fourth string from the west: XR1A, XR1B, XR2, XRB, XRG
+        strings = sorted((instance for instance in core.each_inst()
+                          if instance.cell.name.startswith("detector_string")),
+                         key=lambda instance: instance.trans.disp.x)
+        strings[3].cell_index = copy.cell_index()
+        resize_segment("detector_string_bias", DRAWN_SEGMENT, length=DRAWN_LENGTH)(layout)
+
+    path = edited(built, "detector", cut_bias, tmp_path / "bias_cut.gds")
+    strings = {**check.detector_strings("detector"), "detector_string_bias": Detector().bias}
+    found = check.run(str(path), None, print, None, (1, 5), strings)
+    print("\n".join(message for _, message in found))
+    assert len(found) == 1
+    rule, message = found[0]
+    assert rule == 5
+    assert message.startswith("polyres (66/13) body at (158.415, 53.132) um in detector_string_bias at")
+    assert message.endswith("is 0.350 x 49.695 um, the segment is 0.350 x 58.750 um")
+
+
+def test_cut_in_the_shared_string_cell_fails_on_the_command_line(built, tmp_path):
+    print(f"segment {DRAWN_SEGMENT} cut to {DRAWN_LENGTH} um in detector_string1, which XR1A, XR1B, XRB "
+          f"and XRG all place")
+    path = edited(built, "detector", resize_segment("detector_string1", DRAWN_SEGMENT, length=DRAWN_LENGTH),
+                  tmp_path / "shared_cut.gds")
+    code, text = run(path, *DETECTOR_RULES, arrays=())
+    found = violations(text, 5)
+    print("\n".join(found))
+    assert code == 1
+    assert len(found) == 4
+    assert all("is 0.350 x 49.695 um, the segment is 0.350 x 58.750 um" in line for line in found)
+    assert ("layout: VIOLATION rule 5 poly segment size: polyres (66/13) body at (158.415, 53.132) um in "
+            "detector_string1 at (133.970, 26.005)-(183.690, 89.315) um is 0.350 x 49.695 um, "
+            "the segment is 0.350 x 58.750 um") in text
+    assert "rule 1 guard ring: PASS" in text
+    assert "rule 5 poly segment size: FAIL, 4 violation(s)" in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (resize_segment("poly_string_core", 29, length=58.745), "is 0.350 x 58.745 um"),
+    (resize_segment("poly_string_core", 29, length=58.755), "is 0.350 x 58.755 um"),
+    (resize_segment("poly_string_core", 29, width=0.355), "is 0.355 x 58.750 um"),
+    (resize_segment("poly_string_core", 29, width=0.345), "is 0.345 x 58.750 um"),
+    (resize_segment("poly_string_core", 0, length=58.745), "is 0.350 x 58.745 um"),
+    (resize_segment("poly_string_core", 59, width=0.355), "is 0.355 x 58.750 um"),
+    (remove_segment("poly_string_core", 29), "holds 59 segment(s), not 60"),
+    (add_segment("poly_string_core", 60), "holds 61 segment(s), not 60"),
+], ids=["5 nm short", "5 nm long", "5 nm wide", "5 nm narrow", "first short", "last wide", "removed", "added"])
+def test_resized_reference_segment_fails(built, tmp_path, edit, message):
+    path = edited(built, "poly_string", edit, tmp_path / "poly_string.gds")
+    code, text = run(path, *REFERENCE_RULES, arrays=())
+    found = violations(text, 5)
+    print("\n".join(found))
+    assert code == 1
+    assert len(found) == 1 and message in found[0], found
+    assert "poly_string_core at (" in found[0]
+
+
+def test_notched_reference_body_fails(built, tmp_path):
+    print("a 0.1 um notch in the side of segment 29's body, inside its own box")
+
+    def notch(layout):
+        (_, _), (marker, body) = segment_shapes(layout, "poly_string_core", 29)
+        box = body.bbox()
+        marker.erase(body)
+        marker.insert(db.Region(box) - db.Region(db.Box(box.left, nm(20.0), box.left + nm(0.1), nm(21.0))))
+
+    path = edited(built, "poly_string", notch, tmp_path / "notch.gds")
+    code, text = run(path, *REFERENCE_RULES, arrays=())
+    found = violations(text, 5)
+    assert code == 1
+    assert len(found) == 1 and "is not a rectangle (its box is 0.350 x 58.750 um)" in found[0], found
+
+
+@pytest.mark.parametrize("edit, message", [
+    (remove_segment("detector_string2", 10), "detector_string2 at (105.440, 26.005)-(114.490, 89.315) um "
+                                             "holds 10 segment(s), not 11"),
+    (add_segment("detector_string2", 11), "detector_string2 at (105.440, 26.005)-(115.120, 89.315) um "
+                                          "holds 12 segment(s), not 11"),
+], ids=["removed", "added"])
+def test_detector_r2_count_fails(built, tmp_path, edit, message):
+    path = edited(built, "detector", edit, tmp_path / "r2.gds")
+    code, text = run(path, *DETECTOR_RULES, arrays=())
+    found = violations(text, 5)
+    print("\n".join(found))
+    assert code == 1
+    assert len(found) == 1 and message in found[0], found
+
+
+def test_string_cell_never_placed_fails(built, tmp_path):
+    print("R2's cell deleted with its placement")
+
+    def delete(layout):
+        layout.delete_cell(layout.cell("detector_string2").cell_index())
+
+    path = edited(built, "detector", delete, tmp_path / "no_r2.gds")
+    code, text = run(path, *DETECTOR_RULES, arrays=())
+    found = violations(text, 5)
+    assert code == 1
+    assert len(found) == 1 and "no placement of the string cell detector_string2 (11 segments) in detector" in found[0]
+
+
+def test_body_marker_outside_every_string_fails(built, tmp_path):
+    print("a marker over poly in the top cell, and the reference string placed again under another name")
+
+    def stray(layout):
+        top = layout.cell("detector")
+        box(top, rules.POLY, 0, nm(-20.0), nm(0.35), nm(-10.0))
+        box(top, rules.POLYRES, 0, nm(-18.0), nm(0.35), nm(-12.0))
+        other = layout.create_cell("spare_string")
+        other.copy_tree(layout.cell("detector_string2"))
+        top.insert(db.CellInstArray(other.cell_index(), db.Trans(0, nm(-100.0))))
+
+    path = edited(built, "detector", stray, tmp_path / "stray.gds")
+    code, text = run(path, *DETECTOR_RULES, arrays=())
+    found = violations(text, 5)
+    print("\n".join(found))
+    assert code == 1
+    assert len(found) == 2
+    assert any("spare_string at (0.000, -100.000)-(8.650, -41.250) um draws 11 polyres shape(s) but is "
+               "no known poly string" in line for line in found)
+    assert any("polyres (66/13) at (0.175, -15.000) um is drawn in detector itself, outside every poly string"
+               in line for line in found)
+
+
+def test_detector_without_its_strings_fails(built):
+    print("the detector checked with no string cells known")
+    code, text = run(built / "detector.gds", "--rules", "1,5", arrays=())
+    found = violations(text, 5)
+    assert code == 1
+    assert len(found) == 5
+    assert all("polyres shape(s) but is no known poly string" in line for line in found)
+
+
+def placed_string(transformation):
+    """An 11-segment string placed once in a wrapper cell."""
+    layout = new_layout()
+    string = poly_string(layout, PolyString(segments=11), name="flat_string", ports=False)
+    top = layout.create_cell("wrapper")
+    top.insert(db.CellInstArray(string.cell_index(), transformation))
+    return layout, top
+
+
+@pytest.mark.parametrize("transformation", [
+    db.ICplxTrans(db.Trans(db.Trans.R90, nm(100.0), 0)),
+    db.ICplxTrans(db.Trans(db.Trans.M45, 0, 0)),
+    db.ICplxTrans(db.Trans(db.Trans.R180, nm(50.0), nm(70.0))),
+])
+def test_turned_string_passes(tmp_path, transformation):
+    print(f"11 segments placed with {transformation}")
+    layout, top = placed_string(transformation)
+    layout.write(str(tmp_path / "turned.gds"))
+    strings = {"flat_string": PolyString(segments=11)}
+    assert check.run(str(tmp_path / "turned.gds"), None, print, None, (5,), strings) == []
+
+
+def test_magnified_string_fails(tmp_path):
+    print("the string placed at magnification 1.001, so each body is 59 nm longer and 0 or 1 nm wider")
+    layout, top = placed_string(db.ICplxTrans(1.001, 0, False, 0, 0))
+    layout.write(str(tmp_path / "magnified.gds"))
+    found = check.run(str(tmp_path / "magnified.gds"), None, print, None, (5,),
+                      {"flat_string": PolyString(segments=11)})
+    print("\n".join(message for _, message in found))
+    assert len(found) == 11
+    assert all("x 58.809 um, the segment is 0.350 x 58.750 um" in message for _, message in found)
+
+
+def test_missing_gds_with_string_options(tmp_path):
+    for options in (DETECTOR_RULES, REFERENCE_RULES):
+        code, text = run(tmp_path / "absent.gds", *options, arrays=())
+        assert code == 2
+        assert "ERROR no such file" in text
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--reference", "poly_strung"), "--reference 'poly_strung' is no reference cell"),
+    (("--reference", ""), "--reference '' is no reference cell"),
+    (("--reference", "mim_array"), "--reference 'mim_array' draws no poly string"),
+    (("--detector", "--reference", "poly_string"), "give either --detector or --reference"),
+])
+def test_garbled_string_option(built, options, message):
+    code, text = run(built / "poly_string.gds", "--rules", "5", *options, arrays=())
+    assert code == 2, text
+    assert f"ERROR {message}" in text
+
+
+def test_rule_5_alone_with_nothing_to_check(tmp_path):
+    write_chain(tmp_path / "chain.gds")
+    code, text = run(tmp_path / "chain.gds", "--rules", "5", arrays=())
+    assert code == 2
+    assert "ERROR no string cell to look for and no polyres (66/13) in chain_ring" in text
+
+
+def test_reference_string_with_rule_1_cannot_run(built):
+    print("the poly_string reference cell has no diffusion, so rule 1 has no device")
+    code, text = run(built / "poly_string.gds", "--rules", "1,5", "--reference", "poly_string", arrays=())
+    assert code == 2
+    assert "ERROR no device" in text

@@ -1,5 +1,6 @@
 """LEF abstracts."""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -11,7 +12,8 @@ from rickl import lef
 from rickl.layout import rules
 from rickl.layout.draw import box, label, new_layout
 
-CASES = Path(__file__).parent / "cases" / "lef"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "lef"
 
 
 def pair_gds(folder, off_metal=False):
@@ -96,6 +98,28 @@ def test_supply_uses():
     assert lef.Pin("vss").use == "GROUND"
     assert lef.Pin("vdd").use == "POWER"
     assert lef.Pin("out").use == "SIGNAL"
+
+
+def test_use_on_the_command_line(tmp_path):
+    print("--pin b=output:power makes b an output of USE POWER; an unknown use is refused")
+    gds = pair_gds(tmp_path)
+    out = tmp_path / "pair.lef"
+    assert lef.main([str(gds), "pair", str(out), "--pin", "b=output:power"]) == 0
+    text = out.read_text()
+    assert re.search(r"PIN a\n    DIRECTION INOUT ;\n    USE SIGNAL ;", text)
+    assert re.search(r"PIN b\n    DIRECTION OUTPUT ;\n    USE POWER ;", text)
+    with pytest.raises(argparse.ArgumentTypeError, match="USE one of"):
+        lef.pin_option("b=output:rail")
+    with pytest.raises(argparse.ArgumentTypeError, match="NAME=DIRECTION"):
+        lef.pin_option("b=output:")
+
+
+def test_rectifier_out_is_the_detector_rail():
+    print("the committed rectifier LEF gives out the USE of the detector's vdd, POWER")
+    rectifier = (ROOT / "lef" / "rectifier.lef").read_text()
+    detector = (ROOT / "lef" / "detector.lef").read_text()
+    assert re.search(r"PIN out\n    DIRECTION OUTPUT ;\n    USE POWER ;", rectifier)
+    assert re.search(r"PIN vdd\n    DIRECTION INOUT ;\n    USE POWER ;", detector)
 
 
 def refused(capsys, argv):

@@ -123,6 +123,7 @@ class Crossing:
 
     rail: float
     rising: bool
+    time: float = None
 
 
 def conditions(environ=os.environ):
@@ -216,18 +217,22 @@ def split(data, peak):
            ([rail[index] for index in down], [valid[index] for index in down])
 
 
-def crossings(rail, valid):
-    """Every crossing of valid through half the rail, over points where the rail is above the floor."""
+def crossings(rail, valid, times=None):
+    """Every crossing of valid through half the rail, over points where the rail is above the floor.
+
+    With times, each crossing also carries its interpolated time.
+    """
     found = []
     previous = None
-    for volts, output in zip(rail, valid):
+    for index, (volts, output) in enumerate(zip(rail, valid)):
         if volts <= FLOOR:
             continue
         margin = output - volts / 2
-        if previous is not None and (margin > 0) != (previous[1] > 0):
-            fraction = previous[1] / (previous[1] - margin)
-            found.append(Crossing(previous[0] + fraction * (volts - previous[0]), margin > 0))
-        previous = (volts, margin)
+        if previous is not None and (margin > 0) != (previous[2] > 0):
+            fraction = previous[2] / (previous[2] - margin)
+            time = None if times is None else times[previous[0]] + fraction * (times[index] - times[previous[0]])
+            found.append(Crossing(previous[1] + fraction * (volts - previous[1]), margin > 0, time))
+        previous = (index, volts, margin)
     return found
 
 

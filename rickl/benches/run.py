@@ -1,6 +1,7 @@
 """Rectifier runs under signoff."""
 
 import csv
+import json
 import math
 import os
 import shutil
@@ -15,6 +16,9 @@ from rickl.params import Rectifier
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 START_TABLE = BENCHES / "steady_start.csv"
+
+# Amplitude of every start-table row
+TABLE_AMPLITUDE = 0.35
 
 SHORT = 1e-3
 OPEN = 1e12
@@ -112,8 +116,14 @@ def conditions(environ=os.environ, size=None, freq=None):
     if not (freq > 0 and amplitude > 0 and load > 0 and series >= 0):
         raise BenchError("frequency, amplitude and load must be positive, cseries not negative")
     nodes = chain_nodes(params) + list(FEED_NODES)
+
+    # The schematic settles a little higher than the layout, so its runs start from a table of their own
+    try:
+        table = sizes.start_table(size, environ.get("RICKL_START", "extracted"))
+    except sizes.SizeError as error:
+        raise BenchError(f"RICKL_START: {error}") from None
     return Conditions(folder, header, netlist, corner, freq, amplitude, load, nodes, series,
-                      storage_capacitance(params), sizes.start_table(size))
+                      storage_capacitance(params), table)
 
 
 TEMPERATURE_SUFFIXES = {-40.0: "_cold", 27.0: "", 125.0: "_hot"}
@@ -156,6 +166,11 @@ def start_state(corner, freq, nodes, series=0.0, table=START_TABLE):
     if row is None:
         raise BenchError(f"start table {table} has no row for {corner} at cseries {series:g}; "
                          "run make start-table after adding a steady row")
+    return row_state(row, nodes, f"start table row for {corner} at cseries {series:g}")
+
+
+def row_state(row, nodes, where):
+    """Node voltages of a table row; an empty feed node starts at 0 V."""
     state = {}
     for node in nodes:
         text = row.get(node)
@@ -165,9 +180,50 @@ def start_state(corner, freq, nodes, series=0.0, table=START_TABLE):
         try:
             state[node] = float(text)
         except (TypeError, ValueError):
-            raise BenchError(f"start table row for {corner} at cseries {series:g} has no voltage for {node}: "
-                             f"{text!r}") from None
+            raise BenchError(f"{where} has no voltage for {node}: {text!r}") from None
     return state
+
+
+def table_point(corner, amplitude, load, nodes, table):
+    """Settled node voltages of one point of the model table; an empty feed node starts at 0 V."""
+    if not Path(table).is_file():
+        raise BenchError(f"no model table {table}")
+    with open(table, newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    try:
+        found = [row for row in rows if row["corner"] == corner
+                 and math.isclose(float(row["amplitude"]), amplitude, rel_tol=1e-6)
+                 and math.isclose(float(row["load"]), load, rel_tol=1e-6)]
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"model table {table} has a row without a readable corner, amplitude or load") from None
+    if len(found) != 1:
+        raise BenchError(f"model table {table} has {len(found)} rows for {corner} at {amplitude:g} V, {load:g} Ohm")
+    return row_state(found[0], nodes, f"model table row for {corner} at {amplitude:g} V, {load:g} Ohm")
+
+
+def dickson_output(stages, amplitude, load):
+    """Output of the Dickson model fitted at tt, for scaling a start state only."""
+    from rickl.model import dickson
+    from rickl.model.fit import FIT_FILE
+    fit = json.loads(Path(FIT_FILE).read_text())
+    try:
+        return dickson.output_voltage(stages, load, fit["rs"], fit["vth"], amplitude)[0]
+    except ValueError as error:
+        raise BenchError(f"no start guess at {amplitude:g} V, {load:g} Ohm: {error}") from None
+
+
+def point_state(run, size, table=None):
+    """Start of a point at any amplitude and load.
+
+    From the point's own row of a model table, or else from the start table's row at 350 mV and the
+    size's load, scaled by the ratio of the Dickson model's outputs at the two points.
+    """
+    if table:
+        return table_point(run.corner, run.amplitude, run.load, run.nodes, table)
+    settled = start_state(run.corner, run.freq, run.nodes, run.series, run.table)
+    stages = size.params.stages
+    ratio = dickson_output(stages, run.amplitude, run.load) / dickson_output(stages, TABLE_AMPLITUDE, size.load)
+    return {node: value if node in FEED_NODES else value * ratio for node, value in settled.items()}
 
 
 def write_bench(conditions, state, step, stop, start, name="bench.spice", options=""):

@@ -5,8 +5,8 @@ import os
 import sys
 
 from rickl.benches import raw
-from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, nearest_table_corner, read_size,
-                               simulate, size_argument, start_state, write_bench)
+from rickl.benches.run import (BENCHES, BenchError, conditions, final_state, nearest_table_corner, point_state,
+                               read_size, simulate, size_argument, start_state, write_bench)
 from rickl.benches.steady import steady
 
 STEP = 100e-12
@@ -98,14 +98,20 @@ def main(argv=None):
     parser.add_argument("--nearest-start", action="store_true",
                         help="start the warm run from the table's corner of the same process and temperature, "
                              "or tt, for a corner that the table does not hold")
+    parser.add_argument("--point", action="store_true",
+                        help="start the warm run as the steady bench's --point does, for any amplitude and load")
     args = parser.parse_args(argv)
     try:
-        run = conditions(size=read_size(args.size), freq=DEFAULT_FREQ)
+        size = read_size(args.size)
+        run = conditions(size=size, freq=DEFAULT_FREQ)
         corner = run.corner
         if args.nearest_start:
             corner = nearest_table_corner(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"), run.table)
             print(f"* warm run from the start table's {corner} state")
-        settled = start_state(corner, run.freq, run.nodes, table=run.table)
+        if args.point:
+            settled = point_state(run, size, os.environ.get("RICKL_POINT_TABLE"))
+        else:
+            settled = start_state(corner, run.freq, run.nodes, table=run.table)
 
         # Every .ic value is scaled; the cold start scales them by 0
         scale = float(os.environ.get("RICKL_COLD_SCALE", "0"))

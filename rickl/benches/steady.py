@@ -1,13 +1,14 @@
 """Steady-state output and efficiency of the rectifier."""
 
 import argparse
+import math
 import os
 import sys
 from dataclasses import dataclass
 
 from rickl.benches import raw
-from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, read_size, simulate,
-                               size_argument, start_state, write_bench)
+from rickl.benches.run import (BENCHES, FEED_NODES, BenchError, conditions, final_state, point_state, read_size,
+                               simulate, size_argument, start_state, write_bench)
 
 # At 25 ps the extracted chain's PCE read 0.79% low at ss_cold against half that step;
 # 10 ps holds it within 0.06% of 5 ps at ss_cold, tt and ff_hot
@@ -22,6 +23,11 @@ STORAGE_LIMIT = 0.01
 DRIFT_LIMIT = 2e-4
 ATTEMPTS = 6
 
+# A point away from the start table first runs coarse for this many output time constants, taken with
+# an output resistance of POINT_ROUT, because a window's correction closes only part of a large error
+POINT_SETTLE = 4
+POINT_ROUT = 0.5e6
+
 
 @dataclass
 class Window:
@@ -33,6 +39,7 @@ class Window:
     storage_power: float
     drift: float
     slope: float
+    state: dict = None
 
     @property
     def pce(self):
@@ -127,12 +134,12 @@ def steady(conditions_, state, attempts=ATTEMPTS, report=print, step=WINDOW_STEP
         write_bench(conditions_, state, step, stop, 0.0)
         data = simulate(conditions_, BENCHES / "steady.sp", f"window{attempt}")
         window = measure(data, start, stop, period, conditions_.load, storage)
+        window.state = final_state(data, conditions_.nodes)
         report(f"* attempt {attempt}: vout {window.vout:.5f} V, pce {window.pce:.3f}%, "
                f"storage {100 * window.storage_ratio:+.3f}% of load, drift {100 * window.drift:+.4f}%")
         if window.accepted:
             return window, attempt
-        state = next_state(final_state(data, conditions_.nodes), window, history,
-                           conditions_.load, storage)
+        state = next_state(window.state, window, history, conditions_.load, storage)
     return window, attempts
 
 
@@ -140,10 +147,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.benches.steady")
     parser.add_argument("--settle", action="store_true",
                         help="coarse settling from 0 V at every node; prints the node voltages")
+    parser.add_argument("--refine", action="store_true",
+                        help="the bench from the start table; prints the node voltages after its accepted window")
+    parser.add_argument("--point", action="store_true",
+                        help="a point of the model table at any amplitude and load; prints the input power and "
+                             "the node voltages after its accepted window")
     size_argument(parser)
     args = parser.parse_args(argv)
     try:
-        run = conditions(size=read_size(args.size))
+        size = read_size(args.size)
+        run = conditions(size=size)
         scale = float(os.environ.get("RICKL_START_SCALE", "1"))
         if args.settle:
             state = {node: 0.0 for node in run.nodes}
@@ -152,12 +165,26 @@ def main(argv=None):
             for node, value in state.items():
                 print(f"{node} = {value:.6f}")
             return 0
-        settled = start_state(run.corner, run.freq, run.nodes, run.series, run.table)
+        if args.point:
+            table = os.environ.get("RICKL_POINT_TABLE")
+            settled = point_state(run, size, table)
+            if not table:
+                constant = run.storage * run.load * POINT_ROUT / (run.load + POINT_ROUT)
+                cycles = math.ceil(POINT_SETTLE * constant / run.period)
+                print(f"* coarse run of {cycles} cycles from the scaled start table")
+                settled = settle(run, settled, cycles, "presettle")
+        else:
+            settled = start_state(run.corner, run.freq, run.nodes, run.series, run.table)
         state = {node: value * scale for node, value in settled.items()}
         window, attempts = steady(run, state)
     except BenchError as error:
         print(f"steady: ERROR {error}", file=sys.stderr)
         return 2
+    if (args.refine or args.point) and window.accepted:
+        for node, value in window.state.items():
+            print(f"{node} = {value:.6f}")
+    if args.point:
+        print(f"pin = {window.input_power:.6e}")
     print(f"vout = {window.vout:.6f}")
     print(f"pce = {window.pce:.4f}")
     print(f"storage_pct = {100 * window.storage_ratio:.4f}")

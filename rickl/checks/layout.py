@@ -1,16 +1,18 @@
-"""Guard ring and RF net layout check."""
+"""Project layout check."""
 
 import argparse
 import fnmatch
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from rickl import sizes
+from rickl import build, sizes
+from rickl.layout import detector as detector_layout
 from rickl.layout import rules
 from rickl.layout.rectifier import ARRAYS, array_names
-from rickl.params import MimArray, Rectifier
+from rickl.params import Detector, MimArray, Rectifier
 
 METALS = {name: drawn for name, (drawn, _, _) in rules.METALS.items()}
 
@@ -18,7 +20,8 @@ DEVICE_CELLS = ("native_diode*", "mim_array*")
 RF = "rf"
 VSS = "vss"
 SPACING = 1.0
-RULES = {1: "guard ring", 2: "rf spacing", 3: "mim bottom plate", 4: "mim unit size"}
+RULES = {1: "guard ring", 2: "rf spacing", 3: "mim bottom plate", 4: "mim unit size",
+         5: "poly segment size"}
 
 
 class CheckError(Exception):
@@ -40,7 +43,8 @@ def span(box, dbu):
 
 def layer_name(pair):
     names = {value: key for key, value in METALS.items()}
-    names.update({rules.DIFF: "diff", rules.TAP: "tap", rules.CAPM: "capm"})
+    names.update({rules.DIFF: "diff", rules.TAP: "tap", rules.CAPM: "capm", rules.POLY: "poly",
+                  rules.POLYRES: "polyres"})
     return f"{names.get(pair, 'layer')} ({pair[0]}/{pair[1]})"
 
 
@@ -70,6 +74,21 @@ def rectifier_arrays(name, params=Rectifier()):
     """MiM array cells that rectifier() draws below the top cell `name`, with their parameter sets."""
     names = array_names(params, name)
     return {names[role]: getattr(params, role) for role in ARRAYS}
+
+
+def detector_strings(name, params=Detector()):
+    """String cells that detector() draws below the top cell `name`, with their parameter sets."""
+    return {cell: string for string, cell in detector_layout.string_names(params, name).items()}
+
+
+def reference_strings(name):
+    """String cells of the reference cell `name` as rickl.build writes it."""
+    if name not in build.CELLS:
+        raise CheckError(f"--reference {name!r} is no reference cell; the cells are "
+                         f"{', '.join(build.CELLS)}")
+    if name not in build.STRINGS:
+        raise CheckError(f"--reference {name!r} draws no poly string")
+    return dict(build.STRINGS[name])
 
 
 def parse_array(text):
@@ -337,16 +356,16 @@ def check_plates(flat, nets, rf, out):
     return violations
 
 
-def array_placements(top, arrays, capm):
-    """Placements of the cells named in `arrays`, and of the other cells that draw capm themselves."""
+def placements(top, names, index):
+    """Placements of the cells in `names`, and of the other cells that draw layer `index` themselves."""
     placed = []
     loose = []
 
     def walk(cell, trans):
-        if cell.name in arrays:
+        if cell.name in names:
             placed.append((cell, trans))
             return
-        if not cell.shapes(capm).is_empty():
+        if not cell.shapes(index).is_empty():
             loose.append((cell, trans))
         for instance in cell.each_inst():
             for step in instance.cell_inst.each_cplx_trans():
@@ -367,26 +386,60 @@ def size(box, dbu):
     return f"{box.width() * dbu:.3f} x {box.height() * dbu:.3f} um"
 
 
-def check_units(layout, top, arrays, out):
-    dbu = layout.dbu
-    capm = layout.find_layer(*rules.CAPM)
-    if capm is None:
-        capm = layout.layer(*rules.CAPM)
-    placed, loose = array_placements(top, arrays, capm)
-    violations = []
+@dataclass(frozen=True)
+class Pieces:
+    """Words and layers of a primitive drawn in equal pieces: MiM units or poly segments."""
 
-    # Compare every unit of each placed array with its parameter set
-    units = 0
+    rule: int
+    layer: tuple
+    piece: str
+    kind: str
+    owner: str
+    short: str
+    clip: tuple = None
+
+
+UNITS = Pieces(4, rules.CAPM, "capm unit", "array", "MiM array", "capm")
+SEGMENTS = Pieces(5, rules.POLYRES, "segment", "string", "poly string", "polyres", clip=rules.POLY)
+
+
+def piece_size(params, cell, dbu):
+    """Width, length, count and the count's description of one piece of a MimArray or PolyString."""
+    if isinstance(params, MimArray):
+        return (database_units(f"{cell} unit_w", params.unit_w, dbu),
+                database_units(f"{cell} unit_l", params.unit_l, dbu),
+                params.units, f"{params.rows} x {params.columns} = {params.units}",
+                f"{params.rows} x {params.columns} units")
+    return (database_units(f"{cell} width", params.width, dbu),
+            database_units(f"{cell} length", params.length, dbu),
+            params.segments, str(params.segments), f"{params.segments} segments")
+
+
+def check_pieces(layout, top, cells, pieces, out):
+    """Every piece of every placed cell exactly its parameter set's size, and as many as it gives."""
+    dbu = layout.dbu
+    index = layout.find_layer(*pieces.layer)
+    if index is None:
+        index = layout.layer(*pieces.layer)
+    clip = None
+    if pieces.clip is not None:
+        clip_index = layout.find_layer(*pieces.clip)
+        clip = db.Region() if clip_index is None else db.Region(top.begin_shapes_rec(clip_index)).merged()
+    placed, loose = placements(top, cells, index)
+    violations = []
+    rule = pieces.rule
+
+    # Compare every piece of each placed cell with its parameter set
+    count = 0
     for cell, trans in placed:
-        params = arrays[cell.name]
-        width = database_units(f"{cell.name} unit_w", params.unit_w, dbu)
-        length = database_units(f"{cell.name} unit_l", params.unit_l, dbu)
+        width, length, wanted, described, _ = piece_size(cells[cell.name], cell.name, dbu)
         if trans.is_ortho() and round(trans.angle) % 180 == 90:
             width, length = length, width
         expected = db.Box(0, 0, width, length)
-        shapes = db.Region(cell.begin_shapes_rec(capm)).transformed(trans).merged()
+        shapes = db.Region(cell.begin_shapes_rec(index)).transformed(trans)
+        shapes = (shapes & clip if clip is not None else shapes).merged()
         where = f"{cell.name} at {span(cell.bbox().transformed(trans), dbu)}"
-        units += shapes.count()
+        count += shapes.count()
         for polygon in shapes.each():
             box = polygon.bbox()
             if not polygon.is_box():
@@ -395,32 +448,40 @@ def check_units(layout, top, arrays, out):
                 found = size(box, dbu)
             else:
                 continue
-            violations.append((4, f"{layer_name(rules.CAPM)} at {point(box, dbu)} in {where} is "
-                                  f"{found}, the unit is {size(expected, dbu)}"))
-        if shapes.count() != params.units:
-            violations.append((4, f"{where} holds {shapes.count()} capm unit(s), not "
-                                  f"{params.rows} x {params.columns} = {params.units}"))
+            what = layer_name(pieces.layer) + (" body" if clip is not None else "")
+            violations.append((rule, f"{what} at {point(box, dbu)} in {where} is {found}, "
+                                     f"the {pieces.piece.split()[-1]} is {size(expected, dbu)}"))
+        if shapes.count() != wanted:
+            violations.append((rule, f"{where} holds {shapes.count()} {pieces.piece}(s), not {described}"))
 
-    # Flag array cells that are never placed
+    # Flag cells that are never placed
     names = {cell.name for cell, _ in placed}
-    for name, params in arrays.items():
+    for name, params in cells.items():
         if name not in names:
-            violations.append((4, f"no placement of the array cell {name} "
-                                  f"({params.rows} x {params.columns} units) in {top.name}"))
+            violations.append((rule, f"no placement of the {pieces.kind} cell {name} "
+                                     f"({piece_size(params, name, dbu)[4]}) in {top.name}"))
 
-    # Report capm outside every known array
+    # Report the layer outside every known cell
     for cell, trans in loose:
-        shapes = db.Region(cell.shapes(capm)).transformed(trans).merged()
+        shapes = db.Region(cell.shapes(index)).transformed(trans).merged()
         if cell.cell_index() == top.cell_index():
             for polygon in shapes.each():
-                violations.append((4, f"{layer_name(rules.CAPM)} at {point(polygon.bbox(), dbu)} "
-                                      f"is drawn in {top.name} itself, outside every MiM array"))
+                violations.append((rule, f"{layer_name(pieces.layer)} at {point(polygon.bbox(), dbu)} "
+                                         f"is drawn in {top.name} itself, outside every {pieces.owner}"))
         else:
-            violations.append((4, f"{cell.name} at {span(shapes.bbox(), dbu)} draws "
-                                  f"{shapes.count()} capm shape(s) but is no known MiM array"))
-    out(f"rule 4 checks {units} capm unit(s) in {len(placed)} placement(s) of the array cells "
-        f"against their unit size and count")
+            violations.append((rule, f"{cell.name} at {span(shapes.bbox(), dbu)} draws "
+                                     f"{shapes.count()} {pieces.short} shape(s) but is no known {pieces.owner}"))
+    out(f"rule {rule} checks {count} {pieces.piece}(s) in {len(placed)} placement(s) of the {pieces.kind} cells "
+        f"against their {pieces.piece.split()[-1]} size and count")
     return violations
+
+
+def check_units(layout, top, arrays, out):
+    return check_pieces(layout, top, arrays, UNITS, out)
+
+
+def check_strings(layout, top, strings, out):
+    return check_pieces(layout, top, strings, SEGMENTS, out)
 
 
 def parse_rules(text):
@@ -436,23 +497,50 @@ def parse_rules(text):
     return tuple(chosen)
 
 
-def run(path, cell_name=None, out=print, arrays=None, chosen=tuple(RULES)):
+def run(path, cell_name=None, out=print, arrays=None, chosen=tuple(RULES), strings=None):
     """Check one cell; return the violations as (rule, message) pairs.
 
     `arrays` maps MiM array cell names to their MimArray. Without it, the cells that
     rectifier() names below the checked cell are taken with the parameter set Rectifier().
-    `chosen` names the rules to run; a block without an rf net or MiM arrays runs rule 1 alone.
+    `strings` maps poly string cell names to their PolyString, or is a function that takes the
+    checked cell's name and returns such a map. Without it no string cell is known.
+    `chosen` names the rules to run; a block without an rf net or MiM arrays runs rules 1 and 5.
     """
     layout, top = load(path, cell_name)
     out(f"checking cell {top.name} of {path}")
     flat = Flat(layout, top)
-    if flat.all(rules.DIFF).is_empty() and flat.all(rules.CAPM).is_empty():
+    device_rules = [number for number in chosen if number != 5]
+    if device_rules and flat.all(rules.DIFF).is_empty() and flat.all(rules.CAPM).is_empty():
         raise CheckError(f"no device (diff {rules.DIFF[0]}/{rules.DIFF[1]} or capm "
                          f"{rules.CAPM[0]}/{rules.CAPM[1]}) in {top.name}")
-    nets = Nets(flat)
+    if callable(strings):
+        strings = strings(top.name)
+    strings = strings or {}
+
+    # Rule 5 alone with no string cell and no polyres would pass any file, so it stops instead
+    if 5 in chosen and not device_rules and not strings and flat.all(rules.POLYRES).is_empty():
+        raise CheckError(f"no string cell to look for and no polyres "
+                         f"({rules.POLYRES[0]}/{rules.POLYRES[1]}) in {top.name}")
     for number, title in RULES.items():
         if number not in chosen:
             out(f"rule {number} {title} is not run on this cell")
+
+    violations = []
+    if device_rules:
+        violations += check_devices(flat, out, arrays, chosen)
+    if 5 in chosen:
+        listed = [f"{name} {params.segments} segments of {params.width:.3f} x {params.length:.3f} um"
+                  for name, params in strings.items()]
+        out(f"rule 5 string cells: {'; '.join(listed) or 'none'}")
+        violations += check_strings(layout, top, strings, out)
+    return violations
+
+
+def check_devices(flat, out, arrays, chosen):
+    """Rules 1 to 4 on the flattened cell."""
+    layout = flat.layout
+    top = flat.top
+    nets = Nets(flat)
 
     # Find the rf net for rules 2 and 3, and the vss net, from the top-cell labels
     rf = {}
@@ -505,10 +593,15 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to check (default: the top cell)")
     parser.add_argument("--size", help="parameter file whose arrays rule 4 takes (default: Rectifier())")
     parser.add_argument("--rules", default=",".join(map(str, RULES)),
-                        help="rules to run, such as 1 for a block with no rf net or MiM array (default: all)")
+                        help="rules to run, such as 1,5 for a block with no rf net or MiM array (default: all)")
     parser.add_argument("--array", action="append", metavar="CELL=UNIT_W,UNIT_L,ROWS,COLUMNS",
                         help="MiM array cell and its parameter set for rule 4, repeated for each "
                              "array (default: the arrays of Rectifier())")
+    parser.add_argument("--detector", action="store_true",
+                        help="string cells for rule 5 as detector() draws them from Detector() "
+                             "under the checked cell's name")
+    parser.add_argument("--reference", metavar="CELL",
+                        help="string cells for rule 5 as rickl.build draws the reference cell CELL")
     args = parser.parse_args(argv)
 
     def out(line):
@@ -530,8 +623,15 @@ def main(argv=None):
                 name, params = parse_array(text)
                 if arrays.setdefault(name, params) != params:
                     raise CheckError(f"--array gives {name} twice with different parameter sets")
+        strings = None
+        if args.detector and args.reference is not None:
+            raise CheckError("give either --detector or --reference")
+        if args.detector:
+            strings = detector_strings
+        if args.reference is not None:
+            strings = reference_strings(args.reference)
         chosen = parse_rules(args.rules)
-        violations = run(args.gds, args.cell, out, arrays, chosen)
+        violations = run(args.gds, args.cell, out, arrays, chosen, strings)
     except (CheckError, OSError, RuntimeError) as error:
         out(f"ERROR {error}")
         return 2

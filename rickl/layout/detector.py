@@ -90,6 +90,21 @@ def place_mos(core, drawn, name, entry, x, base, pins, from_above):
     return max(origin.x + outline.right, right + 3 * nm(COLUMN[from_above]) + half) + nm(DEVICE_GAP), outline
 
 
+def string_parts(params):
+    """Parameter set of each string instance above the channel."""
+    return {"XR1A": params.r1, "XR1B": params.r1, "XR2": params.r2, "XRB": params.bias, "XRG": params.gate}
+
+
+def string_names(params, name="detector"):
+    """Cell name of each distinct string, one cell per parameter set, numbered as detector() places them."""
+    parts = string_parts(params)
+    names = {}
+    for part in TOP:
+        if part in parts and parts[part] not in names:
+            names[parts[part]] = f"{name}_string{len(names) + 1}"
+    return names
+
+
 def detector(layout, params=Detector(), name="detector"):
     """Draw the detector in one guard ring; ports vdd and valid (met3 tracks) and vss (the ring)."""
     core = layout.create_cell(f"{name}_core")
@@ -117,8 +132,8 @@ def detector(layout, params=Detector(), name="detector"):
     # Strings and the PNP array above the channel, their ports facing it
     top_base = channel_top + nm(CHANNEL_MARGIN) + pad
     string_table = {entry[0]: entry[2:] for entry in strings(params)}
-    string_params = {"XR1A": params.r1, "XR1B": params.r1, "XR2": params.r2, "XRB": params.bias,
-                     "XRG": params.gate}
+    string_params = string_parts(params)
+    cell_names = string_names(params, name)
     string_cells = {}
     x = 0
     for part in TOP:
@@ -134,7 +149,7 @@ def detector(layout, params=Detector(), name="detector"):
             part_params = string_params[part]
             if part_params not in string_cells:
                 string_cells[part_params] = poly_string(layout, part_params, ports=False,
-                                                        name=f"{name}_string{len(string_cells) + 1}")
+                                                        name=cell_names[part_params])
             cell = string_cells[part_params]
             ports = string_ports(part_params)
             _, nets = string_table[part]
