@@ -726,7 +726,7 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 Each steady run starts from a settled table of its own netlist: benches/steady_start.csv for the extracted layout and benches/steady_start_schematic.csv for the schematic. Every steady run of the CI run below, schematic and extracted, was accepted at its first window. The pump-cut faults start from the weakened chain's own rows, which the patch carries, and need one or two.
 
-The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section, f6cf6d9 after them, and 2e9446c, which added the behavioural models, their tracking check and the wake-up row. At d7dbbc3 the detector's rows did not run on its schematic.
+The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section; "issue 19", a work tree with them; and "issue 20", a work tree that added the behavioural models, their tracking check and the wake-up row. The two work trees were an earlier try's, whose commits were lost when its machine shut down; their changes landed together as commit 4796280. At d7dbbc3 the detector's rows did not run on its schematic.
 
 .. list-table:: Two-core CI by source
    :header-rows: 1
@@ -734,15 +734,15 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
    * - Source
      - Runs
      - d7dbbc3
-     - f6cf6d9
-     - 2e9446c
+     - issue 19
+     - issue 20
    * - packages and views (``make all``)
      -
      - not recorded
      - 19 s
      - 22 s
    * - unit tests
-     - 751 cases at f6cf6d9, 790 at 2e9446c
+     - 751 cases in the issue 19 tree, 790 in the issue 20 tree
      - 379 s
      - 196 s
      - 215 s
@@ -812,11 +812,11 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - 28 min 16 s
      - 28 min 30 s
 
-The rectifier's schematic rows fell from three windows a run to one. The pump-cut runs fell from four or five windows to one or two. The 21-stage size's runs at 900 and 960 MHz fell from two or three windows to one, since their rows in benches/steady_start_rectifier_s21.csv are now the ends of accepted windows. The unit tests run the two shifted steady starts side by side and start the energy check from the schematic's table. The runs shared the machine with other work, so their figures can differ by a fifth from run to run. Earlier runs, on 23 December 2026, took 53 min 36 s at f3c6870 and 62 min 8 s at 7ee1ed3, whose mismatch samples still ran the whole ramp.
+The rectifier's schematic rows fell from three windows a run to one. The pump-cut runs fell from four or five windows to one or two. The 21-stage size's runs at 900 and 960 MHz fell from two or three windows to one, since their rows in benches/steady_start_rectifier_s21.csv are now the ends of accepted windows. The unit tests run the two shifted steady starts side by side and start the energy check from the schematic's table. The runs shared the machine with other work, so their figures can differ by a fifth from run to run. Earlier runs, on 23 December 2026, took 53 min 36 s at f3c6870 and 62 min 8 s at 7ee1ed3, whose mismatch samples still ran the whole ramp. The whole CI at 4796280, on a clean clone with an empty HOME pinned with ``taskset -c 0,1`` on 24 December 2026 while schematic runs of the detector loaded cores 2 to 7, was green in 34 min 44 s (09:59:44 to 10:34:28); its sources were not timed one by one.
 
 The reference cells of the detector's configuration add little: their drc, lvs, pex, lef and rebuilt checks take seconds, and their characterisation in ``make characterise`` adds two extractions and five short DC runs.
 
-The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. In the f6cf6d9 run it took 242 s for all six entries. Its ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run, because the weakened output never reaches 0.9 V.
+The faults check of ``signoff run signoff/rectifier.toml`` is set by the two pump-cut entries, whose seven runs each go in series on one core. In the run of the issue 19 tree it took 242 s for all six entries. Its ss_cold run of pump_cap_cut_startup stops after 11 pieces of 5 us without a warm run, because the weakened output never reaches 0.9 V.
 
 Checks beside the benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -312,7 +312,7 @@ The settled rails agree within 0.16% and the loaded rail at the lowest waking am
 The run
 -------
 
-The figures are from runs of 24 December 2026 on the work tree of commit f6cf6d9 with uncommitted work, the change that was later committed as c84ad18. rickl/layout/, rickl/params.py and cells/ are the same at both commits, so both extracted netlists are too. The simulator was ngspice-45 with Gear integration at a 100 ps step limit and one thread per run, on cores 2 to 4 of an eight-core machine that ran a CI on two other cores. Every run of the case except the stand-in check used the linear stand-in for the detector's poly segments. The first nine runs (the 100 us probes, the 320 and 325 mV runs and the kit's stand-in check) used ngspice's SPARSE solver and the rest KLU (``.option klu`` in both decks), which is about 18% faster. On the ff_hot stand-in check both solvers printed the same figures to every digit shown.
+The figures are from runs of 24 December 2026 on a work tree of an earlier try whose commits were lost when its machine shut down; its changes landed as commit 4796280. rickl/layout/, rickl/params.py and cells/ of that tree are the ones committed in 4796280 (the earlier try's record), so the extracted netlists are too. The simulator was ngspice-45 with Gear integration at a 100 ps step limit and one thread per run, on cores 2 to 4 of an eight-core machine that ran a CI on two other cores. Every run of the case except the stand-in check used the linear stand-in for the detector's poly segments. The first nine runs (the 100 us probes, the 320 and 325 mV runs and the kit's stand-in check) used ngspice's SPARSE solver and the rest KLU (``.option klu`` in both decks), which is about 18% faster. On the ff_hot stand-in check both solvers printed the same figures to every digit shown.
 
 .. list-table:: Wall time of each run on one core
    :header-rows: 1
