@@ -122,8 +122,9 @@ the same leakage; the falling threshold then rose to 0.907 V and the hysteresis 
      - 0.806
 
 The ngspice error of that one sample ("0, -inf out of range for -" in the body resistor of XRP's third
-segment) came once in about 300 schematic runs of the candidates and in none of the extracted runs
-below. It is not explained yet.
+segment) came once in about 300 schematic runs of the candidates. The logs of the second extracted run
+below hold no such line; those of the first were overwritten by the second and were not searched. It
+is not explained yet.
 
 Preload current
 ~~~~~~~~~~~~~~~
