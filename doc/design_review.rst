@@ -187,3 +187,23 @@ The plan was read a third time after the detector landed, with a two-core CI run
      - medium
      - Each sweep CSV carries the sign-off points that it shares with the table and is compared with the fresh sign-off within 0.5% in CI. Plots against time are drawn at build time from the models.
      - Open. No datasheet is built yet (row ``rickl:view:datasheets``).
+
+Findings from issues
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 7 24 15
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 28
+     - ``valid`` stays high as the rail collapses.
+     - 20 pF discharging into 1 MOhm: no fall at tt, tt_cold, ss_cold, ff_cold.
+     - high
+     - Bias copies pull ``valid`` and ``o5`` low once their drivers starve.
+     - Row power_cycle, every corner, met.

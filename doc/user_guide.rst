@@ -846,9 +846,11 @@ The power-on and wake-up detector ``detector`` holds ``valid`` low until the har
      - supply
      - ground and substrate
 
-Before release the detector is the rectifier's only load, and the rail then rises far above what 1.8 V devices take: 2.53 V at ff_hot into 10 MOhm, 2.80 V into 50 MOhm and about 3.05 V with no load but the storage (extracted rectifier, 350 mV, 900 MHz, coarse runs at a 100 ps step settled to under 0.01 mV/us on 23 December 2026 with scripts that are not committed; the figure with no load is extrapolated). The detector draws 205 to 557 nA at 1.2 V, a load of 6 MOhm or less, so its highest rail lies under 2.53 V, and the release bench ramps to 3.0 V for margin. At ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so no comparator of 5 V devices works at a 1.0 V rail. The detector therefore keeps only 5 V, 3.3 V native and passive devices on the rail and runs its comparators from a local supply ``vloc`` of 1.8 V low-threshold devices. A native follower (``MP``, 40 um) passes the rail to ``vloc`` and its gate is fed from the rail through a poly string and clamped by two thick-oxide diodes, so ``vloc`` follows the rail up to about 1.0 V and never exceeds 1.76 V (ss_cold). Only the output stage sits on the rail: a 5 V PMOS (``MO``) pulls ``valid`` up, and a long-channel native (``MD``, 0.42 um by 4 um) pulls it down whenever the logic says low, so ``valid`` stays low at rails where nothing else works. A native gate capacitor (``MV``, 4 um by 2 um, gate on ``valid``) holds ``valid`` down against the rail's coupling through ``MO``'s drain junction at the start of a fast ramp, where ``MD`` conducts too little: without it ``valid`` read 0.056 to 0.092 V at a rail of 0.101 V, above half the rail, in the release_fast runs at tt, tt_cold, ss_cold and ff_cold (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026).
+Before release the detector is the rectifier's only load, and the rail then rises far above what 1.8 V devices take: 2.53 V at ff_hot into 10 MOhm, 2.80 V into 50 MOhm and about 3.05 V with no load but the storage (extracted rectifier, 350 mV, 900 MHz, coarse runs at a 100 ps step settled to under 0.01 mV/us on 23 December 2026 with scripts that are not committed; the figure with no load is extrapolated). The detector draws 244 to 618 nA at 1.2 V, a load of 5 MOhm or less, so its highest rail lies under 2.53 V, and the release bench ramps to 3.0 V for margin. At ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so no comparator of 5 V devices works at a 1.0 V rail. The detector therefore keeps only 5 V, 3.3 V native and passive devices on the rail and runs its comparators from a local supply ``vloc`` of 1.8 V low-threshold devices. A native follower (``MP``, 40 um) passes the rail to ``vloc`` and its gate is fed from the rail through a poly string and clamped by two thick-oxide diodes, so ``vloc`` follows the rail up to about 1.0 V and never exceeds 1.76 V (ss_cold). Only the output stage sits on the rail: a 5 V PMOS (``MO``) pulls ``valid`` up, and a long-channel native (``MD``, 0.42 um by 4 um) pulls it down whenever the logic says low, so ``valid`` stays low at rails where nothing else works. A native gate capacitor (``MV``, 4 um by 2 um, gate on ``valid``) holds ``valid`` down against the rail's coupling through ``MO``'s drain junction at the start of a fast ramp, where ``MD`` conducts too little: without it ``valid`` read 0.056 to 0.092 V at a rail of 0.101 V, above half the rail, in the release_fast runs at tt, tt_cold, ss_cold and ff_cold (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026).
 
 Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
+
+When the reader's carrier goes away with the core on, the rail falls as the 20 pF storage discharges into the core, at about 50 V/ms, far faster than the 10 to 30 nA comparators follow. At the cold corners ``vloc`` falls with the rail before they flip, so the logic never raises ``o4`` and ``MO`` stays on until it runs out of gate drive. Two copies of the bias diode ``MB`` give the outputs a defined state from there on. ``MK`` sinks one bias current from ``valid`` through a native cascode ``MKC``, whose gate on ``vloc`` keeps the 1.8 V device off the rail. ``valid`` therefore falls as soon as ``MO`` can no longer hold it up, and it is never left charged above a collapsing rail. ``MG5``, of twice the unit's length, pulls the NOR's output ``o5`` low once the NOR's series pull-up starves, so the logic holds no stale release when the carrier returns. In the released state both copies draw their current from the rail, about 1.6 bias currents, which is part of iq.
 
 ``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them.
 
@@ -881,10 +883,13 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
      - mirror loads and their copy; the drivers are 1.5 times as wide
    * - ``unit``
      - nfet_01v8_lvt, 1 um x 4 um
-     - bias diode, two per tail, sinks and their diodes
+     - bias diode, two per tail, sinks and their diodes, ``MK``
    * - ``logic_n``, ``logic_p``
      - 1.8 V low-threshold, 1 um x 0.5 um
      - NOR gate and inverter
+   * - ``keeper``
+     - nfet_01v8_lvt, 1 um x 8 um
+     - ``MG5``, bias copy that pulls ``o5`` low when the NOR starves
    * - ``switch``
      - nfet_03v3_nvt, 1 um x 0.9 um
      - hysteresis switch ``MH``
@@ -899,7 +904,7 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
      - ``MO``, pulls ``valid`` to the rail
    * - ``pull_down``
      - nfet_05v0_nvt, 0.42 um x 4 um
-     - ``MD``, pulls ``valid`` low
+     - ``MD``, pulls ``valid`` low; ``MKC``, cascode of ``MK``
    * - ``hold``
      - nfet_05v0_nvt, 4 um x 2 um
      - ``MV``, gate capacitor from ``valid`` to ``vss``
@@ -910,9 +915,9 @@ Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The 
 Layout
 ~~~~~~
 
-``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. The cell measures 347.8 um by 94.8 um (32,977 um2, ring included).
+``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. The cell measures 357.7 um by 95.5 um (34,161 um2, ring included).
 
-``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 36 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
+``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 39 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
 
 Release bench
 ~~~~~~~~~~~~~
@@ -921,10 +926,78 @@ Release bench
 
 benches/release_slopes.csv holds, for each corner, the steepest slope of the extracted rectifier's cold start between 0.80 and 1.10 V, which always lies at 0.80 V: 0.088 V/us at ss_cold to 0.441 V/us at ff_hot into 1 MOhm, and 0.123 and 0.244 V/us at ss_cold and ff_cold into 20 MOhm, where that is steeper (``python -m rickl.benches.release_slopes -j 1``, 23 December 2026).
 
+Power cycle
+~~~~~~~~~~~
+
+A passive tag loses its carrier routinely, with its core on. ``python3 -m rickl.benches.power_cycle --top V`` starts the rail at 1.3 V from a DC operating point, where the detector has released at every corner, and holds it there for 20 us. It then lets the rail decay as the 20 pF storage does into the 1 MOhm core, with a time constant of 20 us, for the time off, which signoff gives the bench as ``SIGNOFF_OFF`` (``--off`` when you run it by hand). After 50 us off the rail stands at 0.107 V, and after 1 ms at practically 0 V. The rail then rises at the corner's slope from benches/release_slopes.csv to V and stays there for 20 us. The run counts a miss for each of these:
+
+- ``valid`` does not fall through half the rail while the carrier is off, or rises through it again before the carrier returns;
+- after the fall, ``valid`` does not get under a tenth of the rail, or rises above that tenth again before the carrier returns;
+- on the return, ``valid`` stands above half the rail anywhere the rail lies under 0.8 V;
+- on the return, ``valid`` does not cross half the rail exactly once, rising.
+
+Crossings are read only where the rail lies above 0.1 V, as in the release bench. Below a rail of 0.1 V the tenth and the half are taken of 0.1 V (10 mV and 50 mV), because ngspice resolves node voltages only to about a microvolt. The bench prints ``misses`` and, where they exist, ``vfall`` (V, the rail at the fall), ``tfall`` and ``tlow`` (us after the loss, at the fall and where ``valid`` gets under a tenth of the rail) and ``vreturn`` (V, the rail at the rise on the return). A run that ends early, a detector that is not high before the loss and a garbled input fail the run. The rail's source has a point every 0.5 us over the first 100 us of the decay and one every 4 mV of the return, each a breakpoint, and the step limit is 2 us elsewhere. tests/test_power_cycle.py holds each rule just inside and just past its bound on made-up runs.
+
+The project row power_cycle runs the bench at every corner with 50 us and 1 ms off and requires no miss. The table gives the extracted detector's fall and return in the run of the next section. The fall does not depend on the time off. On the slow release ramp the detector falls at 0.69 V or more, so on this decay ``valid`` falls late and at a lower rail. At the cold corners it falls where ``MO`` runs out of gate drive and ``MK`` takes ``valid`` down, and at the hot corners where the comparators flip.
+
+.. list-table:: Power cycle, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Rail at the fall
+     - Fall after the loss
+     - Under a tenth after the loss
+     - Rail at the rise, 50 us off
+     - Rail at the rise, 1 ms off
+   * - tt
+     - 0.548 V
+     - 17.3 us
+     - 21.0 us
+     - 2.245 V
+     - 2.402 V
+   * - tt_cold
+     - 0.720 V
+     - 11.8 us
+     - 15.1 us
+     - 1.947 V
+     - 2.113 V
+   * - tt_hot
+     - 0.465 V
+     - 20.6 us
+     - 20.7 us
+     - 1.945 V
+     - 1.875 V
+   * - ss_cold
+     - 0.793 V
+     - 9.9 us
+     - 12.7 us
+     - 1.741 V
+     - 1.870 V
+   * - ss_hot
+     - 0.362 V
+     - 25.5 us
+     - 28.5 us
+     - 2.070 V
+     - 2.052 V
+   * - ff_cold
+     - 0.646 V
+     - 14.0 us
+     - 18.0 us
+     - 2.502 V
+     - 2.646 V
+   * - ff_hot
+     - 0.591 V
+     - 15.8 us
+     - 15.8 us
+     - 1.814 V
+     - 1.760 V
+
+On the return ``valid`` rises late, as on the release_fast ramp, because the logic restarts from a low rail. The table of the detector's model (Behavioural models) runs the same cycle with 50 us off at -40 and 125 C for each process and passive corner. There, with ss transistors and high passives at -40 C, which is not a locked corner, ``valid`` rises at 1.33 V on the return, falls at 1.65 V and rises for good at 2.93 V. The NOR's output ``o5`` still stands at 0.21 V, above ``vloc``, when the carrier returns at a 0.107 V rail, because ``MG5``'s bias has collapsed with ``vloc``. The logic restarts on a rail that outruns ``vloc`` and turns ``MO`` on before the comparators flip. A start from 0 V at the same slope and temperature rises once (release_fast, 2.81 V).
+
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the netlist that Magic extracts from the layout, with its wiring capacitance. Stretch rows are printed and gate nothing. The figures below are from ``signoff run signoff/detector.toml -j 4`` on 23 December 2026 (spec check 538 s on an 8-core machine shared with other runs), on the working tree of the commit that added the layout.
+``signoff run signoff/detector.toml`` runs every row on the netlist that Magic extracts from the layout, with its wiring capacitance. Stretch rows are printed and gate nothing. The figures below are from ``signoff run signoff/detector.toml -j 3`` on 25 December 2026 (spec check 476 s on an 8-core machine shared with other runs), on the working tree of the commit that added ``MK`` and ``MG5``.
 
 .. list-table::
    :header-rows: 1
@@ -935,38 +1008,42 @@ Rows after extraction
      - Where
    * - release
      - 0.8 to 1.1 V
-     - 0.854 to 1.023 V
+     - 0.854 to 1.021 V
      - tt_hot, ff_cold
    * - release_mc (40 samples)
      - 0.8 to 1.1 V
-     - 0.934 to 1.002 V
+     - 0.930 to 0.990 V
      - tt
    * - release_mc_hot (40 samples, stretch)
      - 0.8 to 1.1 V
-     - 0.826 to 0.898 V
+     - 0.814 to 0.885 V
      - tt_hot
    * - release_mc_cold (40 samples, project row)
      - 0.8 to 1.1 V
-     - 0.990 to 1.054 V
+     - 0.984 to 1.045 V
      - tt_cold
    * - release_fast (project row)
      - 0.8 to 1.1 V
-     - missed: 1.805 to 2.764 V
+     - missed: 1.760 to 2.560 V
      - every corner
    * - hysteresis (stretch)
      - at least 50 mV
-     - 62.1 mV
+     - 61.1 mV
      - ss_cold
    * - quiescent (stretch)
      - at most 100 nA
-     - missed: 205 to 563 nA
+     - missed: 245 to 619 nA
      - ff_hot
    * - vmax_1v8, vmax_3v3, vmax_5v0 (project rows)
      - 1.95, 3.6, 5.5 V
-     - 1.756, 3.0, 3.0 V
+     - 1.754, 3.0, 3.0 V
      - ss_cold, every corner
+   * - power_cycle (project row)
+     - no miss
+     - no miss
+     - every corner, 50 us and 1 ms off
 
-The table below sets the extracted release bench against the schematic's at every corner (``bash doc/studies/detector_extraction/run.sh 4``, 23 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
+The table below sets the extracted release bench of that run against the schematic's at every corner (``signoff sim signoff/detector.toml release --schematic --samples 0 -j 2``, 25 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
 
 .. list-table:: Release bench at every corner, schematic and extracted
    :header-rows: 1
@@ -984,61 +1061,61 @@ The table below sets the extracted release bench against the schematic's at ever
      - +4.0 mV
      - 132.9 mV
      - 140.8 mV
-     - 259.5 nA
+     - 306.8 nA
    * - tt_cold
      - 1.0100 V
-     - 1.0172 V
-     - +7.2 mV
+     - 1.0173 V
+     - +7.3 mV
      - 88.8 mV
-     - 103.3 mV
-     - 216.9 nA
+     - 102.3 mV
+     - 258.9 nA
    * - tt_hot
      - 0.8500 V
      - 0.8540 V
      - +4.0 mV
      - 136.9 mV
      - 144.8 mV
-     - 336.7 nA
+     - 383.4 nA
    * - ss_cold
      - 1.0060 V
-     - 1.0113 V
-     - +5.3 mV
-     - 52.8 mV
-     - 62.1 mV
-     - 233.6 nA
+     - 1.0114 V
+     - +5.4 mV
+     - 50.9 mV
+     - 61.1 mV
+     - 278.2 nA
    * - ss_hot
      - 0.8660 V
      - 0.8734 V
      - +7.4 mV
      - 168.9 mV
-     - 183.0 mV
-     - 253.8 nA
+     - 182.9 mV
+     - 293.6 nA
    * - ff_cold
-     - 1.0182 V
-     - 1.0232 V
-     - +5.0 mV
-     - 108.0 mV
-     - 118.0 mV
-     - 204.7 nA
+     - 1.0160 V
+     - 1.0212 V
+     - +5.2 mV
+     - 105.8 mV
+     - 116.1 mV
+     - 244.6 nA
    * - ff_hot
-     - 0.8677 V
-     - 0.8737 V
-     - +6.0 mV
-     - 102.6 mV
-     - 116.5 mV
-     - 562.9 nA
+     - 0.8660 V
+     - 0.8700 V
+     - +4.0 mV
+     - 100.9 mV
+     - 112.8 mV
+     - 618.9 nA
 
-Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 15 mV. Both come from the wiring capacitance on the comparators' outputs, which at 10 to 30 nA answer a few microseconds late: with every extracted capacitor removed, the extracted netlist reads the schematic's vrel at tt exactly and within 1.1 mV at ff_hot. iq and the vmax rows move by under 1.5 nA and 2.1 mV. Against the earlier schematic with one finger per transistor, ff_hot shifted by 16.3 mV, because each narrower finger of the layout takes another model bin, so the generated schematics now write the layout's ``nf``. doc/studies/detector_extraction.rst gives the variants and the commands.
+Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 14 mV. Both come from the wiring capacitance on the comparators' outputs, which at 10 to 30 nA answer a few microseconds late: with every extracted capacitor removed, the extracted netlist reads the schematic's vrel at tt exactly and within 1.1 mV at ff_hot. iq and the vmax rows move by under 1.5 nA and 2.1 mV. Against the earlier schematic with one finger per transistor, ff_hot shifted by 16.3 mV, because each narrower finger of the layout takes another model bin, so the generated schematics now write the layout's ``nf``. doc/studies/detector_extraction.rst gives the variants and the commands.
 
-After extraction the mismatch samples spread vrel with a sigma of 12.7 mV (tt_cold) to 14.8 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
+After extraction the mismatch samples spread vrel with a sigma of 14.8 mV (tt_cold) to 17.1 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
 
-The quiescent row is traded for speed and for starvation margin. At tt, 214 of the 260 nA run through the local supply into the two comparators and their bias, and the two R1 draw 45 nA. The divider alone would meet the row.
+The quiescent row is traded for speed and for starvation margin. At tt, 231 of the 307 nA run through the local supply into the two comparators, their bias and ``MG5``, 30 nA run through ``MO`` into ``MK``, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met: 1.805 V at ff_hot to 2.764 V at ff_cold after extraction, in the run of the table above, and 1.869 to 2.683 V on the earlier one-finger schematic (``signoff sim signoff/detector.toml release_fast --schematic``, 23 December 2026). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
+The fast release is not met: 1.760 V at ff_hot to 2.560 V at ff_cold after extraction, in the run of the table above, and 1.877 to 2.686 V on the schematic (see Using the detector in your own design). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
 
-``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 259.67 nA at the schematic's operating point against 259.49 nA from the extracted bench.
+``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 307.01 nA at the schematic's operating point against 306.77 nA from the extracted bench.
 
-The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.171 V, above 1.1 V at every corner, and the fault was caught (41 s).
+The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.170 V, above 1.1 V at every corner, and the fault was caught (33 s).
 
 doc/studies/crossings.rst runs the rectifier's startup bench and the detector's release bench, both extracted, at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there: the detector releases at 0.862 to 1.016 V.
 
@@ -1047,9 +1124,9 @@ Using the detector in your own design
 
 The detector is placed in your schematic as xschem/detector.sym, with ``vdd`` on the rectifier's ``out``, ``vss`` on ground and ``valid`` on the enable input of the core that the rail feeds. The checkout, the xschemrc lines and the model library are those of the rectifier (see Using the rectifier in your own design).
 
-The figures of this section come from ``taskset -c 6 bash doc/studies/detector_usage/run.sh`` (24 December 2026, ngspice-45, working tree on commit d7dbbc3), on the schematic netlist and one core. The script first runs ``signoff sim signoff/detector.toml release release_fast --schematic --samples 0 -j 1``, and its own decks in doc/studies/detector_usage/ include the header and netlist that this run writes for each corner, so they use the corners of signoff/detector.limits.toml. The runs are kept under build/usage/. None of them was made on the extracted netlist.
+The figures of this section come from ``taskset -c 7 bash doc/studies/detector_usage/run.sh`` (25 December 2026, ngspice-45, working tree of the detector with ``MK`` and ``MG5``), on the schematic netlist and one core. The script first runs ``signoff sim signoff/detector.toml release release_fast --schematic --samples 0 -j 1``, and its own decks in doc/studies/detector_usage/ include the header and netlist that this run writes for each corner, so they use the corners of signoff/detector.limits.toml. The runs are kept under build/usage/. None of them was made on the extracted netlist.
 
-The detector draws its current from the rail before release as well as after it, so count it in the rectifier's load from the start. supply.sp ramps the rail from 0 to 2.5 V at 0.1 V/ms, a tenth of the release bench's slope, and reads the rail current on the way up. At 1.2 V it reads the release bench's iq within 0.04 nA at every corner. Extraction moves iq by less than 1.5 nA (see Rows after extraction), so the extracted 204.7 to 562.9 nA at 1.2 V stand for the layout. At 0.5 and 0.8 V the detector has not released at any corner. Rails between the falling and the rising threshold give the current of whichever state the detector is in, and are not listed.
+The detector draws its current from the rail before release as well as after it, so count it in the rectifier's load from the start. supply.sp ramps the rail from 0 to 2.5 V at 0.1 V/ms, a tenth of the release bench's slope, and reads the rail current on the way up. At 1.2 V it reads the release bench's iq within 0.1 nA at every corner. Extraction moves iq by less than 1.5 nA (see Rows after extraction), so the extracted 244.6 to 618.9 nA at 1.2 V stand for the layout. At 0.5 and 0.8 V the detector has not released at any corner. Rails between the falling and the rising threshold give the current of whichever state the detector is in, and are not listed.
 
 .. list-table:: Rail current (nA) on a rising ramp of 0.1 V/ms, schematic
    :header-rows: 1
@@ -1064,52 +1141,52 @@ The detector draws its current from the rail before release as well as after it,
    * - tt
      - 48.9
      - 138.4
-     - 259.7
-     - 346.6
-     - 449.7
-     - 531.8
+     - 307.0
+     - 406.2
+     - 520.5
+     - 608.7
    * - tt_cold
      - 28.3
      - 99.7
-     - 217.1
-     - 322.1
-     - 447.9
-     - 534.1
+     - 259.1
+     - 382.0
+     - 526.4
+     - 620.0
    * - tt_hot
      - 105.7
      - 218.1
-     - 336.9
-     - 404.6
-     - 497.1
-     - 577.5
+     - 383.7
+     - 458.1
+     - 558.1
+     - 643.5
    * - ss_cold
      - 20.6
      - 108.7
-     - 234.1
-     - 356.8
-     - 514.6
-     - 618.8
+     - 278.9
+     - 422.7
+     - 605.2
+     - 719.1
    * - ss_hot
      - 68.1
-     - 156.4
-     - 254.3
-     - 312.8
-     - 392.7
-     - 462.0
+     - 156.3
+     - 294.2
+     - 358.9
+     - 445.5
+     - 519.3
    * - ff_cold
      - 32.5
      - 100.2
-     - 204.5
-     - 295.4
-     - 398.2
-     - 471.4
+     - 244.4
+     - 350.5
+     - 467.3
+     - 546.5
    * - ff_hot
      - 219.9
      - 490.9
-     - 561.8
-     - 644.7
-     - 758.2
-     - 856.4
+     - 617.8
+     - 708.3
+     - 830.4
+     - 934.3
 
 ``valid`` is pulled up by ``MO`` and down by ``MD``, both driven by the inverter on ``vloc``. After release the inverter holds ``MO``'s gate at 0 V, so its gate drive is the rail itself. Just above the release threshold that is barely more than the threshold of a 5 V PMOS at the cold corners, and the output stage is at its weakest exactly when ``valid`` rises. output.sp ramps the rail at 1 V/ms to 1.2 V, or to 2.5 V, brings it down to the rail in the table and holds it there. A source on ``valid`` then sweeps it from 0 V to the rail in 1 ms, and the table gives the current that ``valid`` sources at 90% of the rail. For the low state the rail rises only to 0.5 or 0.8 V, below every release threshold, and the table gives the current that ``valid`` sinks at 10% of the rail. The source holds ``valid`` at 0 V until the sweep, which does not change the detector's state, because ``valid`` drives no gate inside the block. A rail of 1.0 V, reached from 1.2 V, lies inside the hysteresis at the three cold corners, whose releases lie at 1.006 to 1.018 V.
 
@@ -1123,49 +1200,49 @@ The detector draws its current from the rail before release as well as after it,
      - Sunk at 0.5 V rail
      - Sunk at 0.8 V rail
    * - tt
-     - 3.45
+     - 3.43
      - 20.9
      - 235
-     - 0.20
-     - 0.55
+     - 0.21
+     - 0.56
    * - tt_cold
-     - 0.34
-     - 11.3
+     - 0.33
+     - 11.2
      - 278
      - 0.23
-     - 0.65
+     - 0.67
    * - tt_hot
      - 12.1
-     - 28.9
+     - 28.8
      - 197
-     - 0.17
-     - 0.43
+     - 0.18
+     - 0.44
    * - ss_cold
-     - 0.091
-     - 5.75
+     - 0.072
+     - 5.73
      - 260
      - 0.17
-     - 0.51
+     - 0.52
    * - ss_hot
-     - 8.54
+     - 8.52
      - 23.9
      - 184
      - 0.14
-     - 0.35
+     - 0.37
    * - ff_cold
-     - 1.17
-     - 18.5
+     - 1.15
+     - 18.4
      - 298
      - 0.29
-     - 0.81
+     - 0.82
    * - ff_hot
      - 16.1
      - 34.1
      - 210
-     - 0.21
-     - 0.50
+     - 0.22
+     - 0.52
 
-rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to ground and reads the time that ``valid`` takes from 10% to 90% of the rail, at a step limit of 0.5 us. Times under that limit rest on ngspice's own step control, so the two at tt that came out under 0.1 us are given only as a bound. The rail at which ``valid`` passes half the rail moves up with the load, by 21.5 mV at ss_cold with 10 pF.
+rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to ground and reads the time that ``valid`` takes from 10% to 90% of the rail, at a step limit of 0.5 us. Times under that limit rest on ngspice's own step control, so the two at tt that came out under 0.1 us are given only as a bound. The rail at which ``valid`` passes half the rail moves up with the load, by 22.6 mV at ss_cold with 10 pF.
 
 .. list-table:: Rise of ``valid`` into a load capacitance on a ramp of 1 V/ms, schematic
    :header-rows: 1
@@ -1176,33 +1253,33 @@ rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to gro
      - Rise, tt
      - Rail at half, tt
    * - none
-     - 0.25 us
-     - 1.0063 V
+     - 0.26 us
+     - 1.0068 V
      - under 0.1 us
      - 0.9589 V
    * - 100 fF
-     - 0.74 us
-     - 1.0066 V
+     - 0.82 us
+     - 1.0071 V
      - under 0.1 us
-     - 0.9589 V
+     - 0.9590 V
    * - 1 pF
-     - 5.1 us
-     - 1.0090 V
+     - 5.8 us
+     - 1.0097 V
      - 0.36 us
      - 0.9591 V
    * - 10 pF
-     - 33.0 us
-     - 1.0278 V
-     - 3.05 us
-     - 0.9605 V
+     - 34.4 us
+     - 1.0294 V
+     - 3.08 us
+     - 0.9606 V
 
-``valid`` therefore suits a capacitive load with no DC path, such as the gate input of a CMOS stage or of a thick-oxide power switch, up to about 1 pF where a rise of 5 us at ss_cold is acceptable. It swings to the rail, which can stand at up to about 2.5 V before the core draws its load, so the gate that it drives must be rated for the rail. Use a 5 V device, never a 1.8 V one, whose rating is 1.95 V. The gate drive that ``valid`` gives is the rail, and at ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so a switch gated by ``valid`` conducts little until the rail stands well above the release threshold at the cold corners. No power switch was simulated here. ``valid`` does not suit a load that draws DC current, such as a pull-down resistor, a biased input or a current-mode level shifter, because at ss_cold and a 1.0 V rail a load of more than 91 nA pulls it below 90% of the rail. Nor does it suit loads of 10 pF or more, or use as a supply. Drive such loads through a buffer of your own that works at the release threshold. While ``valid`` is low, ``MD`` sinks 0.14 to 0.29 uA at a 0.5 V rail and 0.35 to 0.81 uA at 0.8 V with ``valid`` at 10% of the rail, and current fed into ``valid`` before release, for example by leakage from a pull-up, must stay well below that.
+``valid`` therefore suits a capacitive load with no DC path, such as the gate input of a CMOS stage or of a thick-oxide power switch, up to about 1 pF where a rise of 6 us at ss_cold is acceptable. It swings to the rail, which can stand at up to about 2.5 V before the core draws its load, so the gate that it drives must be rated for the rail. Use a 5 V device, never a 1.8 V one, whose rating is 1.95 V. The gate drive that ``valid`` gives is the rail, and at ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so a switch gated by ``valid`` conducts little until the rail stands well above the release threshold at the cold corners. No power switch was simulated here. ``valid`` does not suit a load that draws DC current, such as a pull-down resistor, a biased input or a current-mode level shifter, because at ss_cold and a 1.0 V rail a load of more than 72 nA pulls it below 90% of the rail. Nor does it suit loads of 10 pF or more, or use as a supply. Drive such loads through a buffer of your own that works at the release threshold. While ``valid`` is low, ``MD`` and ``MK`` sink 0.14 to 0.29 uA at a 0.5 V rail and 0.37 to 0.82 uA at 0.8 V with ``valid`` at 10% of the rail, and current fed into ``valid`` before release, for example by leakage from a pull-up, must stay well below that.
 
-The kit's sky130_fd_pr__res_xhigh_po_0p35 computes its body resistance from its own terminal voltages, which makes the body a behavioural element, and the detector holds 251 segments (four strings of 60 and the 11 of R2). Their evaluation sets the detector's simulation time. cost.sp runs the release bench's own ramp at each corner and prints ngspice's ``rusage``. The transient took 8.26 ms (tt_cold) to 12.64 ms (ff_cold) of CPU time per time point, 697 to 753 points and 5.8 to 9.5 s per run, of which 69 to 77% is the loading of the device equations. doc/studies/detector_usage/poly_linear.spice holds a linear stand-in that keeps the kit's head and body resistance and the substrate capacitance of each segment and drops the voltage coefficients. With it the same ramp took 0.30 to 0.42 ms per time point, 22 to 31 times less, and read the kit's vrel within 2.2 mV, hyst within 2.1 mV and iq within 0.14 nA at every corner. For system runs in which the detector's own thresholds are not under test, you can include the stand-in and rename the segments' subcircuit to ``poly_linear`` in the detector's netlist, as run.sh does. Sign off with the kit's model.
+The kit's sky130_fd_pr__res_xhigh_po_0p35 computes its body resistance from its own terminal voltages, which makes the body a behavioural element, and the detector holds 251 segments (four strings of 60 and the 11 of R2). Their evaluation sets the detector's simulation time. cost.sp runs the release bench's own ramp at each corner and prints ngspice's ``rusage``. The transient took 7.24 ms (tt) to 9.28 ms (ff_cold) of CPU time per time point, 697 to 727 points and 5.1 to 6.7 s per run, of which 70 to 74% is the loading of the device equations. doc/studies/detector_usage/poly_linear.spice holds a linear stand-in that keeps the kit's head and body resistance and the substrate capacitance of each segment and drops the voltage coefficients. With it the same ramp took 0.31 to 0.51 ms per time point, 17 to 25 times less, and read the kit's vrel within 0.01 mV, hyst within 1.4 mV and iq within 0.16 nA at every corner. For system runs in which the detector's own thresholds are not under test, you can include the stand-in and rename the segments' subcircuit to ``poly_linear`` in the detector's netlist, as run.sh does. Sign off with the kit's model.
 
-The string's body carries no temperature coefficient in ngspice (see Characterisation of the poly resistor string). With ``tc=1`` the stand-in applies the tc1 and tc2 of the kit's model card, which segment.sp puts at 507.6 kOhm at -40 C and 337.8 kOhm at 125 C against the kit's 433.1 kOhm at every temperature. With them the release ramp read iq 12.6 to 14.0% lower at -40 C and 15.5 to 27.8% higher at 125 C, vrel within 4.0 mV and hyst within 10.2 mV of the kit. Every iq and hysteresis figure of this guide at the cold and hot corners is computed without that coefficient.
+The string's body carries no temperature coefficient in ngspice (see Characterisation of the poly resistor string). With ``tc=1`` the stand-in applies the tc1 and tc2 of the kit's model card, which segment.sp puts at 507.6 kOhm at -40 C and 337.8 kOhm at 125 C against the kit's 433.1 kOhm at every temperature. With them the release ramp read iq 12.6 to 14.0% lower at -40 C and 16.3 to 28.0% higher at 125 C, vrel within 4.0 mV and hyst within 10.0 mV of the kit. Every iq and hysteresis figure of this guide at the cold and hot corners is computed without that coefficient.
 
-The release rows are measured on a ramp of 1 V/ms. On a cold start as fast as the rectifier's own (0.12 to 0.44 V/us near the threshold, benches/release_slopes.csv), the divider's 20 MOhm strings and the 10 to 30 nA comparators lag the rail, and ``valid`` rises late, at a higher rail. The row release_fast reads 1.805 to 2.764 V after extraction (see Rows after extraction) and 1.857 V (ss_cold) to 2.675 V (ff_cold) on the schematic in the run of this section. This is a delay and not a second threshold. On the schematic ramps ``valid`` rose 2.5 us (ff_hot) to 7.2 us (tt_cold) after the rail had passed the corner's slow-ramp release, 4.5 to 15.2 us after the ramp began, and it stayed low below 0.8 V as the bench requires. On a fast cold start your core is therefore released later than on a slow one and at a higher rail, and in none of these runs at a lower rail than the release threshold. On those ramps the rail had passed the threshold by 0.85 V (ss_cold) to 1.66 V (ff_cold) when ``valid`` rose. How far a real rail gets in that time depends on your rectifier and its load, which no run of this section includes. In a review probe of 24 December 2026, which is not a project run, the extracted rectifier and detector on one rail at 350 mV with the load always connected saw ``valid`` rise once at every corner, 5.8 us (ff_hot) to 23.5 us (ss_cold) after the start.
+The release rows are measured on a ramp of 1 V/ms. On a cold start as fast as the rectifier's own (0.12 to 0.44 V/us near the threshold, benches/release_slopes.csv), the divider's 20 MOhm strings and the 10 to 30 nA comparators lag the rail, and ``valid`` rises late, at a higher rail. The row release_fast reads 1.760 to 2.560 V after extraction (see Rows after extraction) and 1.877 V (ss_cold) to 2.686 V (ff_cold) on the schematic in the run of this section. This is a delay and not a second threshold. On the schematic ramps ``valid`` rose 2.5 us (ff_hot) to 7.1 us (tt_cold and ss_cold) after the rail had passed the corner's slow-ramp release, 4.5 to 15.3 us after the ramp began, and it stayed low below 0.8 V as the bench requires. On a fast cold start your core is therefore released later than on a slow one and at a higher rail, and in none of these runs at a lower rail than the release threshold. On those ramps the rail had passed the threshold by 0.87 V (ss_cold) to 1.67 V (ff_cold) when ``valid`` rose. How far a real rail gets in that time depends on your rectifier and its load, which no run of this section includes. In a review probe of 24 December 2026, which is not a project run, the extracted rectifier and detector on one rail at 350 mV with the load always connected saw ``valid`` rise once at every corner, 5.8 us (ff_hot) to 23.5 us (ss_cold) after the start.
 
 Not run for this section are the extracted netlist for the output stage and the rise, mismatch samples, the falling edge of ``valid`` into a load, a load on ``valid`` during the fast ramp, a power switch or core on ``valid``, and the detector together with the rectifier, except in the review probe above.
 
@@ -1213,7 +1290,7 @@ Each block has a Verilog-A model for system simulation: veriloga/rectifier.va an
 
 The rectifier's model takes the amplitude of the carrier from an envelope node, which follows the rectified input through a 20 ns time constant. The amplitude sets an open-circuit voltage ``voc``, a diode voltage ``vd`` and an output resistance ``rout``. The output current passes a diode law of fixed saturation current (0.1 uA) and then ``rout`` into ``out``, where ``cout`` holds the chain's and the storage array's charge. The input draws the carrier's mean power through a conductance G, so that the power is G A^2 / 2 at amplitude A. That power is ``kin`` times the output current times ``voc``, plus a loss term in A.
 
-The detector's model holds its state on an internal node with a first-order delay. Its threshold is the rising one while ``valid`` is low and drops by the hysteresis as ``valid`` rises. ``valid`` is the state times the rail. The rising threshold is never below 0.8 V, so ``valid`` stays low below 0.8 V of rail on the way up. Before release the supply current rises about linearly from a soft knee, and after it follows a power law of the rail. The model mixes the two by its state. The linear law before release was chosen because a power law through the two fitted rails drew about 210 nA at ss_cold and 0.99 V of rail, where the transistor-level study reads 167 to 172 nA, and that moved the lowest waking amplitude by about 7 mV.
+The detector's model holds its state on an internal node with a first-order delay, of one time constant while the state rises and another while it falls. Its threshold is the rising one while ``valid`` is low and drops by the hysteresis as ``valid`` rises. ``valid`` is the rail times a steep step of the state at one half, 0.5 (1 + tanh((state - 0.5) / 0.05)), so it passes half the rail where the state does and then settles within a few microseconds, as the circuit's output stage does. The rising threshold is never below 0.8 V, so ``valid`` stays low below 0.8 V of rail on the way up. Before release the supply current rises about linearly from a soft knee, and after it follows a power law of the rail. The model mixes the two by its state. The linear law before release was chosen because a power law through the two fitted rails drew about 210 nA at ss_cold and 0.99 V of rail, where the transistor-level study reads 167 to 172 nA, and that moved the lowest waking amplitude by about 7 mV.
 
 Using the models
 ~~~~~~~~~~~~~~~~
@@ -1331,21 +1408,27 @@ The rectifier's model has one instance parameter, ``envelope``. With ``envelope=
      - rail at which that current starts, through a soft knee of ``vknee`` = 50 mV, linear in temperature
    * - ``tau_cold``, ``tau_hot``
      - s
-     - time constant of the delay of ``valid``, log-linear in temperature
+     - time constant of the delay of ``valid`` while the state rises, log-linear in temperature
+   * - ``tau_fall_cold``, ``tau_fall_hot``
+     - s
+     - time constant while the state falls, log-linear in temperature; ``tau`` where not given
    * - ``vwidth``, ``vfloor``
      - V
      - width of the threshold (1 mV) and floor of the rising threshold (0.8 V)
+   * - ``swidth``, ``owidth``
+     - none
+     - width in state of the blend between the two delays (0.01) and of ``valid``'s step (0.05)
 
-The models leave out the carrier's harmonics and the rectifier's reactive input, so they cannot design a matching network. The rectifier's model holds only the 15-stage baseline at 900 MHz and one load range (250 kOhm to 5 MOhm), and it is extrapolated below 0.25 V and above 0.5 V of amplitude. The detector's model has no mismatch, no noise, no output resistance on ``valid`` and no current drawn by the load on ``valid``. Its delay is one time constant fitted on the fast ramp of each corner, so it does not follow the comparators' dependence on overdrive. Neither model holds the rectifier's ripple or the detector's supply rejection.
+The models leave out the carrier's harmonics and the rectifier's reactive input, so they cannot design a matching network. The rectifier's model holds only the 15-stage baseline at 900 MHz and one load range (250 kOhm to 5 MOhm), and it is extrapolated below 0.25 V and above 0.5 V of amplitude. The detector's model has no mismatch, no noise, no output resistance on ``valid`` and no current drawn by the load on ``valid``. Its delays are one time constant for each edge, fitted on the fast ramp and on the power cycle's decay of each corner, so they do not follow the comparators' dependence on overdrive, and the model knows nothing of the logic's state left over from an earlier cycle. Neither model holds the rectifier's ripple or the detector's supply rejection.
 
 Tables and fit
 ~~~~~~~~~~~~~~
 
 The rectifier's table, benches/model_rectifier.csv, holds 53 extracted points at 900 MHz: amplitudes 0.25, 0.30, 0.35, 0.40 and 0.50 V by loads 250 kOhm, 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm at tt, and at each other corner 350 mV at 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm, with 0.30 and 0.40 V at 1 MOhm at ss_cold and ff_hot. Each point comes from the bench ``point`` (``steady --point``), which starts from the start table scaled by the Dickson model's output, runs coarse for four output time constants and then applies the steady bench's acceptance rule. A point that does not settle within the bench's six windows fails the table's build. The table keeps vout, input power, PCE, t90 of the bench ``point_startup`` where the cold start reaches its target, and every node voltage at the end of the accepted window. The points 0.30 and 0.40 V at 500 kOhm at tt and 350 mV at 2 MOhm at every other corner are held out of the fit.
 
-The detector's table, benches/model_detector.csv, holds the extracted release, release_fast and currents benches for each parameter set at -40 and 125 C, and tt at 27 C, held out. The currents bench holds the rail at 0.6, 0.8, 1.5 and 1.2 V for 300 us each, 1 V/ms between, and averages the supply current over the last 100 us of each hold. benches/model_detector_samples.csv holds the mismatch sample of highest release at tt_cold and at tt_hot.
+The detector's table, benches/model_detector.csv, holds the extracted release, release_fast, currents and power_cycle benches for each parameter set at -40 and 125 C, and tt at 27 C, held out. From the power cycle, run with 50 us off, it keeps ``vfall`` where ``valid`` fell and got under a tenth of the rail, and the run's count of misses, which can only lie on the return (``cycle_misses``, 1 at ss_high and -40 C, see Power cycle). The currents bench holds the rail at 0.6, 0.8, 1.5 and 1.2 V for 300 us each, 1 V/ms between, and averages the supply current over the last 100 us of each hold. benches/model_detector_samples.csv holds the mismatch sample of highest release at tt_cold and at tt_hot.
 
-``make model-table`` builds all three. It is never started by ``make test``. On 24 December 2026 at ``-j 3`` on a shared machine, the rectifier's table took 34 min 12 s and the detector's 5 min 14 s, and the samples a few minutes more. The table's first line names its run. ``make model-fit`` then writes the cards. The rectifier's fit takes the open-circuit voltage, output resistance and diode voltage at each amplitude by linear least squares, then refines the tt set by Levenberg-Marquardt on the relative output error. Each other corner keeps tt's amplitude terms and fits its own offsets at two loads or more, and ``kin`` and the loss terms come from linear least squares on the input power. ``cout`` is set by bisection so that the mean log error of the set's cold starts is zero, with the cold start that the tracking check judges left out. The detector's fit starts from each temperature's figures and corrects the thresholds, the delay and the currents in six rounds of model runs on the benches' own ramps.
+``make model-table`` builds all three. It is never started by ``make test``. On 24 December 2026 at ``-j 3`` on a shared machine, the rectifier's table took 34 min 12 s. On 25 December 2026 at ``-j 5`` on a shared machine, the detector's table with the power cycle and the samples took 4 min 11 s. The table's first line names its run. ``make model-fit`` then writes the cards. The rectifier's fit takes the open-circuit voltage, output resistance and diode voltage at each amplitude by linear least squares, then refines the tt set by Levenberg-Marquardt on the relative output error. Each other corner keeps tt's amplitude terms and fits its own offsets at two loads or more, and ``kin`` and the loss terms come from linear least squares on the input power. ``cout`` is set by bisection so that the mean log error of the set's cold starts is zero, with the cold start that the tracking check judges left out. The detector's fit starts from each temperature's figures and corrects the thresholds, both delays and the currents in six rounds of model runs on the benches' own ramps and the power cycle.
 
 Tracking
 ~~~~~~~~
@@ -1357,7 +1440,7 @@ Tracking
 
    * - Check
      - Holds
-     - Worst, run of 24 December 2026
+     - Worst, run of 25 December 2026
    * - rectifier, held-out points
      - vout within 5%, input power within 10%
      - vout +0.20% (ss_cold, 2 MOhm), input power +1.00% (tt, 0.40 V, 500 kOhm)
@@ -1374,24 +1457,24 @@ Tracking
      - vout and input power within 0.5% of the table
      - 0.02%, each accepted at its first window
    * - detector, every fitted corner
-     - vrel and hyst within 5 mV, currents within 10%, rail at release on the fast ramp within 10%
-     - all within
+     - vrel and hyst within 5 mV, currents within 10%, rail at release on the fast ramp within 10%, rail at the fall on the power cycle within 10% and no miss of the power cycle's rules
+     - all within; vrel +1.82 mV, hyst +2.45 mV, vfall -0.18%
    * - detector, tt at 27 C, held out
      - the same
-     - vrel -12.9 mV and hyst -21.8 mV, both listed misses; vrel_fast -4.8%, current before release at 0.6 V +9.98%, the other currents within 2%
+     - vrel -10.8 mV, hyst -19.5 mV and vfall +11.7%, listed misses; vrel_fast -5.9%, current before release at 0.6 V +9.98%, the other currents within 1.3%
 
-The two misses at tt and 27 C come from the temperature law. The extracted thresholds bow between -40 and 125 C, and a law through two temperatures cannot follow a bow. At tt, vrel at 27 C lies 11.0 mV above the straight line through -40 and 125 C, and the hysteresis 20.7 mV above it. Runs of the other four sets at 27 C on 24 December 2026 (``signoff sim signoff/detector.toml release release_fast currents --corner ss_cold,ss_hot,ff_cold,ff_hot --at temp=27``) gave bows of -0.2 to 7.6 mV in vrel and 21.7 to 33.5 mV in hysteresis, so a bow taken from them would still miss tt by about 7 mV in each. In the same runs, ``valid`` crossed half the rail three times on the fast ramp at ff_hot's passives and 27 C (at 2.134, 2.280 and 2.414 V), which no locked corner shows.
+The three misses at tt and 27 C come from the temperature law. The extracted thresholds and the fall's delay bow between -40 and 125 C, and a law through two temperatures cannot follow a bow. At tt, vrel at 27 C lies 11.0 mV above the straight line through -40 and 125 C, and the hysteresis 21.3 mV above it, and on the power cycle ``valid`` falls at 0.548 V where the model falls at 0.612 V. Runs of the other four sets at 27 C on 24 December 2026, on the detector before ``MK`` and ``MG5`` (``signoff sim signoff/detector.toml release release_fast currents --corner ss_cold,ss_hot,ff_cold,ff_hot --at temp=27``), gave bows of -0.2 to 7.6 mV in vrel and 21.7 to 33.5 mV in hysteresis, so a bow taken from them would still miss tt by about 7 mV in each. In the same runs, ``valid`` crossed half the rail three times on the fast ramp at ff_hot's passives and 27 C (at 2.134, 2.280 and 2.414 V), which no locked corner shows.
 
-The same check compares both models with the transistor-level wake-up study, doc/studies/system.rst, from doc/studies/system/results.csv. At 350 mV the settled rail with the core on agrees within 0.16% at every corner, and at ss_cold and 256.5 mV the rail with the core on within 5.6 mV. The first rise of ``valid`` comes 23 to 35% early at every corner, against 10%, and those seven misses are listed. The detector's delay is one time constant fitted on the release_fast ramp, where the overdrive grows to about 1.5 V, while on the tag's rail it stays near 0.5 V and the comparators are slower.
+The same check compares both models with the transistor-level wake-up study, doc/studies/system.rst, from doc/studies/system/results.csv. The study was run on the detector before ``MK`` and ``MG5``, which draw 40 to 56 nA more after release, and it has not been run again. At 350 mV the settled rail with the core on agrees within 0.79% at every corner, and at ss_cold and 256.5 mV the rail with the core on within 5.6 mV. The first rise of ``valid`` comes 25 to 38% early at every corner, against 10%, and those seven misses are listed. The detector's delay is one time constant fitted on the release_fast ramp, where the overdrive grows to about 1.5 V, while on the tag's rail it stays near 0.5 V and the comparators are slower.
 
 The tests in tests/test_model_tracking.py give the check a model that draws twice its input power, one whose envelope mode draws G A^2, and the tt grid simulated at the mirrored loads, and each misses. The model's input power at tt, 350 mV and 1 MOhm, 10.12 uW, lies within 2% of the energy balance's source power on the schematic, 10.306 uW (Energy balance).
 
 The tag's wake-up
 ~~~~~~~~~~~~~~~~~
 
-``make wakeup`` (in ``make test``) judges the project row ``rickl:check:wakeup`` with both models at every corner and at the worst cold and hot mismatch samples, each sample taken as its corner's set with the rising threshold moved by the sample's offset. Each case runs from a cold start in envelope mode for 300 us at a 50 ns step. The lowest amplitude at which ``valid`` rises with the core off is bisected to 0.5 mV. At that amplitude, with the core's 1 MOhm switched on by ``valid``, ``valid`` must rise once and never fall, and the rail with the core on must settle at least 10 mV above the falling threshold. At 350 mV the rail with the core on must settle at least 30 mV above the worst release of the corners and samples (1.0537 V, tt_cold sample 6). The check fails on a miss that signoff/pending does not list on the row.
+``make wakeup`` (in ``make test``) judges the project row ``rickl:check:wakeup`` with both models at every corner and at the worst cold and hot mismatch samples, each sample taken as its corner's set with the rising threshold moved by the sample's offset. Each case runs from a cold start in envelope mode for 300 us at a 50 ns step. The lowest amplitude at which ``valid`` rises with the core off is bisected to 0.5 mV. At that amplitude, with the core's 1 MOhm switched on by ``valid``, ``valid`` must rise once and never fall, and the rail with the core on must settle at least 10 mV above the falling threshold. At 350 mV the rail with the core on must settle at least 30 mV above the worst release of the corners and samples (1.0446 V, tt_cold sample 36). The check fails on a miss that signoff/pending does not list on the row.
 
-The detector as built misses the row, as expected, and the row stays in signoff/pending with these figures (run of 24 December 2026):
+The detector as built misses the row, as expected, and the row stays in signoff/pending with these figures (run of 25 December 2026):
 
 .. list-table:: Wake-up with both models, ``make wakeup``
    :header-rows: 1
@@ -1403,61 +1486,61 @@ The detector as built misses the row, as expected, and the row stays in signoff/
      - Falling threshold
      - Rail with the core on at 350 mV
    * - tt
-     - 169.1 mV
+     - 169.5 mV
      - 2 and 2
-     - 0.6275 V
-     - 0.8351 V
-     - 1.4481 V
+     - 0.6291 V
+     - 0.8368 V
+     - 1.4387 V
    * - tt_cold
-     - 232.4 mV
-     - 1 and 1
-     - 0.6674 V
-     - 0.9199 V
-     - 1.2234 V
+     - 233.2 mV
+     - 2 and 2
+     - 0.6709 V
+     - 0.9188 V
+     - 1.2160 V
    * - tt_hot
-     - 103.5 mV
+     - 103.9 mV
      - 3 and 3
-     - 0.6029 V
-     - 0.7111 V
-     - 1.6973 V
+     - 0.6044 V
+     - 0.7170 V
+     - 1.6875 V
    * - ss_cold
-     - 259.0 mV
+     - 259.8 mV
      - 2 and 2
-     - 0.6634 V
-     - 0.9567 V
-     - 1.0678 V
+     - 0.6666 V
+     - 0.9536 V
+     - 1.0611 V
    * - ss_hot
-     - 116.0 mV
+     - 116.4 mV
      - 2 and 2
-     - 0.5702 V
-     - 0.6939 V
-     - 1.5983 V
+     - 0.5717 V
+     - 0.7031 V
+     - 1.5895 V
    * - ff_cold
-     - 203.5 mV
-     - 2 and 2
-     - 0.6850 V
-     - 0.9125 V
-     - 1.3836 V
+     - 203.1 mV
+     - 1 and 1
+     - 0.6832 V
+     - 0.9134 V
+     - 1.3758 V
    * - ff_hot
-     - 164.5 mV
-     - 8 and 8
-     - 0.7106 V
-     - 0.7583 V
-     - 1.7577 V
-   * - tt_cold sample 6
-     - 239.5 mV
+     - 164.1 mV
+     - 7 and 7
+     - 0.7086 V
+     - 0.7624 V
+     - 1.7469 V
+   * - tt_cold sample 36
+     - 238.3 mV
      - 2 and 2
-     - 0.6985 V
-     - 0.9564 V
-     - 1.2234 V
-   * - tt_hot sample 6
-     - 112.9 mV
-     - 3 and 3
-     - 0.6393 V
-     - 0.7551 V
-     - 1.6973 V
+     - 0.6933 V
+     - 0.9462 V
+     - 1.2160 V
+   * - tt_hot sample 37
+     - 110.5 mV
+     - 2 and 2
+     - 0.6301 V
+     - 0.7480 V
+     - 1.6875 V
 
-``valid`` chatters at the lowest waking amplitude in every case, because the rail with the core on settles 48 to 293 mV under the falling threshold there. At tt_cold one period is longer than 150 us, so a 150 us run would have shown a single rise. At 350 mV the rail with the core on stands 14.1 mV above the worst release at ss_cold, against the 30 mV that the row asks, and 170 to 704 mV above it elsewhere. The lowest waking amplitudes at tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot and both samples lie below 0.25 V, where the rectifier's model is extrapolated, so those amplitudes are estimates. At ss_cold, where the verdict is closest, the models wake from 259.0 mV against 256.5 mV in the transistor-level study, and their rail with the core on at 256.5 mV lies 5.6 mV under the study's (doc/studies/system.rst).
+``valid`` chatters at the lowest waking amplitude in every case, because the rail with the core on settles 54 to 287 mV under the falling threshold there. At ff_cold one period is longer than the 135 us left of the run after the first fall, so the run shows a single rise. At 350 mV the rail with the core on stands 16.4 mV above the worst release at ss_cold, against the 30 mV that the row asks, and 171 to 702 mV above it elsewhere. The lowest waking amplitudes at tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot and both samples lie below 0.25 V, where the rectifier's model is extrapolated, so those amplitudes are estimates. At ss_cold, where the verdict is closest, the models wake from 259.8 mV against 256.5 mV in the transistor-level study of the detector before ``MK`` and ``MG5``, and their rail with the core on at 256.5 mV lies 5.6 mV under the study's (doc/studies/system.rst).
 
 Speed
 ~~~~~

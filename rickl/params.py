@@ -279,7 +279,8 @@ class Detector:
 
     r1 is each branch's upper resistor; the hysteresis switch shorts the r1 segments between
     its first end and the tap. r2 is the lower resistor of branch 2, and bias and gate are the
-    strings that set the comparator bias and feed the clamp.
+    strings that set the comparator bias and feed the clamp. keeper is the bias copy that pulls
+    the NOR's output low once its supply starves.
     """
 
     r1: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
@@ -293,6 +294,7 @@ class Detector:
     unit: Mos = _lvt(1.0, 4.0)
     logic_n: Mos = _lvt(1.0, 0.5)
     logic_p: Mos = _plvt(1.0, 0.5)
+    keeper: Mos = _lvt(1.0, 8.0)
     switch: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
     pass_device: Mos = Mos("nfet_03v3_nvt", 40.0, 0.9, 8)
     clamp: Mos = Mos("nfet_g5v0d10v5", 4.0, 2.0)
@@ -310,7 +312,7 @@ class Detector:
         if len(self.r1.taps) != 1:
             raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")
         for field, kind in (("pair", "n"), ("load", "p"), ("unit", "n"), ("logic_n", "n"), ("logic_p", "p"),
-                            ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
+                            ("keeper", "n"), ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
                             ("pull_down", "n"), ("hold", "n")):
             _part("Detector", field, getattr(self, field), Mos)
             if getattr(self, field).kind != kind:

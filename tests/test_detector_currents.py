@@ -54,14 +54,17 @@ def test_valid_on_the_wrong_side_fails():
 
 
 def test_first_guess_of_the_delay_by_hand():
-    print("release at 2.0 V on a 0.2 V/us ramp against 0.95 V slow gives tau = 1.05 / (0.2e6 ln 2); "
+    print("release at 2.0 V on a 0.2 V/us ramp against 0.95 V slow gives tau = 1.05 / (0.2e6 ln 2); a fall at "
+          "0.6 V on the 20 us decay against 0.85 V slow gives tau_fall = 20 us ln(0.85 / 0.6) / ln 2; "
           "60 and 120 nA at 0.6 and 0.8 V give 300 nA/V from a knee at 0.4 V")
     row = {"vrel": 0.95, "hyst": 100.0, "vrel_fast": 2.0, "slope": 0.2, "iq_1v2": 250.0, "iq_1v5": 312.5,
-           "ipre_0v6": 60.0, "ipre_0v8": 120.0}
+           "ipre_0v6": 60.0, "ipre_0v8": 120.0, "vfall": 0.6}
     guess = detector_fit.first_guess(row)
     tau = 1.05 / (0.2e6 * math.log(2))
-    assert guess["tau"] == pytest.approx(tau)
+    tau_fall = 20e-6 * math.log(0.85 / 0.6) / math.log(2)
+    assert guess["tau"] == pytest.approx(tau) and guess["tau_fall"] == pytest.approx(tau_fall)
     assert guess["vrel"] == pytest.approx(0.95 - 1e3 * tau * math.log(2))
+    assert guess["hyst"] == pytest.approx(0.1 - 1e3 * (tau + tau_fall) * math.log(2))
     assert guess["nq"] == pytest.approx(1.0)
     assert guess["gpre"] == pytest.approx(300e-9) and guess["vpre"] == pytest.approx(0.4)
 

@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from rickl.model import detector_table, osdi, rectifier_fit, rectifier_model, rectifier_table, tracking
+from rickl.model import detector_fit, detector_table, osdi, rectifier_fit, rectifier_model, rectifier_table, tracking
 
 NODES = ["out", "n1"]
 
@@ -120,18 +120,126 @@ def test_missing_or_garbled_tables_fail(tmp_path):
         detector_table.read(table)
 
 
+CYCLE_LINE = ("power_cycle ss_cold off=5e-05 temp=125.0: vfall=0.46523, tfall=20.552, tlow=20.653, vreturn=1.9451, "
+              "misses=0\n")
+PRINTED = ("release ss_cold temp=125.0: vrel=0.86, hyst=150.0, iq=300.0\n"
+           "release_fast ss_cold temp=125.0: vrel=1.6\n"
+           "currents ss_cold temp=125.0: ipre_0v6=122.0, ipre_0v8=202.0, iq_1v5=416.0, iq_1v2=335.0\n"
+           + CYCLE_LINE +
+           "release tt: vrel=0.93, hyst=60.0, iq=259.0\n"
+           "release_fast tt: vrel=2.4\n"
+           "currents tt: ipre_0v6=72.0, ipre_0v8=138.0, iq_1v5=405.0, iq_1v2=306.0\n"
+           "power_cycle tt off=5e-05: vfall=0.54806, tfall=17.276, tlow=21.039, vreturn=2.2449, misses=0\n")
+
+
 def test_detector_table_parses_every_bench_and_refuses_a_repeat():
-    print("one row per corner and temperature from the three benches' lines")
-    text = ("release ss_cold temp=125.0: vrel=0.86, hyst=150.0, iq=300.0\n"
-            "release_fast ss_cold temp=125.0: vrel=1.6\n"
-            "currents ss_cold temp=125.0: ipre_0v6=122.0, ipre_0v8=202.0, iq_1v5=416.0, iq_1v2=335.0\n"
-            "release tt: vrel=0.93, hyst=60.0, iq=259.0\n")
-    rows = detector_table.parse(text)
+    print("one row per corner and temperature from the four benches' lines")
+    rows = detector_table.parse(PRINTED)
     assert rows[("ss_cold", 125.0)]["vrel_fast"] == 1.6 and rows[("tt", 27.0)]["hyst"] == 60.0
+    assert rows[("ss_cold", 125.0)]["vfall"] == 0.46523 and rows[("tt", 27.0)]["vfall"] == 0.54806
     with pytest.raises(detector_table.TableError):
-        detector_table.parse(text + "release_fast ss_cold temp=125.0: vrel=1.7\n")
+        detector_table.parse(PRINTED + "release_fast ss_cold temp=125.0: vrel=1.7\n")
     with pytest.raises(detector_table.TableError):
         detector_table.parse("release nokit_corner: vrel=0.9, hyst=60.0\n")
+
+
+def test_detector_table_keeps_the_fall_of_a_power_cycle_that_misses_on_the_return():
+    print("a cycle that falls and gets low but misses on the return keeps its vfall and its count of misses")
+    rows = detector_table.parse(PRINTED.replace(CYCLE_LINE, CYCLE_LINE.replace("misses=0", "misses=1")))
+    assert rows[("ss_cold", 125.0)]["vfall"] == 0.46523 and rows[("ss_cold", 125.0)]["cycle_misses"] == 1
+
+
+def test_detector_table_refuses_a_power_cycle_that_is_missing_or_does_not_fall():
+    print("no power_cycle line, one without vfall or tlow, one at 1 ms off and a garbled one each fail")
+    cases = {"no line": PRINTED.replace(CYCLE_LINE, ""),
+             "no vfall": PRINTED.replace("vfall=0.46523, ", ""),
+             "no tlow": PRINTED.replace("tlow=20.653, ", ""),
+             "a miss without vfall": PRINTED.replace(CYCLE_LINE, CYCLE_LINE.replace("misses=0", "misses=2")
+                                                     .replace("vfall=0.46523", "vfall=none")),
+             "no misses": PRINTED.replace(CYCLE_LINE, CYCLE_LINE.replace(", misses=0", "")),
+             "1 ms off": PRINTED.replace("off=5e-05 temp", "off=0.001 temp"),
+             "garbled vfall": PRINTED.replace("vfall=0.46523", "vfall=0.465x")}
+    for name, text in cases.items():
+        print(f"  {name}")
+        with pytest.raises(detector_table.TableError):
+            detector_table.parse(text)
+
+
+def detector_row(**changes):
+    row = {"set": "tt", "corner": "tt", "temp": 27.0, "use": "held", "vrel": 0.96, "hyst": 140.0,
+           "vrel_fast": 2.4, "slope": 0.244, "ipre_0v6": 72.0, "ipre_0v8": 138.0, "iq_1v2": 306.0, "iq_1v5": 405.0,
+           "vfall": 0.55, "cycle_misses": 0.0}
+    return row | changes
+
+
+def detector_table_file(path, row, vfall="0.55", columns=detector_table.COLUMNS):
+    cells = {name: str(row[name]) for name in detector_table.COLUMNS} | {"temp": f"{row['temp']:g}", "vfall": vfall}
+    path.write_text("# made here\n" + ",".join(columns) + "\n" + ",".join(cells[name] for name in columns) + "\n")
+    return path
+
+
+def test_detector_table_without_or_with_a_garbled_vfall_fails(tmp_path):
+    print("the table read back; then without the vfall column, with vfall garbled and with vfall empty, each fails")
+    row = detector_row()
+    assert detector_table.read(detector_table_file(tmp_path / "good.csv", row))[0]["vfall"] == 0.55
+    without = [name for name in detector_table.COLUMNS if name != "vfall"]
+    for name, path in (("no column", detector_table_file(tmp_path / "none.csv", row, columns=without)),
+                       ("garbled", detector_table_file(tmp_path / "garbled.csv", row, vfall="0.55x")),
+                       ("empty", detector_table_file(tmp_path / "empty.csv", row, vfall=""))):
+        print(f"  {name}")
+        with pytest.raises(detector_table.TableError):
+            detector_table.read(path)
+
+
+def model_figures(row, **changes):
+    """A model that meets every figure of the row, with a clean power cycle."""
+    figures = {name: row[name] for name in ("vrel", "hyst", "vrel_fast", "iq_1v2", "iq_1v5", "ipre_0v6",
+                                            "ipre_0v8", "vfall")}
+    return figures | {"cycle_misses": []} | changes
+
+
+def vfall_result(row, figures):
+    return next(result for result in tracking.compare_detector(row, figures) if result.name.endswith(" vfall"))
+
+
+def test_vfall_tolerance_just_past_either_side():
+    print("vfall of 0.55 V taken 10% off just inside and just outside, above and below")
+    row = detector_row()
+    for factor, passed in ((1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)):
+        result = vfall_result(row, model_figures(row, vfall=factor * row["vfall"]))
+        print(f"  {result.line()}")
+        assert result.passed is passed and result.limit == tracking.FAST
+
+
+def test_a_model_power_cycle_that_misses_is_a_listable_miss():
+    print("a model run with misses and no fall fails its power_cycle and vfall results, unless both are listed")
+    row = detector_row()
+    misses = ["valid does not fall through half the rail within 50 us of the loss"]
+    figures = model_figures(row, cycle_misses=misses)
+    del figures["vfall"]
+    results = tracking.compare_detector(row, figures)
+    failed = [result.name for result in results if not result.passed]
+    assert failed == ["detector tt 27 C (held) power_cycle misses", "detector tt 27 C (held) vfall"]
+    assert misses[0] in results[-2].line() and results[-2].line().startswith("MISS")
+    assert not tracking.verdict(results, [])[1]
+    assert not tracking.verdict(results, failed[:1])[1]
+    assert tracking.verdict(results, failed)[1]
+
+    # Fail the run's own misses even where vfall is within tolerance
+    results = tracking.compare_detector(row, model_figures(row, cycle_misses=misses))
+    assert [result.name for result in results if not result.passed] == failed[:1]
+    assert all(result.passed for result in tracking.compare_detector(row, model_figures(row)))
+    with pytest.raises(tracking.TrackingError):
+        tracking.compare_detector(row, {key: value for key, value in model_figures(row).items()
+                                        if key != "cycle_misses"})
+
+
+def test_first_guess_of_the_falling_delay_by_hand():
+    print("decay from 1.3 V with 20 us, falling threshold 0.9 V, vfall 0.7 V: tau_fall = 20 us ln(0.9/0.7) / ln 2")
+    row = detector_row(vrel=1.0, hyst=100.0, vfall=0.7)
+    tau_fall = detector_fit.first_guess(row)["tau_fall"]
+    print(f"  {1e6 * tau_fall:.4f} us")
+    assert tau_fall == pytest.approx(7.25e-6, rel=0.01)
 
 
 def test_cards_must_name_their_block(tmp_path):
@@ -203,6 +311,47 @@ def test_osdi_deck_rules(tmp_path):
     with pytest.raises(osdi.OsdiError):
         osdi.run(tmp_path / "misspelt", good.replace(".model det detector", ".model det detector vrel_cld=0.9"),
                  built)
+
+
+# A card with a falling threshold of 0.9 V at every temperature; tau_fall is set in each test
+HAND_CARD = (".model detector_tt detector vrel_cold=1.0 vrel_hot=1.0 hyst_cold=0.1 hyst_hot=0.1 "
+             "tau_cold=1e-06 tau_hot=1e-06 tau_fall_cold={0} tau_fall_hot={0}\n")
+
+
+def hand_cycle(tmp_path, tau_fall, mode="cycle"):
+    built = tmp_path / "osdi"
+    if not (built / "detector.osdi").is_file():
+        osdi.compile_models(["detector"], built=built)
+    path = tmp_path / f"cards_{tau_fall:g}.spice"
+    path.write_text(HAND_CARD.format(f"{tau_fall:.9g}"))
+    row = detector_row(vrel=1.0, hyst=100.0, vfall=0.7)
+    return tracking.detector_run(row, tracking.cards(path, "detector"), mode, built, tmp_path / "work", path)
+
+
+@needs_tools
+def test_model_falls_with_tau_fall_and_rises_with_tau(tmp_path):
+    print("the hand card on the power cycle falls at 0.7 V with tau_fall = 7.25 us, and its rise on the fast ramp "
+          "does not move with tau_fall")
+    tau_fall = 20e-6 * math.log(0.9 / 0.7) / math.log(2)
+    found = hand_cycle(tmp_path, tau_fall)
+    print(f"  vfall {found.get('vfall')} V, misses {found['cycle_misses']}")
+    assert found["cycle_misses"] == [] and found["vfall"] == pytest.approx(0.7, rel=0.01)
+    quick, slow = (hand_cycle(tmp_path, value, "fast")["vrel_fast"] for value in (0.2e-6, 20e-6))
+    print(f"  vrel_fast {quick:.5f} V with tau_fall 0.2 us, {slow:.5f} V with 20 us")
+    assert quick == pytest.approx(slow, abs=1e-3)
+
+
+@needs_tools
+def test_model_that_never_falls_misses_the_power_cycle(tmp_path):
+    print("tau_fall of 200 us leaves valid high through the 50 us off, which the cycle's own rules miss")
+    found = hand_cycle(tmp_path, 200e-6)
+    print(f"  misses {found['cycle_misses']}")
+    assert found["cycle_misses"] and "vfall" not in found
+    row = detector_row(vrel=1.0, hyst=100.0, vfall=0.7)
+    figures = {name: value for name, value in model_figures(row).items() if name != "vfall"} | found
+    results = tracking.compare_detector(row, figures)
+    assert {result.name for result in results if not result.passed} == {
+        "detector tt 27 C (held) power_cycle misses", "detector tt 27 C (held) vfall"}
 
 
 def test_missing_openvaf_fails(monkeypatch, tmp_path):

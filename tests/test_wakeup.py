@@ -136,12 +136,32 @@ def test_missing_or_garbled_study_figures_fail(tmp_path):
 
 
 def test_study_comparison_misses_a_rail_moved_past_its_tolerance(tmp_path):
-    print("the models against the study's ss_cold rail at 350 mV, moved 2.5% up and 2.5% down, miss both ways")
+    print("the models against a study rail at ss_cold and 350 mV put 0.1% of the models' own rail past the "
+          "tolerance on each side miss, and 0.1% inside it pass")
     if shutil.which("openvaf") is None or shutil.which("ngspice") is None:
         pytest.skip("openvaf and ngspice are needed to run the models")
     built = osdi.compile_models(built=tmp_path / "osdi")[0].parent
     rows = [row for row in wakeup.read_study() if row["corner"] == "ss_cold" and row["kind"] == "wake"]
-    for factor in (1.025, 0.975):
-        moved = [dict(rows[0], rail=rows[0]["rail"] * factor)]
+
+    # Read the models' own rail, then move the study's rail around it
+    rail = next(result.model for result in wakeup.against_study(rows, tmp_path / "work", built)
+                if result.name.endswith("rail"))
+    for error, passes in ((wakeup.STUDY_RAIL + 1e-3, False), (-wakeup.STUDY_RAIL - 1e-3, False),
+                          (wakeup.STUDY_RAIL - 1e-3, True), (-wakeup.STUDY_RAIL + 1e-3, True)):
+        moved = [dict(rows[0], rail=rail / (1 + error))]
         results = wakeup.against_study(moved, tmp_path / "work", built)
-        assert [result.passed for result in results if result.name.endswith("rail")] == [False]
+        assert [result.passed for result in results if result.name.endswith("rail")] == [passes], error
+
+
+def test_sample_card_keeps_both_delays(tmp_path, monkeypatch):
+    print("a sample's card moves the rising threshold by its offset and keeps the rising and falling delays")
+    cards = tmp_path / "cards.spice"
+    cards.write_text(".model detector_tt detector vrel_cold=1.0 vrel_hot=0.86 tau_cold=1e-05 tau_hot=5e-06 "
+                     "tau_fall_cold=7e-06 tau_fall_hot=1.2e-05\n")
+    monkeypatch.setattr(tracking, "DETECTOR_CARDS", cards)
+    text = wakeup.deck(wakeup.Case("tt_cold sample 6", "tt_cold", -40.0, 0.04), 0.3, "off")
+    card = next(line for line in text.splitlines() if line.startswith(".model detector_sample "))
+    values = {key: float(value) for key, _, value in (word.partition("=") for word in card.split()[3:])}
+    assert values["vrel_cold"] == pytest.approx(1.04) and values["vrel_hot"] == pytest.approx(0.90)
+    assert (values["tau_cold"], values["tau_hot"]) == (1e-05, 5e-06)
+    assert (values["tau_fall_cold"], values["tau_fall_hot"]) == (7e-06, 1.2e-05)

@@ -8,7 +8,7 @@ module detector(vdd, valid, vss);
     electrical vdd, valid, vss;
     electrical state;
 
-    // Thresholds, currents and delay at -40 and 125 C; linear in temperature, currents log-linear
+    // Thresholds, currents and delays at -40 and 125 C; linear in temperature, currents and delays log-linear
     parameter real vrel_cold = 0.93 from (0:inf);
     parameter real vrel_hot = 0.86 from (0:inf);
     parameter real hyst_cold = 0.06 from [0:inf);
@@ -23,6 +23,8 @@ module detector(vdd, valid, vss);
     parameter real vpre_hot = 0.35;
     parameter real tau_cold = 1e-6 from (0:inf);
     parameter real tau_hot = 1e-6 from (0:inf);
+    parameter real tau_fall_cold = tau_cold from (0:inf);
+    parameter real tau_fall_hot = tau_hot from (0:inf);
 
     // Rail at which iq is given, knee of the current before release, width of the thresholds, floor of the rising threshold
     parameter real vq = 1.2 from (0:inf);
@@ -30,7 +32,12 @@ module detector(vdd, valid, vss);
     parameter real vwidth = 1e-3 from (0:inf);
     parameter real vfloor = 0.8 from (0:inf);
 
-    real celsius, weight, vrel, hyst, iq, nq, gpre, vpre, tau, rail, on, rising, threshold, drive, before;
+    // Width, in state, of the blend from the falling delay to the rising one, and of valid's edge
+    parameter real swidth = 0.01 from (0:inf);
+    parameter real owidth = 0.05 from (0:inf);
+
+    real celsius, weight, vrel, hyst, iq, nq, gpre, vpre, tau, tau_fall, delay, rail, on, rising, threshold, drive,
+        before;
 
     analog begin
         celsius = $temperature - `P_CELSIUS0;
@@ -42,15 +49,21 @@ module detector(vdd, valid, vss);
         gpre = exp(ln(gpre_cold) + weight * (ln(gpre_hot) - ln(gpre_cold)));
         vpre = vpre_cold + weight * (vpre_hot - vpre_cold);
         tau = exp(ln(tau_cold) + weight * (ln(tau_hot) - ln(tau_cold)));
+        tau_fall = exp(ln(tau_fall_cold) + weight * (ln(tau_fall_hot) - ln(tau_fall_cold)));
 
         rail = max(V(vdd, vss), 0);
-        on = min(max(V(state, vss), 0), 1);
+        // valid takes its edge where the state crosses one half, as the circuit's output stage switches sharply
+        on = 0.5 * (1 + tanh((min(max(V(state, vss), 0), 1) - 0.5) / owidth));
 
         // Hysteresis: the threshold drops by hyst as the state turns on; the rising one stays above vfloor
         rising = max(vrel, vfloor);
         threshold = rising - hyst * on;
         drive = 0.5 * (1 + tanh((rail - threshold) / vwidth));
-        I(state, vss) <+ V(state, vss) - drive;
+
+        // Delay by tau while the state rises and by tau_fall while it falls. Blend the conductance, not the
+        // capacitance, so that the charge stays linear in the state.
+        delay = tau_fall + (tau - tau_fall) * 0.5 * (1 + tanh((drive - V(state, vss)) / swidth));
+        I(state, vss) <+ (V(state, vss) - drive) * tau / delay;
         I(state, vss) <+ tau * ddt(V(state, vss));
 
         V(valid, vss) <+ on * rail;

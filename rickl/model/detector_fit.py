@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+from rickl.benches.power_cycle import TAU as DECAY
 from rickl.benches.release import SLOW_SLOPE
 from rickl.model import detector_table, runs, tracking
 from rickl.model.detector_table import COLD, HOT, TABLE, TableError
@@ -21,13 +22,26 @@ class FitError(Exception):
     """The table cannot give a parameter set."""
 
 
+def fall_delay(vrel, hyst, vfall):
+    """Time from the slow ramp's falling threshold to valid's fall on the power cycle's decay, in s.
+
+    vrel and vfall in V, hyst in mV.
+    """
+    threshold = vrel - 1e-3 * hyst
+    if not (threshold > 0 and vfall > 0):
+        raise FitError(f"no fall delay from a falling threshold of {threshold} V and vfall of {vfall} V")
+    return DECAY * math.log(threshold / vfall)
+
+
 def first_guess(row):
-    """Parameters at one temperature from the slow and fast ramps and the held currents."""
+    """Parameters at one temperature from the slow and fast ramps, the power cycle and the held currents."""
     tau = max((row["vrel_fast"] - row["vrel"]) / (1e6 * row["slope"] * math.log(2)), 1e-9)
+    tau_fall = max(fall_delay(row["vrel"], row["hyst"], row["vfall"]) / math.log(2), 1e-9)
     delay = SLOW_SLOPE * tau * math.log(2)
-    guess = {"vrel": row["vrel"] - delay, "hyst": max(1e-3 * row["hyst"] - 2 * delay, 0.0),
+    late = SLOW_SLOPE * tau_fall * math.log(2)
+    guess = {"vrel": row["vrel"] - delay, "hyst": max(1e-3 * row["hyst"] - delay - late, 0.0),
              "iq": 1e-9 * row["iq_1v2"], "nq": math.log(row["iq_1v5"] / row["iq_1v2"]) / math.log(1.5 / 1.2),
-             "tau": tau, "targets": (row["ipre_0v6"], row["ipre_0v8"])}
+             "tau": tau, "tau_fall": tau_fall, "targets": (row["ipre_0v6"], row["ipre_0v8"])}
     guess.update(line_through(*guess["targets"]))
     return guess
 
@@ -56,14 +70,16 @@ def sets_of(rows):
 
 def card(name, parameters):
     values = []
-    for key in ("vrel", "hyst", "iq", "nq", "gpre", "vpre", "tau"):
+    for key in ("vrel", "hyst", "iq", "nq", "gpre", "vpre", "tau", "tau_fall"):
         for temp, end in ENDS.items():
             values.append(f"{key}_{end}={parameters[temp][key]:.8g}")
     return f".model detector_{name} detector " + " ".join(values)
 
 
 def write(sets, path, stamp):
-    lines = [f"* {stamp}", "* vq = 1.2 V, vknee = 50 mV, vwidth = 1 mV and vfloor = 0.8 V are the model's defaults"]
+    lines = [f"* {stamp}",
+             "* vq = 1.2 V, vknee = 50 mV, vwidth = 1 mV, vfloor = 0.8 V, swidth = 0.01 and owidth = 0.05 are the "
+             "model's defaults"]
     lines += [card(name, parameters) for name, parameters in sorted(sets.items())]
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -76,6 +92,14 @@ def correct(parameters, row, figures):
     wanted = row["vrel_fast"] - row["vrel"]
     if delay > 0 and wanted > 0:
         parameters["tau"] *= wanted / delay
+
+    # Scale the falling delay by the power cycle's, each taken from its own slow falling threshold
+    if "vfall" not in figures:
+        raise FitError(f"the model's power cycle gave no vfall: {'; '.join(figures.get('cycle_misses', []))}")
+    delay = fall_delay(figures["vrel"], figures["hyst"], figures["vfall"])
+    wanted = fall_delay(row["vrel"], row["hyst"], row["vfall"])
+    if delay > 0 and wanted > 0:
+        parameters["tau_fall"] *= wanted / delay
     parameters["iq"] *= row["iq_1v2"] / figures["iq_1v2"]
     found = math.log(figures["iq_1v5"] / figures["iq_1v2"]) / math.log(1.5 / 1.2)
     wanted = math.log(row["iq_1v5"] / row["iq_1v2"]) / math.log(1.5 / 1.2)

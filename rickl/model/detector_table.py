@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import re
 import subprocess
 import sys
@@ -17,6 +18,10 @@ SAMPLE_ROWS = {"tt_cold": "release_mc_cold", "tt_hot": "release_mc_hot"}
 CONFIG = "signoff/detector.toml"
 COMMAND = "python -m rickl.model.detector_table"
 BENCHES = ("release", "release_fast", "currents")
+CYCLE = "power_cycle"
+
+# Time off of the power cycle that the table keeps, the shorter of its row's two
+OFF = 5e-05
 
 # Parameter set of each corner: process and passives; each set is fitted at -40 and 125 C
 SETS = {"tt": "tt", "tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_low", "ss_hot": "ss_high",
@@ -26,10 +31,11 @@ NATIVE = {"tt": 27.0, "tt_cold": COLD, "tt_hot": HOT, "ss_cold": COLD, "ss_hot":
 
 # Figures kept from each bench, with the table's column names
 FIGURES = {"release": {"vrel": "vrel", "hyst": "hyst"}, "release_fast": {"vrel": "vrel_fast"},
-           "currents": {"ipre_0v6": "ipre_0v6", "ipre_0v8": "ipre_0v8", "iq_1v2": "iq_1v2", "iq_1v5": "iq_1v5"}}
-VALUES = ["vrel", "hyst", "vrel_fast", "slope", "ipre_0v6", "ipre_0v8", "iq_1v2", "iq_1v5"]
+           "currents": {"ipre_0v6": "ipre_0v6", "ipre_0v8": "ipre_0v8", "iq_1v2": "iq_1v2", "iq_1v5": "iq_1v5"},
+           CYCLE: {"vfall": "vfall", "misses": "cycle_misses"}}
+VALUES = ["vrel", "hyst", "vrel_fast", "slope", "ipre_0v6", "ipre_0v8", "iq_1v2", "iq_1v5", "vfall", "cycle_misses"]
 COLUMNS = ["set", "corner", "temp", "use"] + VALUES
-LINE = re.compile(r"^(release|release_fast|currents) (\S+)((?: \w+=\S+)*): (.*)$")
+LINE = re.compile(r"^(release|release_fast|currents|power_cycle) (\S+)((?: \w+=\S+)*): (.*)$")
 
 
 class TableError(Exception):
@@ -52,8 +58,17 @@ def number(text, what):
     return runs.number(text, what, TableError)
 
 
+def cycle_misses(values, where):
+    """Misses of a power cycle; its vfall is kept only where valid fell and then got low, whatever the return did."""
+    if "misses" not in values:
+        raise TableError(f"{CYCLE} at {where} printed no misses")
+    if "vfall" not in values or "tlow" not in values:
+        raise TableError(f"{CYCLE} at {where} printed no whole fall (vfall and tlow), so it has no vfall that "
+                         f"the model may track")
+
+
 def parse(text):
-    """{(corner, temp): {column: value}} from what signoff sim printed."""
+    """{(corner, temp): {column: value}} from what signoff sim printed; every bench must give each point."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
@@ -62,35 +77,51 @@ def parse(text):
         bench, corner, changes, figures = match.groups()
         if corner not in SETS:
             raise TableError(f"unknown corner {corner} in {line.strip()}")
-        temp = NATIVE[corner]
+        temp, off = NATIVE[corner], None
         for word in changes.split():
             name, _, value = word.partition("=")
             if name == "temp":
                 temp = number(value, f"temp at {corner}")
-        values = {}
-        for item in figures.split(","):
-            name, _, value = item.strip().partition("=")
-            values[name] = number(value, f"figure {item.strip()} at {corner}")
+            elif name == "off":
+                off = number(value, f"off at {corner}")
+        where = f"{corner}, {temp:g} C"
+        values = dict(item.strip().partition("=")[::2] for item in figures.split(","))
+
+        # Refuse a cycle that misses or that ran at another time off, before its figures are read
+        if bench == CYCLE:
+            if off is None or not math.isclose(off, OFF):
+                raise TableError(f"{CYCLE} at {where} ran at off={off}, the table keeps off={OFF:g}")
+            cycle_misses(values, where)
+        values = {name: number(value, f"figure {name}={value} at {where}") for name, value in values.items()}
+
         entry = found.setdefault((corner, temp), {})
         for figure, column in FIGURES[bench].items():
             if figure not in values:
-                raise TableError(f"{bench} at {corner}, {temp:g} C printed no {figure}")
+                raise TableError(f"{bench} at {where} printed no {figure}")
             if column in entry:
-                raise TableError(f"{column} at {corner}, {temp:g} C printed twice")
+                raise TableError(f"{column} at {where} printed twice")
             entry[column] = values[figure]
+
+    # Check that each point has every bench's figures
+    wanted = [column for columns in FIGURES.values() for column in columns.values()]
+    for (corner, temp), entry in found.items():
+        if missing := [column for column in wanted if column not in entry]:
+            raise TableError(f"{corner} at {temp:g} C has no {', '.join(missing)} in what signoff sim printed")
     return found
 
 
-def run(corners, temps, jobs, out):
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
+def run(benches, corners, temps, jobs, out, at=()):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs),
                "--out", out]
+    command += [item for name, value in at for item in ("--at", f"{name}={value:g}")]
     if temps:
         command += ["--at", "temp=" + ",".join(f"{temp:g}" for temp in temps)]
     print(f"{COMMAND}: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout, flush=True)
 
-    # release_fast misses its project row at every corner, so signoff sim's verdict is not read
+    # release_fast misses its project row at every corner, so signoff sim's verdict is not read; parse judges
+    # each power cycle by its own misses
     if "Traceback" in result.stderr or not result.stdout.strip():
         raise TableError(f"signoff sim failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
     return result.stdout
@@ -125,7 +156,9 @@ def write_samples(found, path, stamp):
 def write(rows, path, stamp):
     lines = [f"# {stamp}",
              "# vrel, vrel_fast in V and hyst in mV from release and release_fast; slope of the fast ramp in V/us; "
-             "currents in nA from the currents bench; use is fit or held",
+             "currents in nA from the currents bench; vfall in V, the rail at which valid falls through half of it "
+             f"on the power cycle's decay with {CYCLE} off={OFF:g}, and cycle_misses that run's misses, all on the "
+             "return where it has a vfall; use is fit or held",
              ",".join(COLUMNS)]
     for (corner, temp), values in sorted(rows.items()):
         cells = [SETS[corner], corner, f"{temp:g}", use(corner, temp)] + [f"{values[name]:.6g}" for name in VALUES]
@@ -158,9 +191,13 @@ def main(argv=None):
     rows = None
     try:
         if not args.samples_only:
-            rows = parse(run(["tt", "tt_cold", "tt_hot"], [], args.jobs, str(work / "native")))
-            rows.update(parse(run(["ss_cold", "ss_hot", "ff_cold", "ff_hot"], [COLD, HOT], args.jobs,
-                                  str(work / "sets"))))
+            rows = {}
+            for name, corners, temps in (("native", ["tt", "tt_cold", "tt_hot"], []),
+                                         ("sets", ["ss_cold", "ss_hot", "ff_cold", "ff_hot"], [COLD, HOT])):
+                # Run the power cycle on its own, because signoff sim would set off on the other benches too
+                text = run(BENCHES, corners, temps, args.jobs, str(work / name))
+                text += run([CYCLE], corners, temps, args.jobs, str(work / f"{name}_cycle"), [("off", OFF)])
+                rows.update(parse(text))
             if sorted(rows) != wanted:
                 raise TableError(f"runs gave {sorted(rows)}, the table needs {wanted}")
             for (corner, temp), values in rows.items():
@@ -179,7 +216,8 @@ def main(argv=None):
         print(f"{COMMAND}: ERROR {error}", file=sys.stderr)
         return 1
     stamp = runs.stamp(f"{COMMAND} -j {args.jobs}", "extracted detector")
-    write(rows, args.out, stamp)
+    if rows is not None:
+        write(rows, args.out, stamp)
     write_samples(samples, args.samples, stamp)
     print(f"{COMMAND}: wrote {len(rows or [])} rows to {args.out} and the worst samples to {args.samples}")
     return 0

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from rickl.benches import ngspice, raw
 from rickl.benches import detector_currents as currents_bench
+from rickl.benches import power_cycle as cycle_bench
 from rickl.benches import release as release_bench
 from rickl.benches.startup import first_crossing
 from rickl.model import detector_table, osdi, rectifier_table
@@ -29,6 +30,9 @@ THRESHOLD = 5e-3
 CURRENT = 0.10
 FAST = 0.10
 RESIMULATION = 0.005
+
+# Rail at the end of the power cycle's return, as in signoff/detector.toml
+CYCLE_TOP = 3.0
 
 CARRIER_POINT = ("tt", 0.35, 1e6)
 COLD_START_POINT = ("tt", 0.35, 1e6)
@@ -50,6 +54,7 @@ class Result:
     table: float
     limit: float
     relative: bool
+    misses: tuple = None
 
     @property
     def error(self):
@@ -57,10 +62,14 @@ class Result:
 
     @property
     def passed(self):
+        if self.misses is not None:
+            return not self.misses
         return abs(self.error) <= self.limit
 
     def line(self):
         verdict = "PASS" if self.passed else "MISS"
+        if self.misses is not None:
+            return f"{verdict} {self.name}: " + ("; ".join(self.misses) if self.misses else "none")
         if self.relative:
             return (f"{verdict} {self.name}: simulated {self.model:.6g}, table {self.table:.6g}, "
                     f"{100 * self.error:+.2f}% against {100 * self.limit:g}%")
@@ -78,6 +87,11 @@ def absolute(name, model, table, limit):
     if not (math.isfinite(model) and math.isfinite(table)):
         raise TrackingError(f"{name}: no comparison of {model!r} with {table!r}")
     return Result(name, model, table, limit, False)
+
+
+def breaches(name, misses):
+    """A model run judged by its bench's own rules: it holds only with no miss."""
+    return Result(name, len(misses), 0.0, 0.0, False, tuple(misses))
 
 
 def cards(path, block):
@@ -243,14 +257,20 @@ def detector_run(row, names, mode, built=BUILT, work=WORK, card_file=DETECTOR_CA
     elif mode == "slow":
         ramp = release_bench.Ramp(3.0, 1.2, release_bench.SLOW_SLOPE)
         points, step, stop = ramp.points, ramp.step, ramp.stop
-    else:
+    elif mode == "cycle":
+        cycle = cycle_bench.Cycle(detector_table.OFF, 1e6 * row["slope"], CYCLE_TOP)
+        points, step, stop = cycle.points, cycle_bench.MAX_STEP, cycle.stop
+    elif mode == "currents":
         points, ends = currents_bench.steps()
         step = release_bench.RESOLUTION / release_bench.SLOW_SLOPE
         stop = points[-1][0]
-    corners = " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+    else:
+        raise TrackingError(f"no detector mode {mode!r}")
+    pairs = [f"{time:.12g} {volts:.9g}" for time, volts in points]
+    source = ["vramp ramp 0 pwl("] + ["+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
     deck = "\n".join([
         "Detector model on a rail ramp", f".include {Path(card_file).resolve()}",
-        f"vramp ramp 0 pwl({corners})", "vrail ramp vdd 0", f"n1 vdd valid 0 {names[row['set']]}",
+        *source, "+ )", "vrail ramp vdd 0", f"n1 vdd valid 0 {names[row['set']]}",
         f".temp {row['temp']:g}", f".tran {step:.6g} {stop:.12g} 0 {step:.6g}",
         ".control", "set filetype=ascii", "run", "write result.raw", ".endc", ".end"]) + "\n"
     osdi.run(folder, deck, [Path(built) / "detector.osdi"])
@@ -264,6 +284,9 @@ def detector_run(row, names, mode, built=BUILT, work=WORK, card_file=DETECTOR_CA
         if mode == "slow":
             vrel = release_bench.release_rail(data, ramp.peak)
             return {"vrel": vrel, "hyst": 1e3 * (vrel - release_bench.fall_rail(data, ramp.peak))}
+        if mode == "cycle":
+            misses, figures = cycle_bench.judge(data, cycle)
+            return {"cycle_misses": misses, **{key: value for key, value in figures.items() if key == "vfall"}}
         return currents_bench.hold_currents(data, ends)
     except release_bench.BenchError as error:
         raise TrackingError(f"detector model at {row['corner']}, {row['temp']:g} C: {error}") from None
@@ -271,18 +294,27 @@ def detector_run(row, names, mode, built=BUILT, work=WORK, card_file=DETECTOR_CA
 
 def compare_detector(row, figures):
     name = f"detector {row['corner']} {row['temp']:g} C ({row['use']})"
+    if "cycle_misses" not in figures:
+        raise TrackingError(f"{name}: the model's power cycle gave no verdict")
     results = [absolute(f"{name} vrel", figures["vrel"], row["vrel"], THRESHOLD),
                absolute(f"{name} hyst", 1e-3 * figures["hyst"], 1e-3 * row["hyst"], THRESHOLD),
                relative(f"{name} vrel_fast", figures["vrel_fast"], row["vrel_fast"], FAST)]
     for column in ("iq_1v2", "iq_1v5", "ipre_0v6", "ipre_0v8"):
         results.append(relative(f"{name} {column}", figures[column], row[column], CURRENT))
+
+    # Judge the power cycle by its own rules, and take a fall that never came as a miss of vfall
+    results.append(breaches(f"{name} power_cycle misses", figures["cycle_misses"]))
+    if "vfall" in figures:
+        results.append(relative(f"{name} vfall", figures["vfall"], row["vfall"], FAST))
+    else:
+        results.append(Result(f"{name} vfall", math.inf, row["vfall"], FAST, True))
     return results
 
 
 def detector_figures(row, names, built=BUILT, work=WORK, card_file=DETECTOR_CARDS):
-    """The model's figures of one table row on the slow ramp, the fast ramp and the held rails."""
+    """The model's figures of one table row on the slow ramp, the fast ramp, the held rails and the power cycle."""
     figures = {}
-    for mode in ("slow", "fast", "currents"):
+    for mode in ("slow", "fast", "currents", "cycle"):
         figures.update(detector_run(row, names, mode, built, work, card_file))
     return figures
 

@@ -68,9 +68,14 @@ def devices(params=Detector()):
         ("MG4", p.logic_n, "o5", "e3", "vss", "vss"),
         ("MI1", p.logic_p, "o4", "o5", "vloc", "vloc"),
         ("MI2", p.logic_n, "o4", "o5", "vss", "vss"),
+        # A bias copy pulls o5 low when the NOR's supply starves, so that a collapsed rail leaves no stale high
+        ("MG5", p.keeper, "o5", "nb", "vss", "vss"),
         # Output on the rail, and the native pull-down that holds valid low while o4 is high
         ("MO", p.output, "valid", "o4", "vdd", "vdd"),
         ("MD", p.pull_down, "valid", "o4", "vss", "vss"),
+        # A bias copy under a native cascode pulls valid low wherever MO can no longer hold it up
+        ("MK", p.unit, "vk", "nb", "vss", "vss"),
+        ("MKC", p.pull_down, "valid", "vloc", "vk", "vss"),
         # Gate capacitor on valid against the coupling from the rail through MO's drain junction on a fast ramp
         ("MV", p.hold, "vss", "valid", "vss", "vss"),
     ]
