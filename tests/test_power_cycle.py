@@ -123,7 +123,7 @@ def test_decay_follows_the_storage_time_constant(off):
     for nanoseconds, volts in decay.items():
         assert volts == pytest.approx(1.3 * math.exp(-nanoseconds * 1e-9 / 20e-6), abs=1e-9)
 
-    # Check a few by hand
+    # Spot checks at the start, 0.5 us, one time constant and the end
     assert decay[0] == 1.3 and decay[500] == pytest.approx(1.3 * math.exp(-0.025), abs=1e-9)
     assert decay[20000] == pytest.approx(1.3 / math.e, abs=1e-9)
     assert decay[round(1e9 * off)] == pytest.approx(1.3 * math.exp(-off / 20e-6), abs=1e-9)

@@ -58,7 +58,7 @@ def number(text, what):
     return runs.number(text, what, TableError)
 
 
-def cycle_misses(values, where):
+def whole_fall(values, where):
     """Misses of a power cycle; its vfall is kept only where valid fell and then got low, whatever the return did."""
     if "misses" not in values:
         raise TableError(f"{CYCLE} at {where} printed no misses")
@@ -87,11 +87,11 @@ def parse(text):
         where = f"{corner}, {temp:g} C"
         values = dict(item.strip().partition("=")[::2] for item in figures.split(","))
 
-        # Refuse a cycle that misses or that ran at another time off, before its figures are read
+        # Refuse a cycle at another time off or without a whole fall, before its figures are read
         if bench == CYCLE:
             if off is None or not math.isclose(off, OFF):
                 raise TableError(f"{CYCLE} at {where} ran at off={off}, the table keeps off={OFF:g}")
-            cycle_misses(values, where)
+            whole_fall(values, where)
         values = {name: number(value, f"figure {name}={value} at {where}") for name, value in values.items()}
 
         entry = found.setdefault((corner, temp), {})
