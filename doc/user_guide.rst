@@ -726,7 +726,7 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 Each steady run starts from a settled table of its own netlist: benches/steady_start.csv for the extracted layout and benches/steady_start_schematic.csv for the schematic. Every steady run of the CI run below, schematic and extracted, was accepted at its first window. The pump-cut faults start from the weakened chain's own rows, which the patch carries, and need one or two.
 
-The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section; "issue 19", a work tree with them; and "issue 20", a work tree that added the behavioural models, their tracking check and the wake-up row. The two work trees were an earlier try's, whose commits were lost when its machine shut down; their changes landed together as commit 4796280. At d7dbbc3 the detector's rows did not run on its schematic.
+The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section; "issue 19", a work tree with them; and "issue 20", a work tree that added the behavioural models, their tracking check and the wake-up row. The two work trees were an earlier try's, whose commits were lost when its machine shut down; their changes landed together as commit 4796280. At d7dbbc3 the detector's rows did not run on its schematic. "issue 28" is commit 7acbdc9, timed the same way on 25 December 2026 (01:47:00 to 02:26:55) while probes of the detector loaded cores 2 to 7 for part of the run. Its log times the unit tests and the sign-off checks, and the other sources were not recorded.
 
 .. list-table:: Two-core CI by source
    :header-rows: 1
@@ -736,81 +736,97 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - d7dbbc3
      - issue 19
      - issue 20
+     - issue 28
    * - packages and views (``make all``)
      -
      - not recorded
      - 19 s
      - 22 s
+     - not recorded
    * - unit tests
-     - 751 cases in the issue 19 tree, 790 in the issue 20 tree
+     - 751 cases in the issue 19 tree, 790 in the issue 20 tree, 853 at issue 28
      - 379 s
      - 196 s
      - 215 s
+     - 310 s
    * - ``make check-layout`` and ``make characterise``
      -
      - 29 s
      - 22 s
      - 21 s
+     - not recorded
    * - rectifier's schematic rows
      - 35 (21 steady, 7 series, 7 startup)
      - 517 s
      - 149 s
      - 124 s
+     - not recorded
    * - detector's schematic rows
      - 7 corners and 40 tt samples
      - not run
      - 84 s
      - 101 s
+     - not recorded
    * - ``make model-tracking``
      - both models at every table point, 2 extracted points
      - not run
      - not run
      - 33 s
+     - not recorded
    * - ``make wakeup``
      - both models, 9 cases
      - not run
      - not run
      - 12 s
+     - not recorded
    * - signoff/rectifier.toml, drc, lvs, pex, lef, rebuilt
      - 4 cells
      - not recorded
      - 13 s
      - 11 s
+     - 16 s
    * - signoff/rectifier.toml, spec
      - 35 (21 steady, 7 series, 7 startup)
      - 311 s
      - 236 s
      - 244 s
+     - 280 s
    * - signoff/rectifier.toml, faults
      - 7 steady and 7 startup for the pump cut, drc, 2 lvs, the layout check
      - 671 s
      - 242 s
      - 252 s
+     - 319 s
    * - signoff/rectifier_sizes.toml, spec (21 stages)
      - 35
      - 712 s
      - 349 s
      - 326 s
+     - 450 s
    * - signoff/detector.toml, spec
-     - 7 release, 7 release_fast, 120 samples
+     - 7 release, 7 release_fast, 120 samples, and 14 power_cycle at issue 28
      - 325 s
      - 362 s
      - 320 s
+     - 577 s
    * - signoff/detector.toml, fault
      - 7 release
      - 45 s
      - 32 s
      - 35 s
+     - 39 s
    * - signoff/detector.toml, drc, lvs, pex, lef, rebuilt
      - 9 cells
      - not recorded
      - 7 s
      - 8 s
+     - 19 s
    * - whole ``.ci/run``
      -
      - 50 min 12 s
      - 28 min 16 s
      - 28 min 30 s
+     - 39 min 55 s
 
 The rectifier's schematic rows fell from three windows a run to one. The pump-cut runs fell from four or five windows to one or two. The 21-stage size's runs at 900 and 960 MHz fell from two or three windows to one, since their rows in benches/steady_start_rectifier_s21.csv are now the ends of accepted windows. The unit tests run the two shifted steady starts side by side and start the energy check from the schematic's table. The runs shared the machine with other work, so their figures can differ by a fifth from run to run. Earlier runs, on 23 December 2026, took 53 min 36 s at f3c6870 and 62 min 8 s at 7ee1ed3, whose mismatch samples still ran the whole ramp. The whole CI at 4796280, on a clean clone with an empty HOME pinned with ``taskset -c 0,1`` on 24 December 2026 while schematic runs of the detector loaded cores 2 to 7, was green in 34 min 44 s (09:59:44 to 10:34:28); its sources were not timed one by one.
 
@@ -938,7 +954,7 @@ A passive tag loses its carrier routinely, with its core on. ``python3 -m rickl.
 
 Crossings are read only where the rail lies above 0.1 V, as in the release bench. Below a rail of 0.1 V the tenth and the half are taken of 0.1 V (10 mV and 50 mV), because ngspice resolves node voltages only to about a microvolt. The bench prints ``misses`` and, where they exist, ``vfall`` (V, the rail at the fall), ``tfall`` and ``tlow`` (us after the loss, at the fall and where ``valid`` gets under a tenth of the rail) and ``vreturn`` (V, the rail at the rise on the return). A run that ends early, a detector that is not high before the loss and a garbled input fail the run. The rail's source has a point every 0.5 us over the first 100 us of the decay and one every 4 mV of the return, each a breakpoint, and the step limit is 2 us elsewhere. tests/test_power_cycle.py holds each rule just inside and just past its bound on made-up runs.
 
-The project row power_cycle runs the bench at every corner with 50 us and 1 ms off and requires no miss. The table gives the extracted detector's fall and return in the run of the next section. The fall does not depend on the time off. On the slow release ramp the detector falls at 0.69 V or more, so on this decay ``valid`` falls late and at a lower rail. At the cold corners it falls where ``MO`` runs out of gate drive and ``MK`` takes ``valid`` down, and at the hot corners where the comparators flip.
+The project row power_cycle runs the bench at every corner with 50 us and 1 ms off and requires no miss. The table gives the extracted detector's fall and return in the run of the next section. The fall does not depend on the time off. On the slow release ramp the detector falls at 0.69 V or more, so on this decay ``valid`` falls late and at a lower rail. At the cold corners it falls where ``MO`` runs out of gate drive and ``MK`` takes ``valid`` down. At the hot corners ``MO`` holds on to lower rails, and at tt_hot and ff_hot the comparators flip first.
 
 .. list-table:: Power cycle, extracted
    :header-rows: 1
