@@ -64,6 +64,9 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 
 build/gds/rectifier.gds: cells/sizes/rectifier.toml
 
+# The detector's layout places and wires the transistors that devices() lists
+build/gds/detector.gds: rickl/schematic/detector.py
+
 # LEF abstracts under build/; lef/ keeps the committed copies that signoff reads
 lef: $(CELLS:%=build/lef/%.lef)
 

@@ -207,3 +207,9 @@ Findings from issues
      - high
      - Bias copies pull ``valid`` and ``o5`` low once their drivers starve.
      - Row power_cycle, every corner, met.
+   * - 32
+     - Loaded ``valid`` stays high as the rail collapses.
+     - 100 fF or 1 pF on ``valid``: no fall at tt, tt_cold, ss_cold, ff_cold.
+     - high
+     - A capacitor holds the keepers' gate bias.
+     - Row power_cycle, 0 to 1 pF, every corner, met.

@@ -866,7 +866,7 @@ Before release the detector is the rectifier's only load, and the rail then rise
 
 Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
 
-When the reader's carrier goes away with the core on, the rail falls as the 20 pF storage discharges into the core, at about 50 V/ms, far faster than the 10 to 30 nA comparators follow. At the cold corners ``vloc`` falls with the rail before they flip, so the logic never raises ``o4`` and ``MO`` stays on until it runs out of gate drive. Two copies of the bias diode ``MB`` give the outputs a defined state from there on. ``MK`` sinks one bias current from ``valid`` through a native cascode ``MKC``, whose gate on ``vloc`` keeps the 1.8 V device off the rail. ``valid`` therefore falls as soon as ``MO`` can no longer hold it up, and it is never left charged above a collapsing rail. ``MG5``, of twice the unit's length, pulls the NOR's output ``o5`` low once the NOR's series pull-up starves, so the logic holds no stale release when the carrier returns. In the released state both copies draw their current from the rail, about 1.6 bias currents, which is part of iq.
+When the reader's carrier goes away with the core on, the rail falls as the 20 pF storage discharges into the core, at about 50 V/ms, far faster than the 10 to 30 nA comparators follow. At the cold corners ``vloc`` falls with the rail before they flip, so the logic does not raise ``o4`` in time and ``MO`` stays on until it runs out of gate drive. Two copies of the bias diode ``MB`` give the outputs a defined state from there on, and their gate ``nk`` keeps the bias after the rail has gone. A low-threshold switch ``MS``, gated by ``vloc``, passes ``nb`` to ``nk`` while the local supply stands high and opens as it collapses. The gate capacitor ``MN``, about 0.18 pF at 0.4 V and tt, then holds ``nk`` within 60 mV of its value at the loss over 50 us off. ``MK`` sinks one bias current from ``valid`` through a 3.3 V native cascode ``MKC``, whose gate on ``nk`` keeps the 1.8 V device off the rail and its drain near ``nk`` however low ``vloc`` falls. ``MG5``, of twice the unit's length, pulls the NOR's output ``o5`` low once the NOR's series pull-up starves, so ``o4`` rises to ``vloc`` and turns ``MD`` on, and the logic holds no stale release when the carrier returns. ``valid`` therefore falls once ``MO`` can no longer hold it up, with up to 1 pF on it (Power cycle). In the released state both copies draw their current from the rail, about 1.6 bias currents, which is part of iq, and ``MS`` and ``MN`` draw none. A thick-oxide switch in place of ``MS`` passed ``nb`` too late on a rising rail. At ss_cold ``nk`` then still stood 0.11 V under ``nb`` at 1.3 V on the release bench's ramp, which would leave the keepers nearly off if the carrier went soon after a start. These figures, and the rails at which the logic turns over in Power cycle, come from scratch runs while mending issue 32 (25 December 2026): reruns of the row's runs at tt and ss_cold with 1 pF that saved the inner nodes, an AC run of ``MN`` alone, and the release bench on a layout with the thick-oxide switch.
 
 ``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them.
 
@@ -906,6 +906,15 @@ When the reader's carrier goes away with the core on, the rail falls as the 20 p
    * - ``keeper``
      - nfet_01v8_lvt, 1 um x 8 um
      - ``MG5``, bias copy that pulls ``o5`` low when the NOR starves
+   * - ``sample``
+     - nfet_01v8_lvt, 1 um x 1 um
+     - ``MS``, passes ``nb`` to the keepers' gate ``nk`` while ``vloc`` stands high
+   * - ``bias_hold``
+     - nfet_01v8_lvt, 4 um x 8 um
+     - ``MN``, gate capacitor that holds ``nk`` once ``MS`` opens
+   * - ``cascode``
+     - nfet_03v3_nvt, 1 um x 0.9 um
+     - ``MKC``, cascode of ``MK``, gate on ``nk``
    * - ``switch``
      - nfet_03v3_nvt, 1 um x 0.9 um
      - hysteresis switch ``MH``
@@ -920,7 +929,7 @@ When the reader's carrier goes away with the core on, the rail falls as the 20 p
      - ``MO``, pulls ``valid`` to the rail
    * - ``pull_down``
      - nfet_05v0_nvt, 0.42 um x 4 um
-     - ``MD``, pulls ``valid`` low; ``MKC``, cascode of ``MK``
+     - ``MD``, pulls ``valid`` low
    * - ``hold``
      - nfet_05v0_nvt, 4 um x 2 um
      - ``MV``, gate capacitor from ``valid`` to ``vss``
@@ -931,9 +940,9 @@ When the reader's carrier goes away with the core on, the rail falls as the 20 p
 Layout
 ~~~~~~
 
-``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. The cell measures 357.7 um by 95.5 um (34,161 um2, ring included).
+``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. ``MS``, ``MN``, ``MK`` and ``MKC`` stand next to ``MB`` in the lower row, so the track of the held gate ``nk`` stays short. Its extracted coupling to ``nb``, whose track runs beside it and falls with the rail, is 5.7 fF. With ``MKC`` in the upper row the track ran the whole channel, the coupling was 22.9 fF, and the power cycle missed with 1 pF on ``valid`` at tt, tt_cold, ss_cold and ff_cold (scratch layout while mending issue 32, 25 December 2026). The cell measures 369.7 um by 96.2 um (35,563 um2, ring included).
 
-``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 39 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
+``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 41 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
 
 Release bench
 ~~~~~~~~~~~~~
@@ -945,75 +954,83 @@ benches/release_slopes.csv holds, for each corner, the steepest slope of the ext
 Power cycle
 ~~~~~~~~~~~
 
-A passive tag loses its carrier routinely, with its core on. ``python3 -m rickl.benches.power_cycle --top V`` starts the rail at 1.3 V from a DC operating point, where the detector has released at every corner, and holds it there for 20 us. It then lets the rail decay as the 20 pF storage does into the 1 MOhm core, with a time constant of 20 us, for the time off, which signoff gives the bench as ``SIGNOFF_OFF`` (``--off`` when you run it by hand). After 50 us off the rail stands at 0.107 V, and after 1 ms at practically 0 V. The rail then rises at the corner's slope from benches/release_slopes.csv to V and stays there for 20 us. The run counts a miss for each of these:
+A passive tag loses its carrier routinely, with its core on. ``python3 -m rickl.benches.power_cycle --top V`` starts the rail at 1.3 V from a DC operating point, where the detector has released at every corner, and holds it there for 20 us. It then lets the rail decay as the 20 pF storage does into the 1 MOhm core, with a time constant of 20 us, for the time off, which signoff gives the bench as ``SIGNOFF_OFF`` (``--off`` when you run it by hand). A capacitor from ``valid`` to ground, given as ``SIGNOFF_CLOAD`` in farads (``--cload``, 0 for none, at most 1 nF), stands for the input that ``valid`` drives. After 50 us off the rail stands at 0.107 V, and after 1 ms at practically 0 V. The rail then rises at the corner's slope from benches/release_slopes.csv to V and stays there for 20 us. The run counts a miss for each of these:
 
 - ``valid`` does not fall through half the rail while the carrier is off, or rises through it again before the carrier returns;
 - after the fall, ``valid`` does not get under a tenth of the rail, or rises above that tenth again before the carrier returns;
 - on the return, ``valid`` stands above half the rail anywhere the rail lies under 0.8 V;
 - on the return, ``valid`` does not cross half the rail exactly once, rising.
 
-Crossings are read only where the rail lies above 0.1 V, as in the release bench. Below a rail of 0.1 V the tenth and the half are taken of 0.1 V (10 mV and 50 mV), because ngspice resolves node voltages only to about a microvolt. The bench prints ``misses`` and, where they exist, ``vfall`` (V, the rail at the fall), ``tfall`` and ``tlow`` (us after the loss, at the fall and where ``valid`` gets under a tenth of the rail) and ``vreturn`` (V, the rail at the rise on the return). A run that ends early, a detector that is not high before the loss and a garbled input fail the run. The rail's source has a point every 0.5 us over the first 100 us of the decay and one every 4 mV of the return, each a breakpoint, and the step limit is 2 us elsewhere. tests/test_power_cycle.py holds each rule just inside and just past its bound on made-up runs.
+Crossings are read only where the rail lies above 0.1 V, as in the release bench. Below a rail of 0.1 V the tenth and the half are taken of 0.1 V (10 mV and 50 mV), because ngspice resolves node voltages only to about a microvolt. The bench prints ``misses`` and, where they exist, ``vfall`` (V, the rail at the fall), ``tfall`` and ``tlow`` (us after the loss, at the fall and where ``valid`` gets under a tenth of the rail) and ``vreturn`` (V, the rail at the rise on the return). A run that ends early, a detector that is not high before the loss and a garbled input fail the run. The rail's source has a point every 0.5 us over the first 100 us of the decay and one every 20 mV of the return, each a breakpoint, and the step limit is 2 us elsewhere. Against 4 mV steps on the return, the 42 runs of the row on one extracted layout read the same misses, vfall, tfall and tlow, and vreturn within 0.7 mV, in about a third of the time (scratch runs while mending issue 32, 25 December 2026). tests/test_power_cycle.py holds each rule just inside and just past its bound on made-up runs, and refuses a load that is missing, garbled, negative or above 1 nF.
 
-The project row power_cycle runs the bench at every corner with 50 us and 1 ms off and requires no miss. The table gives the extracted detector's fall and return in the run of the next section. The fall does not depend on the time off. On the slow release ramp the detector falls at 0.69 V or more, so on this decay ``valid`` falls late and at a lower rail. At the cold corners it falls where ``MO`` runs out of gate drive and ``MK`` takes ``valid`` down. At the hot corners ``MO`` holds on to lower rails, and at tt_hot and ff_hot the comparators flip first.
+The project row power_cycle runs the bench at every corner with 50 us and 1 ms off, each with ``valid`` unloaded and with 100 fF and 1 pF from ``valid`` to ground, and requires no miss. The power cycle therefore holds with a capacitive load of up to 1 pF on ``valid``. No larger load and no load with a DC path was run. The table gives the extracted detector's fall and return in the run of the next section. The fall does not depend on the time off, and the load moves the rise on the return by at most 0.07 V. On the slow release ramp the detector falls at 0.69 V or more, so on this decay ``valid`` falls late and at a lower rail. At tt and the cold corners it falls where ``MO`` runs out of gate drive and ``MK``, on its held gate, takes ``valid`` down. With 1 pF the held ``MG5`` also turns the logic over, at a rail of about 0.27 V at tt and 0.45 V at ss_cold, which raises ``o4`` and turns ``MD`` on. A load delays the fall there, to a rail of 0.22 to 0.38 V with 1 pF, and ``valid`` is under a tenth of the rail by 39 us after the loss, 11 us before the carrier returns after 50 us off. After a cold start at the corner's slope and 100 us at 1.3 V, the same cycle with 1 pF gave the same misses, fall and return at every corner (scratch runs, 25 December 2026). At the hot corners ``MO`` holds on to lower rails, the comparators flip first at tt_hot and ff_hot, and the load moves the fall by at most 0.12 V.
 
 .. list-table:: Power cycle, extracted
    :header-rows: 1
 
    * - Corner
-     - Rail at the fall
-     - Fall after the loss
-     - Under a tenth after the loss
-     - Rail at the rise, 50 us off
-     - Rail at the rise, 1 ms off
+     - Rail at the fall, unloaded
+     - 100 fF
+     - 1 pF
+     - Under a tenth after the loss, 1 pF
+     - Rail at the rise, unloaded, 50 us off
+     - 1 ms off
    * - tt
-     - 0.548 V
-     - 17.3 us
-     - 21.0 us
-     - 2.245 V
-     - 2.402 V
+     - 0.592 V
+     - 0.505 V
+     - 0.224 V
+     - 38.1 us
+     - 2.261 V
+     - 2.460 V
    * - tt_cold
-     - 0.720 V
-     - 11.8 us
-     - 15.1 us
-     - 1.947 V
-     - 2.113 V
+     - 0.745 V
+     - 0.628 V
+     - 0.299 V
+     - 31.8 us
+     - 1.959 V
+     - 2.149 V
    * - tt_hot
-     - 0.465 V
-     - 20.6 us
-     - 20.7 us
-     - 1.945 V
-     - 1.875 V
+     - 0.469 V
+     - 0.469 V
+     - 0.462 V
+     - 21.5 us
+     - 1.977 V
+     - 1.897 V
    * - ss_cold
-     - 0.793 V
-     - 9.9 us
-     - 12.7 us
-     - 1.741 V
-     - 1.870 V
+     - 0.813 V
+     - 0.703 V
+     - 0.380 V
+     - 26.2 us
+     - 1.751 V
+     - 1.906 V
    * - ss_hot
-     - 0.362 V
-     - 25.5 us
-     - 28.5 us
-     - 2.070 V
-     - 2.052 V
+     - 0.413 V
+     - 0.357 V
+     - 0.299 V
+     - 31.0 us
+     - 2.100 V
+     - 2.050 V
    * - ff_cold
-     - 0.646 V
-     - 14.0 us
-     - 18.0 us
-     - 2.502 V
-     - 2.646 V
+     - 0.678 V
+     - 0.558 V
+     - 0.229 V
+     - 38.9 us
+     - 2.513 V
+     - 2.722 V
    * - ff_hot
-     - 0.591 V
-     - 15.8 us
-     - 15.8 us
-     - 1.814 V
-     - 1.760 V
+     - 0.595 V
+     - 0.594 V
+     - 0.588 V
+     - 16.4 us
+     - 1.835 V
+     - 1.773 V
 
-On the return ``valid`` rises late, as on the release_fast ramp, because the logic restarts from a low rail. The table of the detector's model (Behavioural models) runs the same cycle with 50 us off at -40 and 125 C for each process and passive corner. There, with ss transistors and high passives at -40 C, which is not a locked corner, ``valid`` rises at 1.33 V on the return, falls at 1.65 V and rises for good at 2.93 V. The NOR's output ``o5`` still stands at 0.21 V, above ``vloc``, when the carrier returns at a 0.107 V rail, because ``MG5``'s bias has collapsed with ``vloc``. The logic restarts on a rail that outruns ``vloc`` and turns ``MO`` on before the comparators flip. A start from 0 V at the same slope and temperature rises once (release_fast, 2.81 V).
+On the return ``valid`` rises late, as on the release_fast ramp, because the logic restarts from a low rail. The table of the detector's model (Behavioural models) runs the same cycle, unloaded with 50 us off, at -40 and 125 C for each process and passive corner, and every run of it is met. With ss transistors and high passives at -40 C, which is not a locked corner, ``valid`` rises once on the return, at 2.93 V, against 2.82 V on the release_fast ramp from 0 V at the same slope and temperature.
 
 Rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/detector.toml`` runs every row on the netlist that Magic extracts from the layout, with its wiring capacitance. Stretch rows are printed and gate nothing. The figures below are from ``signoff run signoff/detector.toml -j 3`` on 25 December 2026 (spec check 476 s on an 8-core machine shared with other runs), on the working tree of the commit that added ``MK`` and ``MG5``.
+``signoff run signoff/detector.toml`` runs every row on the netlist that Magic extracts from the layout, with its wiring capacitance. Stretch rows are printed and gate nothing. The figures below are from ``signoff run signoff/detector.toml -j 7`` on 25 December 2026 (spec check 351 s on an 8-core machine shared with other runs), on the working tree of issue 32, with ``MS`` and ``MN``.
 
 .. list-table::
    :header-rows: 1
@@ -1024,31 +1041,31 @@ Rows after extraction
      - Where
    * - release
      - 0.8 to 1.1 V
-     - 0.854 to 1.021 V
+     - 0.854 to 1.023 V
      - tt_hot, ff_cold
    * - release_mc (40 samples)
      - 0.8 to 1.1 V
-     - 0.930 to 0.990 V
+     - 0.926 to 1.006 V
      - tt
    * - release_mc_hot (40 samples, stretch)
      - 0.8 to 1.1 V
-     - 0.814 to 0.885 V
+     - 0.818 to 0.906 V
      - tt_hot
    * - release_mc_cold (40 samples, project row)
      - 0.8 to 1.1 V
-     - 0.984 to 1.045 V
+     - 0.982 to 1.057 V
      - tt_cold
    * - release_fast (project row)
      - 0.8 to 1.1 V
-     - missed: 1.760 to 2.560 V
+     - missed: 1.773 to 2.638 V
      - every corner
    * - hysteresis (stretch)
      - at least 50 mV
-     - missed at ss_cold when read on a slower ramp (61.1 mV on the 1 V/ms ramp)
+     - missed at ss_cold when read on a slower ramp (60.9 mV on the 1 V/ms ramp)
      - ss_cold
    * - quiescent (stretch)
      - at most 100 nA
-     - missed: 245 to 619 nA
+     - missed: 243 to 617 nA
      - ff_hot
    * - vmax_1v8, vmax_3v3, vmax_5v0 (project rows)
      - 1.95, 3.6, 5.5 V
@@ -1057,9 +1074,9 @@ Rows after extraction
    * - power_cycle (project row)
      - no miss
      - no miss
-     - every corner, 50 us and 1 ms off
+     - every corner, 50 us and 1 ms off, unloaded, 100 fF and 1 pF
 
-The table below sets the extracted release bench of that run against the schematic's at every corner (``signoff sim signoff/detector.toml release --schematic --samples 0 -j 2``, 25 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
+The table below sets the extracted release bench of that run against the schematic's at every corner (``signoff sim signoff/detector.toml release --schematic --samples 0 -j 4``, 25 December 2026, same tree). The schematic carries the layout's finger counts as ``nf``.
 
 .. list-table:: Release bench at every corner, schematic and extracted
    :header-rows: 1
@@ -1072,66 +1089,68 @@ The table below sets the extracted release bench of that run against the schemat
      - hyst, extracted
      - iq, extracted
    * - tt
-     - 0.9580 V
+     - 0.9579 V
      - 0.9620 V
-     - +4.0 mV
-     - 132.9 mV
+     - +4.1 mV
+     - 132.8 mV
      - 140.8 mV
-     - 306.8 nA
+     - 305.0 nA
    * - tt_cold
      - 1.0100 V
-     - 1.0173 V
-     - +7.3 mV
+     - 1.0171 V
+     - +7.1 mV
      - 88.8 mV
-     - 102.3 mV
-     - 258.9 nA
+     - 102.0 mV
+     - 257.2 nA
    * - tt_hot
      - 0.8500 V
      - 0.8540 V
      - +4.0 mV
      - 136.9 mV
      - 144.8 mV
-     - 383.4 nA
+     - 381.8 nA
    * - ss_cold
      - 1.0060 V
-     - 1.0114 V
-     - +5.4 mV
+     - 1.0113 V
+     - +5.3 mV
      - 50.9 mV
-     - 61.1 mV
-     - 278.2 nA
+     - 60.9 mV
+     - 276.8 nA
    * - ss_hot
      - 0.8660 V
-     - 0.8734 V
-     - +7.4 mV
+     - 0.8729 V
+     - +6.9 mV
      - 168.9 mV
-     - 182.9 mV
-     - 293.6 nA
+     - 182.3 mV
+     - 292.3 nA
    * - ff_cold
      - 1.0160 V
-     - 1.0212 V
-     - +5.2 mV
+     - 1.0231 V
+     - +7.1 mV
      - 105.8 mV
-     - 116.1 mV
-     - 244.6 nA
+     - 117.9 mV
+     - 242.7 nA
    * - ff_hot
-     - 0.8660 V
+     - 0.8691 V
      - 0.8700 V
-     - +4.0 mV
-     - 100.9 mV
-     - 112.8 mV
-     - 618.9 nA
+     - +0.9 mV
+     - 104.0 mV
+     - 108.8 mV
+     - 617.1 nA
 
-Extraction raises vrel by 4.0 to 7.4 mV and lowers the falling threshold by about as much, so the hysteresis grows by 8 to 14 mV. Both come from the wiring capacitance on the comparators' outputs, which at 10 to 30 nA answer a few microseconds late: with every extracted capacitor removed, the extracted netlist reads the schematic's vrel at tt exactly and within 1.1 mV at ff_hot. iq and the vmax rows move by under 1.5 nA and 2.1 mV. Against the earlier schematic with one finger per transistor, ff_hot shifted by 16.3 mV, because each narrower finger of the layout takes another model bin, so the generated schematics now write the layout's ``nf``. doc/studies/detector_extraction.rst gives the variants and the commands.
+Extraction raises vrel by 0.9 to 7.1 mV and lowers the falling threshold by about as much, so the hysteresis grows by 5 to 14 mV. Both come from the wiring capacitance on the comparators' outputs, which at 10 to 30 nA answer a few microseconds late. With every extracted capacitor removed, the extracted netlist of the detector before ``MK`` and ``MG5`` read the schematic's vrel at tt exactly and within 1.1 mV at ff_hot. iq and the vmax rows move by under 1.5 nA and 2.1 mV. Against the earlier schematic with one finger per transistor, ff_hot shifted by 16.3 mV, because each narrower finger of the layout takes another model bin, so the generated schematics now write the layout's ``nf``. doc/studies/detector_extraction.rst gives the variants and the commands.
 
-After extraction the mismatch samples spread vrel with a sigma of 14.8 mV (tt_cold) to 17.1 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
+After extraction the mismatch samples spread vrel with a sigma of 14.8 mV (tt_cold) to 17.7 mV (tt_hot), about 2 mV at the comparator's input. On the one-finger schematic it was 15.0 to 17.6 mV. Doubling the area of the comparator's pair and loads halved it from 31 mV, and the ratio of 1 to 3 in the conduction comparator together with the wider driver removed the releases at 0.668 V that 6 of 40 cold samples showed with a ratio of 1 to 2 and an equal driver.
 
-The quiescent row is traded for speed and for starvation margin. At tt, 231 of the 307 nA run through the local supply into the two comparators, their bias and ``MG5``, 30 nA run through ``MO`` into ``MK``, and the two R1 draw 45 nA. The divider alone would meet the row.
+The quiescent row is traded for speed and for starvation margin. At tt, 231 of the 305 nA run through the local supply into the two comparators, their bias and ``MG5``, 28 nA run through ``MO`` into ``MK``, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met: 1.760 V at ff_hot to 2.560 V at ff_cold after extraction, in the run of the table above, and 1.877 to 2.686 V on the schematic (see Using the detector in your own design). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
+The fast release is not met: 1.773 V at ff_hot to 2.638 V at tt_cold after extraction, in the run of the table above, and 1.877 to 2.686 V on the schematic (see Using the detector in your own design). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
 
-``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 307.01 nA at the schematic's operating point against 306.77 nA from the extracted bench.
+``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 305.19 nA at the schematic's operating point against 304.95 nA from the extracted bench.
 
-The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.170 V, above 1.1 V at every corner, and the fault was caught (33 s).
+The specification's fault divider_missized is planted by tests/faults/divider_missized.patch, which cuts R2 in ``Detector()`` from 11 to 7 segments, so R1/R2 rises from 5.45 to 8.57. Its [[fault]] entry in signoff/detector.toml rebuilds the netlists and the layouts with ``make cells gds``, so LVS still matches, and must fail ``spec:release`` on the extracted netlist. In the run of the table above the release read 1.102 to 1.169 V, above 1.1 V at every corner, and the fault was caught.
+
+The project's fault hold_bypassed is planted by tests/faults/hold_bypassed.patch, which puts the gates of ``MK``, ``MG5`` and ``MKC`` back on ``nb`` in devices(), so ``MS`` and ``MN`` hold a node that drives nothing. Its entry rebuilds the views in the same way and runs one power cycle at tt with 1 pF on ``valid`` and 50 us off with ``signoff sim``, which must print a miss of the row. In the run of the table above that cycle missed three times and the fault was caught. Both faults together took 52 s.
 
 doc/studies/crossings.rst runs the rectifier's startup bench and the detector's release bench, both extracted, at the eight corners that the specification's ranges allow beyond the locked ones, with ``bash doc/studies/crossings/run.sh``. Both blocks hold their rows there: the detector releases at 0.862 to 1.016 V.
 
@@ -1442,9 +1461,9 @@ Tables and fit
 
 The rectifier's table, benches/model_rectifier.csv, holds 53 extracted points at 900 MHz: amplitudes 0.25, 0.30, 0.35, 0.40 and 0.50 V by loads 250 kOhm, 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm at tt, and at each other corner 350 mV at 500 kOhm, 1 MOhm, 2 MOhm and 5 MOhm, with 0.30 and 0.40 V at 1 MOhm at ss_cold and ff_hot. Each point comes from the bench ``point`` (``steady --point``), which starts from the start table scaled by the Dickson model's output, runs coarse for four output time constants and then applies the steady bench's acceptance rule. A point that does not settle within the bench's six windows fails the table's build. The table keeps vout, input power, PCE, t90 of the bench ``point_startup`` where the cold start reaches its target, and every node voltage at the end of the accepted window. The points 0.30 and 0.40 V at 500 kOhm at tt and 350 mV at 2 MOhm at every other corner are held out of the fit.
 
-The detector's table, benches/model_detector.csv, holds the extracted release, release_fast, currents and power_cycle benches for each parameter set at -40 and 125 C, and tt at 27 C, held out. From the power cycle, run with 50 us off, it keeps ``vfall`` where ``valid`` fell and got under a tenth of the rail, and the run's count of misses, which can only lie on the return (``cycle_misses``, 1 at ss_high and -40 C, see Power cycle). The currents bench holds the rail at 0.6, 0.8, 1.5 and 1.2 V for 300 us each, 1 V/ms between, and averages the supply current over the last 100 us of each hold. benches/model_detector_samples.csv holds the mismatch sample of highest release at tt_cold and at tt_hot.
+The detector's table, benches/model_detector.csv, holds the extracted release, release_fast, currents and power_cycle benches for each parameter set at -40 and 125 C, and tt at 27 C, held out. From the power cycle, run with 50 us off, it keeps ``vfall`` where ``valid`` fell and got under a tenth of the rail, and the run's count of misses, which can only lie on the return (``cycle_misses``, 0 at every point of the table's run). The currents bench holds the rail at 0.6, 0.8, 1.5 and 1.2 V for 300 us each, 1 V/ms between, and averages the supply current over the last 100 us of each hold. benches/model_detector_samples.csv holds the mismatch sample of highest release at tt_cold and at tt_hot.
 
-``make model-table`` builds all three. It is never started by ``make test``. On 24 December 2026 at ``-j 3`` on a shared machine, the rectifier's table took 34 min 12 s. On 25 December 2026 at ``-j 5`` on a shared machine, the detector's table with the power cycle and the samples took 4 min 11 s. The table's first line names its run. ``make model-fit`` then writes the cards. The rectifier's fit takes the open-circuit voltage, output resistance and diode voltage at each amplitude by linear least squares, then refines the tt set by Levenberg-Marquardt on the relative output error. Each other corner keeps tt's amplitude terms and fits its own offsets at two loads or more, and ``kin`` and the loss terms come from linear least squares on the input power. ``cout`` is set by bisection so that the mean log error of the set's cold starts is zero, with the cold start that the tracking check judges left out. The detector's fit starts from each temperature's figures and corrects the thresholds, both delays and the currents in six rounds of model runs on the benches' own ramps and the power cycle.
+``make model-table`` builds all three. It is never started by ``make test``. On 24 December 2026 at ``-j 3`` on a shared machine, the rectifier's table took 34 min 12 s. On 25 December 2026 at ``-j 7`` on a shared machine, the detector's table with the power cycle and the samples took 3 min 45 s. The table's first line names its run. ``make model-fit`` then writes the cards. The rectifier's fit takes the open-circuit voltage, output resistance and diode voltage at each amplitude by linear least squares, then refines the tt set by Levenberg-Marquardt on the relative output error. Each other corner keeps tt's amplitude terms and fits its own offsets at two loads or more, and ``kin`` and the loss terms come from linear least squares on the input power. ``cout`` is set by bisection so that the mean log error of the set's cold starts is zero, with the cold start that the tracking check judges left out. The detector's fit starts from each temperature's figures and corrects the thresholds, both delays and the currents in six rounds of model runs on the benches' own ramps and the power cycle.
 
 Tracking
 ~~~~~~~~
@@ -1474,21 +1493,21 @@ Tracking
      - 0.02%, each accepted at its first window
    * - detector, every fitted corner
      - vrel and hyst within 5 mV, currents within 10%, rail at release on the fast ramp within 10%, rail at the fall on the power cycle within 10% and no miss of the power cycle's rules
-     - all within; vrel +1.82 mV, hyst +2.45 mV, vfall -0.18%
+     - all within; vrel -1.63 mV, hyst +2.44 mV, vfall -0.16%
    * - detector, tt at 27 C, held out
      - the same
-     - vrel -10.8 mV, hyst -19.5 mV and vfall +11.7%, listed misses; vrel_fast -5.9%, current before release at 0.6 V +9.98%, the other currents within 1.3%
+     - vrel -11.1 mV and hyst -21.3 mV, listed misses; vfall +6.3%, vrel_fast +4.5%, current before release at 0.6 V +9.94%, the other currents within 1.3%
 
-The three misses at tt and 27 C come from the temperature law. The extracted thresholds and the fall's delay bow between -40 and 125 C, and a law through two temperatures cannot follow a bow. At tt, vrel at 27 C lies 11.0 mV above the straight line through -40 and 125 C, and the hysteresis 21.3 mV above it, and on the power cycle ``valid`` falls at 0.548 V where the model falls at 0.612 V. Runs of the other four sets at 27 C on 24 December 2026, on the detector before ``MK`` and ``MG5`` (``signoff sim signoff/detector.toml release release_fast currents --corner ss_cold,ss_hot,ff_cold,ff_hot --at temp=27``), gave bows of -0.2 to 7.6 mV in vrel and 21.7 to 33.5 mV in hysteresis, so a bow taken from them would still miss tt by about 7 mV in each. In the same runs, ``valid`` crossed half the rail three times on the fast ramp at ff_hot's passives and 27 C (at 2.134, 2.280 and 2.414 V), which no locked corner shows.
+The two misses at tt and 27 C come from the temperature law. The extracted thresholds bow between -40 and 125 C, and a law through two temperatures cannot follow a bow. At tt, vrel at 27 C lies 11.1 mV above the straight line through -40 and 125 C, and the hysteresis 21.4 mV above it. On the power cycle ``valid`` falls at 0.592 V, where the model falls at 0.629 V. Runs of the other four sets at 27 C on 24 December 2026, on the detector before ``MK`` and ``MG5`` (``signoff sim signoff/detector.toml release release_fast currents --corner ss_cold,ss_hot,ff_cold,ff_hot --at temp=27``), gave bows of -0.2 to 7.6 mV in vrel and 21.7 to 33.5 mV in hysteresis, so a bow taken from them would still miss tt by about 7 mV in each. In the same runs, ``valid`` crossed half the rail three times on the fast ramp at ff_hot's passives and 27 C (at 2.134, 2.280 and 2.414 V), which no locked corner shows.
 
-The same check compares both models with the transistor-level wake-up study, doc/studies/system.rst, from doc/studies/system/results.csv. The study was run on the detector before ``MK`` and ``MG5``, which draw 40 to 56 nA more after release, and it has not been run again. At 350 mV the settled rail with the core on agrees within 0.79% at every corner, and at ss_cold and 256.5 mV the rail with the core on within 5.6 mV. The first rise of ``valid`` comes 25 to 38% early at every corner, against 10%, and those seven misses are listed. The detector's delay is one time constant fitted on the release_fast ramp, where the overdrive grows to about 1.5 V, while on the tag's rail it stays near 0.5 V and the comparators are slower.
+The same check compares both models with the transistor-level wake-up study, doc/studies/system.rst, from doc/studies/system/results.csv. The study was run on the detector before ``MK`` and ``MG5``, which draw 40 to 56 nA more after release, and before their held gate, and it has not been run again. At 350 mV the settled rail with the core on agrees within 0.78% at every corner, and at ss_cold and 256.5 mV the rail with the core on within 5.6 mV. The first rise of ``valid`` comes 18 to 37% early at tt, tt_hot, ss_hot, ff_cold and ff_hot, against 10%, and those five misses are listed. At tt_cold and ss_cold it comes 7.7 and 8.0% early. The detector's delay is one time constant fitted on the release_fast ramp, where the overdrive grows to about 1.5 V, while on the tag's rail it stays near 0.5 V and the comparators are slower.
 
 The tests in tests/test_model_tracking.py give the check a model that draws twice its input power, one whose envelope mode draws G A^2, and the tt grid simulated at the mirrored loads, and each misses. The model's input power at tt, 350 mV and 1 MOhm, 10.12 uW, lies within 2% of the energy balance's source power on the schematic, 10.306 uW (Energy balance).
 
 The tag's wake-up
 ~~~~~~~~~~~~~~~~~
 
-``make wakeup`` (in ``make test``) judges the project row ``rickl:check:wakeup`` with both models at every corner and at the worst cold and hot mismatch samples, each sample taken as its corner's set with the rising threshold moved by the sample's offset. Each case runs from a cold start in envelope mode for 300 us at a 50 ns step. The lowest amplitude at which ``valid`` rises with the core off is bisected to 0.5 mV. At that amplitude, with the core's 1 MOhm switched on by ``valid``, ``valid`` must rise once and never fall, and the rail with the core on must settle at least 10 mV above the falling threshold. At 350 mV the rail with the core on must settle at least 30 mV above the worst release of the corners and samples (1.0446 V, tt_cold sample 36). The check fails on a miss that signoff/pending does not list on the row.
+``make wakeup`` (in ``make test``) judges the project row ``rickl:check:wakeup`` with both models at every corner and at the worst cold and hot mismatch samples, each sample taken as its corner's set with the rising threshold moved by the sample's offset. Each case runs from a cold start in envelope mode for 300 us at a 50 ns step. The lowest amplitude at which ``valid`` rises with the core off is bisected to 0.5 mV. At that amplitude, with the core's 1 MOhm switched on by ``valid``, ``valid`` must rise once and never fall, and the rail with the core on must settle at least 10 mV above the falling threshold. At 350 mV the rail with the core on must settle at least 30 mV above the worst release of the corners and samples (1.0570 V, tt_cold sample 25). The check fails on a miss that signoff/pending does not list on the row.
 
 The detector as built misses the row, as expected, and the row stays in signoff/pending with these figures (run of 25 December 2026):
 
@@ -1502,61 +1521,61 @@ The detector as built misses the row, as expected, and the row stays in signoff/
      - Falling threshold
      - Rail with the core on at 350 mV
    * - tt
-     - 169.5 mV
+     - 169.1 mV
      - 2 and 2
-     - 0.6291 V
-     - 0.8368 V
-     - 1.4387 V
+     - 0.6275 V
+     - 0.8367 V
+     - 1.4392 V
    * - tt_cold
-     - 233.2 mV
+     - 232.4 mV
      - 2 and 2
-     - 0.6709 V
+     - 0.6675 V
      - 0.9188 V
-     - 1.2160 V
+     - 1.2163 V
    * - tt_hot
      - 103.9 mV
-     - 3 and 3
-     - 0.6044 V
-     - 0.7170 V
-     - 1.6875 V
+     - 3 and 2
+     - 0.6045 V
+     - 0.7167 V
+     - 1.6879 V
    * - ss_cold
-     - 259.8 mV
-     - 2 and 2
-     - 0.6666 V
-     - 0.9536 V
-     - 1.0611 V
+     - 259.0 mV
+     - 3 and 3
+     - 0.6634 V
+     - 0.9559 V
+     - 1.0612 V
    * - ss_hot
-     - 116.4 mV
-     - 2 and 2
-     - 0.5717 V
-     - 0.7031 V
-     - 1.5895 V
-   * - ff_cold
-     - 203.1 mV
+     - 115.6 mV
      - 1 and 1
-     - 0.6832 V
-     - 0.9134 V
-     - 1.3758 V
+     - 0.5688 V
+     - 0.7010 V
+     - 1.5899 V
+   * - ff_cold
+     - 203.5 mV
+     - 2 and 2
+     - 0.6850 V
+     - 0.9115 V
+     - 1.3763 V
    * - ff_hot
      - 164.1 mV
      - 7 and 7
-     - 0.7086 V
-     - 0.7624 V
-     - 1.7469 V
-   * - tt_cold sample 36
-     - 238.3 mV
+     - 0.7087 V
+     - 0.7663 V
+     - 1.7473 V
+   * - tt_cold sample 25
+     - 239.8 mV
      - 2 and 2
-     - 0.6933 V
-     - 0.9462 V
-     - 1.2160 V
-   * - tt_hot sample 37
-     - 110.5 mV
-     - 2 and 2
-     - 0.6301 V
-     - 0.7480 V
-     - 1.6875 V
+     - 0.7002 V
+     - 0.9587 V
+     - 1.2163 V
+   * - tt_hot sample 25
+     - 115.2 mV
+     - 3 and 3
+     - 0.6485 V
+     - 0.7687 V
+     - 1.6879 V
 
-``valid`` chatters at the lowest waking amplitude in every case, because the rail with the core on settles 54 to 287 mV under the falling threshold there. At ff_cold one period is longer than the 135 us left of the run after the first fall, so the run shows a single rise. At 350 mV the rail with the core on stands 16.4 mV above the worst release at ss_cold, against the 30 mV that the row asks, and 171 to 702 mV above it elsewhere. The lowest waking amplitudes at tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot and both samples lie below 0.25 V, where the rectifier's model is extrapolated, so those amplitudes are estimates. At ss_cold, where the verdict is closest, the models wake from 259.8 mV against 256.5 mV in the transistor-level study of the detector before ``MK`` and ``MG5``, and their rail with the core on at 256.5 mV lies 5.6 mV under the study's (doc/studies/system.rst).
+``valid`` chatters at the lowest waking amplitude in every case, because the rail with the core on settles 58 to 292 mV under the falling threshold there. At ss_hot one period is longer than the 128 us left of the run after the first fall, so the run shows a single rise. At 350 mV the rail with the core on stands 4.2 mV above the worst release at ss_cold, against the 30 mV that the row asks, and 159 to 690 mV above it elsewhere. The worst release rose from 1.0446 V (tt_cold sample 36) before ``MS``, ``MN`` and the new cascode to 1.0570 V (tt_cold sample 25), because added devices change how the fixed seeds' values fall on the devices, so the 40 samples are a new draw. The lowest waking amplitudes at tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot and both samples lie below 0.25 V, where the rectifier's model is extrapolated, so those amplitudes are estimates. At ss_cold, where the verdict is closest, the models wake from 259.0 mV against 256.5 mV in the transistor-level study of the detector before ``MK`` and ``MG5``, and their rail with the core on at 256.5 mV lies 5.6 mV under the study's (doc/studies/system.rst).
 
 Speed
 ~~~~~

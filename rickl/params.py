@@ -280,7 +280,10 @@ class Detector:
     r1 is each branch's upper resistor; the hysteresis switch shorts the r1 segments between
     its first end and the tap. r2 is the lower resistor of branch 2, and bias and gate are the
     strings that set the comparator bias and feed the clamp. keeper is the bias copy that pulls
-    the NOR's output low once its supply starves.
+    the NOR's output low once its supply starves. sample is the switch, gated by the local
+    supply, that passes the bias to the keepers' gate nk and opens once the rail collapses;
+    bias_hold is the gate capacitor that then holds nk, so that the keepers go on sinking their
+    current, and cascode is the native under which the keeper on valid stays off the rail.
     """
 
     r1: PolyString = PolyString(width=0.35, length=58.75, segments=60, taps=(10,))
@@ -295,6 +298,9 @@ class Detector:
     logic_n: Mos = _lvt(1.0, 0.5)
     logic_p: Mos = _plvt(1.0, 0.5)
     keeper: Mos = _lvt(1.0, 8.0)
+    sample: Mos = _lvt(1.0, 1.0)
+    bias_hold: Mos = _lvt(4.0, 8.0)
+    cascode: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
     switch: Mos = Mos("nfet_03v3_nvt", 1.0, 0.9)
     pass_device: Mos = Mos("nfet_03v3_nvt", 40.0, 0.9, 8)
     clamp: Mos = Mos("nfet_g5v0d10v5", 4.0, 2.0)
@@ -312,8 +318,8 @@ class Detector:
         if len(self.r1.taps) != 1:
             raise ValueError(f"Detector.r1 needs exactly one tap for the hysteresis switch, got {self.r1.taps!r}")
         for field, kind in (("pair", "n"), ("load", "p"), ("unit", "n"), ("logic_n", "n"), ("logic_p", "p"),
-                            ("keeper", "n"), ("switch", "n"), ("pass_device", "n"), ("clamp", "n"), ("output", "p"),
-                            ("pull_down", "n"), ("hold", "n")):
+                            ("keeper", "n"), ("sample", "n"), ("bias_hold", "n"), ("cascode", "n"), ("switch", "n"),
+                            ("pass_device", "n"), ("clamp", "n"), ("output", "p"), ("pull_down", "n"), ("hold", "n")):
             _part("Detector", field, getattr(self, field), Mos)
             if getattr(self, field).kind != kind:
                 raise ValueError(f"Detector.{field} must be an {kind}-channel device")

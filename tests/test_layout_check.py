@@ -598,7 +598,7 @@ def test_drawn_bias_segment_fails(built, tmp_path):
     assert len(found) == 1
     rule, message = found[0]
     assert rule == 5
-    assert message.startswith("polyres (66/13) body at (158.415, 53.832) um in detector_string_bias at")
+    assert message.startswith("polyres (66/13) body at (158.415, 54.532) um in detector_string_bias at")
     assert message.endswith("is 0.350 x 49.695 um, the segment is 0.350 x 58.750 um")
 
 
@@ -613,8 +613,8 @@ def test_cut_in_the_shared_string_cell_fails_on_the_command_line(built, tmp_path
     assert code == 1
     assert len(found) == 4
     assert all("is 0.350 x 49.695 um, the segment is 0.350 x 58.750 um" in line for line in found)
-    assert ("layout: VIOLATION rule 5 poly segment size: polyres (66/13) body at (158.415, 53.832) um in "
-            "detector_string1 at (133.970, 26.705)-(183.690, 90.015) um is 0.350 x 49.695 um, "
+    assert ("layout: VIOLATION rule 5 poly segment size: polyres (66/13) body at (158.415, 54.532) um in "
+            "detector_string1 at (133.970, 27.405)-(183.690, 90.715) um is 0.350 x 49.695 um, "
             "the segment is 0.350 x 58.750 um") in text
     assert "rule 1 guard ring: PASS" in text
     assert "rule 5 poly segment size: FAIL, 4 violation(s)" in text
@@ -657,9 +657,9 @@ def test_notched_reference_body_fails(built, tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (remove_segment("detector_string2", 10), "detector_string2 at (105.440, 26.705)-(114.490, 90.015) um "
+    (remove_segment("detector_string2", 10), "detector_string2 at (105.440, 27.405)-(114.490, 90.715) um "
                                              "holds 10 segment(s), not 11"),
-    (add_segment("detector_string2", 11), "detector_string2 at (105.440, 26.705)-(115.120, 90.015) um "
+    (add_segment("detector_string2", 11), "detector_string2 at (105.440, 27.405)-(115.120, 90.715) um "
                                           "holds 12 segment(s), not 11"),
 ], ids=["removed", "added"])
 def test_detector_r2_count_fails(built, tmp_path, edit, message):

@@ -120,7 +120,7 @@ def test_missing_or_garbled_tables_fail(tmp_path):
         detector_table.read(table)
 
 
-CYCLE_LINE = ("power_cycle ss_cold off=5e-05 temp=125.0: vfall=0.46523, tfall=20.552, tlow=20.653, vreturn=1.9451, "
+CYCLE_LINE = ("power_cycle ss_cold cload=0.0 off=5e-05 temp=125.0: vfall=0.46523, tfall=20.552, tlow=20.653, vreturn=1.9451, "
               "misses=0\n")
 PRINTED = ("release ss_cold temp=125.0: vrel=0.86, hyst=150.0, iq=300.0\n"
            "release_fast ss_cold temp=125.0: vrel=1.6\n"
@@ -129,7 +129,7 @@ PRINTED = ("release ss_cold temp=125.0: vrel=0.86, hyst=150.0, iq=300.0\n"
            "release tt: vrel=0.93, hyst=60.0, iq=259.0\n"
            "release_fast tt: vrel=2.4\n"
            "currents tt: ipre_0v6=72.0, ipre_0v8=138.0, iq_1v5=405.0, iq_1v2=306.0\n"
-           "power_cycle tt off=5e-05: vfall=0.54806, tfall=17.276, tlow=21.039, vreturn=2.2449, misses=0\n")
+           "power_cycle tt cload=0.0 off=5e-05: vfall=0.54806, tfall=17.276, tlow=21.039, vreturn=2.2449, misses=0\n")
 
 
 def test_detector_table_parses_every_bench_and_refuses_a_repeat():
@@ -150,7 +150,8 @@ def test_detector_table_keeps_the_fall_of_a_power_cycle_that_misses_on_the_retur
 
 
 def test_detector_table_refuses_a_power_cycle_that_is_missing_or_does_not_fall():
-    print("no power_cycle line, one without vfall or tlow, one at 1 ms off and a garbled one each fail")
+    print("no power_cycle line, one without vfall or tlow, one at 1 ms off, one loaded or with no load given "
+          "and a garbled one each fail")
     cases = {"no line": PRINTED.replace(CYCLE_LINE, ""),
              "no vfall": PRINTED.replace("vfall=0.46523, ", ""),
              "no tlow": PRINTED.replace("tlow=20.653, ", ""),
@@ -158,6 +159,8 @@ def test_detector_table_refuses_a_power_cycle_that_is_missing_or_does_not_fall()
                                                      .replace("vfall=0.46523", "vfall=none")),
              "no misses": PRINTED.replace(CYCLE_LINE, CYCLE_LINE.replace(", misses=0", "")),
              "1 ms off": PRINTED.replace("off=5e-05 temp", "off=0.001 temp"),
+             "100 fF on valid": PRINTED.replace("cload=0.0 off=5e-05 temp", "cload=1e-13 off=5e-05 temp"),
+             "no load given": PRINTED.replace("cload=0.0 off=5e-05 temp", "off=5e-05 temp"),
              "garbled vfall": PRINTED.replace("vfall=0.46523", "vfall=0.465x")}
     for name, text in cases.items():
         print(f"  {name}")

@@ -279,9 +279,9 @@ def test_detector_netlist(tmp_path):
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), words[-1])
         models[model] = models.get(model, 0) + 1
     print(f"  {models}")
-    assert models == {"sky130_fd_pr__nfet_03v3_nvt": 2, "sky130_fd_pr__nfet_g5v0d10v5": 2,
-                      "sky130_fd_pr__nfet_01v8_lvt": 20, "sky130_fd_pr__pfet_01v8_lvt": 11,
-                      "sky130_fd_pr__pfet_g5v0d10v5": 1, "sky130_fd_pr__nfet_05v0_nvt": 3,
+    assert models == {"sky130_fd_pr__nfet_03v3_nvt": 3, "sky130_fd_pr__nfet_g5v0d10v5": 2,
+                      "sky130_fd_pr__nfet_01v8_lvt": 22, "sky130_fd_pr__pfet_01v8_lvt": 11,
+                      "sky130_fd_pr__pfet_g5v0d10v5": 1, "sky130_fd_pr__nfet_05v0_nvt": 2,
                       "poly_string": 4, "detector_r2": 1, "pnp_array": 1}
     lines = {words[0]: words for words in body}
     assert lines["XQ"][1:5] == ["p", "e8", "vss", "vss"]
@@ -289,6 +289,7 @@ def test_detector_netlist(tmp_path):
     assert lines["XR2"][1:3] == ["nn", "e8"]
     assert lines["XMH"][1:4] == ["th", "o5", "nn"]
     assert lines["XMV"][1:5] == ["vss", "valid", "vss", "vss"]
-    assert lines["XMK"][1:5] == ["vk", "nb", "vss", "vss"] and lines["XMKC"][1:5] == ["valid", "vloc", "vk", "vss"]
-    assert lines["XMG5"][1:5] == ["o5", "nb", "vss", "vss"]
+    assert lines["XMK"][1:5] == ["vk", "nk", "vss", "vss"] and lines["XMKC"][1:5] == ["valid", "nk", "vk", "vss"]
+    assert lines["XMG5"][1:5] == ["o5", "nk", "vss", "vss"]
+    assert lines["XMS"][1:5] == ["nb", "vloc", "nk", "vss"] and lines["XMN"][1:5] == ["vss", "nk", "vss", "vss"]
     assert subckt_body(text, "detector_r2") is not None and len(subckt_body(text, "detector_r2")) == 11

@@ -72,17 +72,18 @@ def judged(data, cycle=CYCLE):
     return misses, figures
 
 
-def signoff_environment(monkeypatch, tmp_path, off="1e-4", corner="tt"):
+def signoff_environment(monkeypatch, tmp_path, off="1e-4", corner="tt", load="0"):
     header = tmp_path / "header.spice"
     header.write_text("* made-up header\n")
     for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header),
                         ("SIGNOFF_NETLIST", RELEASE_CASES / "standin_detector.spice"),
                         ("SIGNOFF_CORNER", corner), ("SIGNOFF_VDD", "1.2")):
         monkeypatch.setenv(name, str(value))
-    if off is None:
-        monkeypatch.delenv("SIGNOFF_OFF", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_OFF", off)
+    for name, value in (("SIGNOFF_OFF", off), ("SIGNOFF_CLOAD", load)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
 
 
 def slopes_from(monkeypatch, name):
@@ -91,9 +92,9 @@ def slopes_from(monkeypatch, name):
     monkeypatch.setattr(release, "read_slope", lambda corner: read(corner, RELEASE_CASES / name))
 
 
-def stub_run(monkeypatch, tmp_path, data, off="1e-4"):
+def stub_run(monkeypatch, tmp_path, data, off="1e-4", load="0"):
     """Point the bench at a made-up run at 0.1 V/us."""
-    signoff_environment(monkeypatch, tmp_path, off)
+    signoff_environment(monkeypatch, tmp_path, off, load=load)
     slopes_from(monkeypatch, "slopes_tenth.csv")
     monkeypatch.setattr(power_cycle, "simulate", lambda run, deck, label: data)
 
@@ -146,7 +147,7 @@ def test_return_starts_at_the_decay_end_and_ends_at_the_top(off):
     # Check the slope and the rail covered by each step
     for (earlier, low), (later, high) in zip(rise, rise[1:]):
         assert (high - low) / (later - earlier) == pytest.approx(0.1e6, rel=1e-6)
-        assert 0 < high - low <= release.RESOLUTION * (1 + 1e-9)
+        assert 0 < high - low <= power_cycle.RETURN_STEP * (1 + 1e-9)
 
 
 @pytest.mark.parametrize("off", [50e-6, 1e-3])
@@ -334,11 +335,28 @@ def test_run_prints_its_figures(monkeypatch, tmp_path, capsys):
     stub_run(monkeypatch, tmp_path, cycle_data())
     assert power_cycle.main(["--top", "1.5"]) == 0
     output = shown(capsys)
-    assert "* tt: 1.3 V, decay with 20 us for 100 us to 0.008759 V, return at 0.1 V/us to 1.5 V" in output.out
+    assert ("* tt: 1.3 V, decay with 20 us for 100 us to 0.008759 V, return at 0.1 V/us to 1.5 V, valid unloaded"
+            in output.out)
     figures = printed(output.out)
     assert figures == {"vfall": pytest.approx(0.65, abs=1e-3), "tfall": pytest.approx(13.86, abs=0.03),
                        "tlow": pytest.approx(13.86, abs=0.06), "vreturn": pytest.approx(1.0, abs=3e-3), "misses": 0}
-    assert (tmp_path / "run" / "bench.spice").is_file()
+    assert "cload" not in (tmp_path / "run" / "bench.spice").read_text()
+
+
+@pytest.mark.parametrize("load, argv, line, written", [
+    ("1e-13", [], "100 fF from valid to ground", "cload valid 0 1e-13"),
+    ("1e-12", [], "1000 fF from valid to ground", "cload valid 0 1e-12"),
+    (None, ["--cload", "1e-12"], "1000 fF from valid to ground", "cload valid 0 1e-12"),
+    ("1e-12", ["--cload", "0"], "valid unloaded", None),
+    ("1e-9", [], "1e+06 fF from valid to ground", "cload valid 0 1e-09"),
+])
+def test_load_on_valid_is_written_to_the_deck(monkeypatch, tmp_path, capsys, load, argv, line, written):
+    print(f"SIGNOFF_CLOAD {load!r} and {argv}: the header says {line!r}, the deck has {written!r}")
+    stub_run(monkeypatch, tmp_path, cycle_data(), load=load)
+    assert power_cycle.main(["--top", "1.5"] + argv) == 0
+    assert line in shown(capsys).out
+    bench = (tmp_path / "run" / "bench.spice").read_text().splitlines()
+    assert [text for text in bench if text.startswith("cload")] == ([written] if written else [])
 
 
 def test_misses_are_counted_with_exit_0(monkeypatch, tmp_path, capsys):
@@ -358,6 +376,14 @@ def test_shortest_off_and_lowest_top_run(monkeypatch, tmp_path, capsys):
     assert printed(shown(capsys).out) == {"misses": 2}
 
 
+def refused(monkeypatch, capsys, argv, message):
+    """The bench exits 2 with message before it simulates, and prints no figure."""
+    monkeypatch.setattr(power_cycle, "simulate", lambda run, deck, label: pytest.fail("simulated"))
+    assert power_cycle.main(argv) == 2
+    output = shown(capsys)
+    assert f"power_cycle: ERROR {message}" in output.err and printed(output.out) == {}
+
+
 @pytest.mark.parametrize("off, argv, message", [
     (None, [], "the time off is not a number: ''"),
     ("soon", [], "the time off is not a number: 'soon'"),
@@ -373,10 +399,23 @@ def test_bad_input_fails_before_the_run(monkeypatch, tmp_path, capsys, off, argv
     argv = argv if "--top" in argv else argv + ["--top", "1.5"]
     print(f"SIGNOFF_OFF {off!r} and {argv}: exit 2 with {message!r}")
     signoff_environment(monkeypatch, tmp_path, off)
-    monkeypatch.setattr(power_cycle, "simulate", lambda run, deck, label: pytest.fail("simulated"))
-    assert power_cycle.main(argv) == 2
-    output = shown(capsys)
-    assert f"power_cycle: ERROR {message}" in output.err and printed(output.out) == {}
+    refused(monkeypatch, capsys, argv, message)
+
+
+@pytest.mark.parametrize("load, argv, message", [
+    (None, [], "the load on valid is not a number: ''"),
+    ("1 pF", [], "the load on valid is not a number: '1 pF'"),
+    ("-1e-15", [], "the load on valid must lie from 0 to 1e-09 F, got '-1e-15'"),
+    ("1.001e-9", [], "the load on valid must lie from 0 to 1e-09 F, got '1.001e-9'"),
+    ("nan", [], "the load on valid must lie from 0 to 1e-09 F"),
+    ("inf", [], "the load on valid must lie from 0 to 1e-09 F"),
+    (None, ["--cload=-1e-12"], "the load on valid must lie from 0 to 1e-09 F"),
+])
+def test_bad_load_fails_before_the_run(monkeypatch, tmp_path, capsys, load, argv, message):
+    argv = argv + ["--top", "1.5"]
+    print(f"SIGNOFF_CLOAD {load!r} and {argv}: exit 2 with {message!r}")
+    signoff_environment(monkeypatch, tmp_path, load=load)
+    refused(monkeypatch, capsys, argv, message)
 
 
 def test_top_that_is_not_finite_fails(monkeypatch, tmp_path, capsys):

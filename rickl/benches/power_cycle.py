@@ -26,10 +26,19 @@ MAX_STEP = 2e-6
 # Hold at the top after the return, long enough for the late rise of a fast ramp to settle
 TOP_HOLD = 20e-6
 
+# Rail covered by each point of the return. The points are breakpoints, which set the time step. In the 42 runs
+# of the power_cycle row on one extracted layout drawn while mending issue 32 (scratch runs, 25 December 2026),
+# steps of 20 mV gave the misses, vfall, tfall and tlow of release.RESOLUTION's 4 mV, and vreturn within 0.7 mV,
+# in about a third of the time
+RETURN_STEP = 0.02
+
 # valid must fall under half the rail, then under LOW_FRACTION of it until the rail returns. Below
 # release.FLOOR of rail the bounds are taken at the floor, because ngspice resolves node voltages only
 # to about a microvolt and a fraction of a vanishing rail means nothing.
 LOW_FRACTION = 0.1
+
+# Largest load on valid that the bench takes: a value past it is more likely a unit slip than a load
+MAX_LOAD = 1e-9
 
 
 @dataclass
@@ -70,8 +79,8 @@ class Cycle:
         times = [time for time in times if time < self.off - DECAY_STEP / 2] + [self.off]
         points += [(self.loss + time, LEVEL * math.exp(-time / TAU)) for time in times]
 
-        # Rise in steps of release.RESOLUTION of rail, as the fast release bench resolves it
-        steps = max(1, math.ceil((self.top - self.low_point) / release.RESOLUTION))
+        # Rise in steps of RETURN_STEP of rail
+        steps = max(1, math.ceil((self.top - self.low_point) / RETURN_STEP))
         points += [(self.back + index * (self.peak - self.back) / steps,
                     self.low_point + index * (self.top - self.low_point) / steps)
                    for index in range(1, steps + 1)]
@@ -79,12 +88,15 @@ class Cycle:
         return points
 
 
-def write_bench(run, cycle, name="bench.spice"):
-    """Write the rail's source, the saved vectors and the analysis."""
+def write_bench(run, cycle, load=0.0, name="bench.spice"):
+    """Write the rail's source, the load on valid, the saved vectors and the analysis."""
     pairs = [f"{time:.12g} {volts:.9g}" for time, volts in cycle.points]
     lines = ["vramp ramp 0 pwl("]
     lines += ["+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
-    lines += ["+ )", ".save v(vdd) v(valid) i(vrail)", f".tran {MAX_STEP:.6g} {cycle.stop:.12g} 0 {MAX_STEP:.6g}"]
+    lines += ["+ )"]
+    if load > 0:
+        lines += [f"cload valid 0 {load:.6g}"]
+    lines += [".save v(vdd) v(valid) i(vrail)", f".tran {MAX_STEP:.6g} {cycle.stop:.12g} 0 {MAX_STEP:.6g}"]
     run.folder.mkdir(parents=True, exist_ok=True)
     (run.folder / name).write_text("\n".join(lines) + "\n")
 
@@ -190,27 +202,38 @@ def judge(data, cycle):
     return misses, figures
 
 
+def number(given, variable, what):
+    """A value and its text from the option or else the signoff variable; a missing or garbled one fails."""
+    text = os.environ.get(variable, "") if given is None else str(given)
+    try:
+        return float(text), text
+    except ValueError:
+        raise BenchError(f"the {what} is not a number: {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rickl.benches.power_cycle")
     parser.add_argument("--top", type=float, required=True, help="rail at the end of the return in V")
     parser.add_argument("--off", type=float, help="time the carrier stays off in s (default: SIGNOFF_OFF)")
+    parser.add_argument("--cload", type=float, help="capacitance from valid to ground in F, 0 for none "
+                        "(default: SIGNOFF_CLOAD)")
     args = parser.parse_args(argv)
     try:
         run = release.conditions()
-        text = os.environ.get("SIGNOFF_OFF", "") if args.off is None else str(args.off)
-        try:
-            off = float(text)
-        except ValueError:
-            raise BenchError(f"the time off is not a number: {text!r}") from None
+        off, text = number(args.off, "SIGNOFF_OFF", "time off")
         if not (math.isfinite(off) and off >= DECAY_STEP):
             raise BenchError(f"the time off must be at least {DECAY_STEP:g} s, got {text!r}")
+        load, text = number(args.cload, "SIGNOFF_CLOAD", "load on valid")
+        if not (math.isfinite(load) and 0 <= load <= MAX_LOAD):
+            raise BenchError(f"the load on valid must lie from 0 to {MAX_LOAD:g} F, got {text!r}")
         if not (math.isfinite(args.top) and args.top > LEVEL):
             raise BenchError(f"--top must lie above {LEVEL} V, got {args.top}")
         cycle = Cycle(off, release.read_slope(run.corner), args.top)
         print(f"* {run.corner}: {LEVEL} V, decay with {1e6 * TAU:g} us for {1e6 * off:g} us to "
-              f"{cycle.low_point:.4g} V, return at {cycle.slope / 1e6:g} V/us to {args.top:g} V")
+              f"{cycle.low_point:.4g} V, return at {cycle.slope / 1e6:g} V/us to {args.top:g} V, "
+              + (f"{1e15 * load:g} fF from valid to ground" if load else "valid unloaded"))
 
-        write_bench(run, cycle)
+        write_bench(run, cycle, load)
         data = simulate(run, DECK, "power_cycle")
         misses, figures = judge(data, cycle)
     except BenchError as error:

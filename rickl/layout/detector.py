@@ -22,18 +22,18 @@ TOP_GAP = 3.0             # between neighbouring parts above the channel
 
 # Transistors below the channel from left to right: supply, bias, main comparator, enable comparator.
 # Each comparator's input pair sits side by side, so that both gates see the same stub and track.
-ROW = ("MP", "MC1", "MC2", "MH", "MB", "MK", "MG5",
+ROW = ("MP", "MC1", "MC2", "MH", "MB", "MS", "MN", "MK", "MKC", "MG5",
        "MT1", "MT2", "M1", "M2", "M3", "M4", "M7", "M8", "M5", "M6",
        "MET1", "MET2", "ME2A", "ME1", "ME2B", "ME2C", "ME3", "ME4", "ME7")
 
 # Above the channel: strings, the PNP array, and the rest of the transistors; both R1 halves side by side
 # in the same direction
 TOP = ("XR1A", "XR1B", "XR2", "XQ", "XRB", "XRG",
-       "ME8", "ME5", "ME6", "MG1", "MG2", "MG3", "MG4", "MI1", "MI2", "MD", "MKC", "MV", "MO")
+       "ME8", "ME5", "ME6", "MG1", "MG2", "MG3", "MG4", "MI1", "MI2", "MD", "MV", "MO")
 
 # Tracks from the bottom up: the comparator inputs together in the middle, valid off the rail's track
 TRACK_ORDER = ("vss", "valid", "vk", "o4", "o5", "gm", "o3", "e3", "om", "em", "o2", "e2", "o1", "e1", "otail",
-               "etail", "nn", "p", "e8", "th", "nb", "vc1", "vg", "vloc", "vdd")
+               "etail", "nn", "p", "e8", "th", "nb", "nk", "vc1", "vg", "vloc", "vdd")
 
 PNP_NETS = {"e1": "p", "e8": "e8", "b": "vss", "c": "vss"}
 

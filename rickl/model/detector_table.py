@@ -20,8 +20,10 @@ COMMAND = "python -m rickl.model.detector_table"
 BENCHES = ("release", "release_fast", "currents")
 CYCLE = "power_cycle"
 
-# Time off of the power cycle that the table keeps, the shorter of its row's two
+# Time off of the power cycle that the table keeps, the shorter of its row's two, with valid unloaded as the
+# model's valid drives its load from an ideal source
 OFF = 5e-05
+LOAD = 0.0
 
 # Parameter set of each corner: process and passives; each set is fitted at -40 and 125 C
 SETS = {"tt": "tt", "tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_low", "ss_hot": "ss_high",
@@ -77,20 +79,24 @@ def parse(text):
         bench, corner, changes, figures = match.groups()
         if corner not in SETS:
             raise TableError(f"unknown corner {corner} in {line.strip()}")
-        temp, off = NATIVE[corner], None
+        temp, off, load = NATIVE[corner], None, None
         for word in changes.split():
             name, _, value = word.partition("=")
             if name == "temp":
                 temp = number(value, f"temp at {corner}")
             elif name == "off":
                 off = number(value, f"off at {corner}")
+            elif name == "cload":
+                load = number(value, f"cload at {corner}")
         where = f"{corner}, {temp:g} C"
         values = dict(item.strip().partition("=")[::2] for item in figures.split(","))
 
-        # Refuse a cycle at another time off or without a whole fall, before its figures are read
+        # Refuse a cycle at another time off or load, or without a whole fall, before its figures are read
         if bench == CYCLE:
             if off is None or not math.isclose(off, OFF):
                 raise TableError(f"{CYCLE} at {where} ran at off={off}, the table keeps off={OFF:g}")
+            if load != LOAD:
+                raise TableError(f"{CYCLE} at {where} ran at cload={load}, the table keeps cload={LOAD:g}")
             whole_fall(values, where)
         values = {name: number(value, f"figure {name}={value} at {where}") for name, value in values.items()}
 
@@ -196,7 +202,8 @@ def main(argv=None):
                                          ("sets", ["ss_cold", "ss_hot", "ff_cold", "ff_hot"], [COLD, HOT])):
                 # Run the power cycle on its own, because signoff sim would set off on the other benches too
                 text = run(BENCHES, corners, temps, args.jobs, str(work / name))
-                text += run([CYCLE], corners, temps, args.jobs, str(work / f"{name}_cycle"), [("off", OFF)])
+                text += run([CYCLE], corners, temps, args.jobs, str(work / f"{name}_cycle"),
+                            [("off", OFF), ("cload", LOAD)])
                 rows.update(parse(text))
             if sorted(rows) != wanted:
                 raise TableError(f"runs gave {sorted(rows)}, the table needs {wanted}")

@@ -54,8 +54,11 @@ def devices(params=Detector()):
         ("MP", p.pass_device, "vdd", "vg", "vloc", "vss"),
         ("MC1", p.clamp, "vg", "vg", "vc1", "vss"),
         ("MC2", p.clamp, "vc1", "vc1", "vss", "vss"),
-        # Bias
+        # Bias, and the switch that passes it to the keepers' gate nk while the local supply stands high; once the
+        # rail collapses the switch opens and the gate capacitor MN holds nk
         ("MB", p.unit, "nb", "nb", "vss", "vss"),
+        ("MS", p.sample, "nb", "vloc", "nk", "vss"),
+        ("MN", p.bias_hold, "vss", "nk", "vss", "vss"),
         # Main comparator: o3 high while p lies above nn
         *comparator(p, "M", "o", [("1", p.pair, "nn")], [("2", p.pair, "p")]),
         # Conduction comparator: e3 high until p lies n Vt ln(enable_ratio) above e8
@@ -68,14 +71,16 @@ def devices(params=Detector()):
         ("MG4", p.logic_n, "o5", "e3", "vss", "vss"),
         ("MI1", p.logic_p, "o4", "o5", "vloc", "vloc"),
         ("MI2", p.logic_n, "o4", "o5", "vss", "vss"),
-        # A bias copy pulls o5 low when the NOR's supply starves, so that a collapsed rail leaves no stale high
-        ("MG5", p.keeper, "o5", "nb", "vss", "vss"),
+        # A bias copy pulls o5 low when the NOR's supply starves, so that a collapsed rail leaves no stale high;
+        # its gate nk holds the bias after the rail collapses
+        ("MG5", p.keeper, "o5", "nk", "vss", "vss"),
         # Output on the rail, and the native pull-down that holds valid low while o4 is high
         ("MO", p.output, "valid", "o4", "vdd", "vdd"),
         ("MD", p.pull_down, "valid", "o4", "vss", "vss"),
-        # A bias copy under a native cascode pulls valid low wherever MO can no longer hold it up
-        ("MK", p.unit, "vk", "nb", "vss", "vss"),
-        ("MKC", p.pull_down, "valid", "vloc", "vk", "vss"),
+        # A bias copy under a native cascode pulls valid low wherever MO can no longer hold it up; both gates on the
+        # held nk, so that the copy keeps its current and its drain stays near nk while the rail collapses
+        ("MK", p.unit, "vk", "nk", "vss", "vss"),
+        ("MKC", p.cascode, "valid", "nk", "vk", "vss"),
         # Gate capacitor on valid against the coupling from the rail through MO's drain junction on a fast ramp
         ("MV", p.hold, "vss", "valid", "vss", "vss"),
     ]
