@@ -726,7 +726,7 @@ The project's budgets are 40 s for one extracted steady run at the worst corner 
 
 Each steady run starts from a settled table of its own netlist: benches/steady_start.csv for the extracted layout and benches/steady_start_schematic.csv for the schematic. Every steady run of the CI run below, schematic and extracted, was accepted at its first window. The pump-cut faults start from the weakened chain's own rows, which the patch carries, and need one or two.
 
-The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section; "issue 19", a work tree with them; and "issue 20", a work tree that added the behavioural models, their tracking check and the wake-up row. The two work trees were an earlier try's, whose commits were lost when its machine shut down; their changes landed together as commit 4796280. At d7dbbc3 the detector's rows did not run on its schematic. "issue 28" is commit 7acbdc9, timed the same way on 25 December 2026 (01:47:00 to 02:26:55) while probes of the detector loaded cores 2 to 7 for part of the run. Its log times the unit tests and the sign-off checks, and the other sources were not recorded.
+The table gives the two-core CI run by source. Every run was made on a clean clone with an empty HOME, pinned with ``taskset -c 0,1`` while other simulations loaded the remaining six cores of the machine, all on 24 December 2026: commit d7dbbc3 before the changes of this section; "issue 19", a work tree with them; and "issue 20", a work tree that added the behavioural models, their tracking check and the wake-up row. The two work trees were an earlier try's, whose commits were lost when its machine shut down; their changes landed together as commit 4796280. At d7dbbc3 the detector's rows did not run on its schematic. "issue 28" is commit 7acbdc9, timed the same way on 25 December 2026 (01:47:00 to 02:26:55) while probes of the detector loaded cores 2 to 7 for part of the run. Its log times the unit tests and the sign-off checks, and the other sources were not recorded. "issue 32" is commit 2b27d75, timed the same way on 25 December 2026 (07:23:48 to 08:06:08), with nothing else running on the machine but a minute of one-core runs on core 7 at its start, and its log likewise times only the unit tests and the sign-off checks. The detector's spec check runs 42 power cycles there, three times as many as at issue 28 with the return in coarser steps, and took 851 s against 577 s.
 
 .. list-table:: Two-core CI by source
    :header-rows: 1
@@ -737,23 +737,27 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - issue 19
      - issue 20
      - issue 28
+     - issue 32
    * - packages and views (``make all``)
      -
      - not recorded
      - 19 s
      - 22 s
      - not recorded
+     - not recorded
    * - unit tests
-     - 751 cases in the issue 19 tree, 790 in the issue 20 tree, 853 at issue 28
+     - 751 cases in the issue 19 tree, 790 in the issue 20 tree, 853 at issue 28, 865 at issue 32
      - 379 s
      - 196 s
      - 215 s
      - 310 s
+     - 249 s
    * - ``make check-layout`` and ``make characterise``
      -
      - 29 s
      - 22 s
      - 21 s
+     - not recorded
      - not recorded
    * - rectifier's schematic rows
      - 35 (21 steady, 7 series, 7 startup)
@@ -761,11 +765,13 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - 149 s
      - 124 s
      - not recorded
+     - not recorded
    * - detector's schematic rows
      - 7 corners and 40 tt samples
      - not run
      - 84 s
      - 101 s
+     - not recorded
      - not recorded
    * - ``make model-tracking``
      - both models at every table point, 2 extracted points
@@ -773,11 +779,13 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - not run
      - 33 s
      - not recorded
+     - not recorded
    * - ``make wakeup``
      - both models, 9 cases
      - not run
      - not run
      - 12 s
+     - not recorded
      - not recorded
    * - signoff/rectifier.toml, drc, lvs, pex, lef, rebuilt
      - 4 cells
@@ -785,48 +793,56 @@ The table gives the two-core CI run by source. Every run was made on a clean clo
      - 13 s
      - 11 s
      - 16 s
+     - 19 s
    * - signoff/rectifier.toml, spec
      - 35 (21 steady, 7 series, 7 startup)
      - 311 s
      - 236 s
      - 244 s
      - 280 s
+     - 243 s
    * - signoff/rectifier.toml, faults
      - 7 steady and 7 startup for the pump cut, drc, 2 lvs, the layout check
      - 671 s
      - 242 s
      - 252 s
      - 319 s
+     - 296 s
    * - signoff/rectifier_sizes.toml, spec (21 stages)
      - 35
      - 712 s
      - 349 s
      - 326 s
      - 450 s
+     - 418 s
    * - signoff/detector.toml, spec
-     - 7 release, 7 release_fast, 120 samples, and 14 power_cycle at issue 28
+     - 7 release, 7 release_fast, 120 samples, 14 power_cycle at issue 28 and 42 at issue 32
      - 325 s
      - 362 s
      - 320 s
      - 577 s
-   * - signoff/detector.toml, fault
-     - 7 release
+     - 851 s
+   * - signoff/detector.toml, faults
+     - 7 release, and one power_cycle at issue 32
      - 45 s
      - 32 s
      - 35 s
      - 39 s
+     - 88 s
    * - signoff/detector.toml, drc, lvs, pex, lef, rebuilt
      - 9 cells
      - not recorded
      - 7 s
      - 8 s
      - 19 s
+     - 18 s
    * - whole ``.ci/run``
      -
      - 50 min 12 s
      - 28 min 16 s
      - 28 min 30 s
      - 39 min 55 s
+     - 42 min 20 s
 
 The rectifier's schematic rows fell from three windows a run to one. The pump-cut runs fell from four or five windows to one or two. The 21-stage size's runs at 900 and 960 MHz fell from two or three windows to one, since their rows in benches/steady_start_rectifier_s21.csv are now the ends of accepted windows. The unit tests run the two shifted steady starts side by side and start the energy check from the schematic's table. The runs shared the machine with other work, so their figures can differ by a fifth from run to run. Earlier runs, on 23 December 2026, took 53 min 36 s at f3c6870 and 62 min 8 s at 7ee1ed3, whose mismatch samples still ran the whole ramp. The whole CI at 4796280, on a clean clone with an empty HOME pinned with ``taskset -c 0,1`` on 24 December 2026 while schematic runs of the detector loaded cores 2 to 7, was green in 34 min 44 s (09:59:44 to 10:34:28); its sources were not timed one by one.
 
@@ -866,7 +882,7 @@ Before release the detector is the rectifier's only load, and the rail then rise
 
 Two comparators run from ``vloc``. The main one compares ``p`` with ``nn``. The conduction comparator compares ``p`` with ``e8`` through a pair of ratio 1 to 3, so it reports conduction only once ``p`` lies n Vt ln 3 (29 mV at -40 C) above ``e8``, which happens only when the PNPs carry current, and ``valid`` needs both (second review, case 1). In each comparator the second stage's sink copies the current of the first stage's diode-connected load, and the driver is 1.5 times wider than the load. A comparator starved of supply leaves both first-stage outputs equal, and the wider driver then holds its output at below-threshold. In normal operation the ratio costs a few millivolts of input offset, about +30 mV on vrel at tt. After release a native switch (``MH``) shorts the 10 segments of branch 2's R1 nearest ``nn``, which gives the hysteresis.
 
-When the reader's carrier goes away with the core on, the rail falls as the 20 pF storage discharges into the core, at about 50 V/ms, far faster than the 10 to 30 nA comparators follow. At the cold corners ``vloc`` falls with the rail before they flip, so the logic does not raise ``o4`` in time and ``MO`` stays on until it runs out of gate drive. Two copies of the bias diode ``MB`` give the outputs a defined state from there on, and their gate ``nk`` keeps the bias after the rail has gone. A low-threshold switch ``MS``, gated by ``vloc``, passes ``nb`` to ``nk`` while the local supply stands high and opens as it collapses. The gate capacitor ``MN``, about 0.18 pF at 0.4 V and tt, then holds ``nk`` within 60 mV of its value at the loss over 50 us off. ``MK`` sinks one bias current from ``valid`` through a 3.3 V native cascode ``MKC``, whose gate on ``nk`` keeps the 1.8 V device off the rail and its drain near ``nk`` however low ``vloc`` falls. ``MG5``, of twice the unit's length, pulls the NOR's output ``o5`` low once the NOR's series pull-up starves, so ``o4`` rises to ``vloc`` and turns ``MD`` on, and the logic holds no stale release when the carrier returns. ``valid`` therefore falls once ``MO`` can no longer hold it up, with up to 1 pF on it (Power cycle). In the released state both copies draw their current from the rail, about 1.6 bias currents, which is part of iq, and ``MS`` and ``MN`` draw none. A thick-oxide switch in place of ``MS`` passed ``nb`` too late on a rising rail. At ss_cold ``nk`` then still stood 0.11 V under ``nb`` at 1.3 V on the release bench's ramp, which would leave the keepers nearly off if the carrier went soon after a start. These figures, and the rails at which the logic turns over in Power cycle, come from scratch runs while mending issue 32 (25 December 2026): reruns of the row's runs at tt and ss_cold with 1 pF that saved the inner nodes, an AC run of ``MN`` alone, and the release bench on a layout with the thick-oxide switch.
+When the reader's carrier goes away with the core on, the rail falls as the 20 pF storage discharges into the core, at about 50 V/ms, far faster than the 10 to 30 nA comparators follow. At the cold corners ``vloc`` falls with the rail before they flip, so the logic does not raise ``o4`` in time and ``MO`` stays on until it runs out of gate drive. Two copies of the bias diode ``MB`` give the outputs a defined state from there on, and their gate ``nk`` keeps the bias after the rail has gone. A low-threshold switch ``MS``, gated by ``vloc``, passes ``nb`` to ``nk`` while the local supply stands high and opens as it collapses. The gate capacitor ``MN``, about 0.18 pF at 0.4 V and tt, then holds ``nk`` within 60 mV of its value at the loss over 50 us off. ``MK`` sinks one bias current from ``valid`` through a 3.3 V native cascode ``MKC``, whose gate on ``nk`` keeps the 1.8 V device off the rail and its drain near ``nk`` however low ``vloc`` falls. ``MG5``, of twice the unit's length, pulls the NOR's output ``o5`` low once the NOR's series pull-up starves, so ``o4`` rises to ``vloc`` and turns ``MD`` on, and the logic holds no stale release when the carrier returns. ``valid`` therefore falls once ``MO`` can no longer hold it up, with up to 1 pF on it (Power cycle). In the released state both copies draw their current from the rail, about 1.6 bias currents, which is part of iq, and ``MS`` and ``MN`` draw none. ``MS`` is a low-threshold device so that ``nk`` follows ``nb`` on a rising rail, which it has reached by a 1.1 V rail at ss_cold on the release bench's ramp. These figures, and the rails at which the logic turns over in Power cycle, come from scratch runs of 25 December 2026: reruns of the row's runs at tt and ss_cold with 1 pF and of the release bench at ss_cold that saved the inner nodes, and an AC run of ``MN`` alone.
 
 ``Detector(...)`` in rickl/params.py holds the parameter set: the strings r1, r2, bias and gate, the PNP reference, the enable ratio and the size of every transistor group. ``python -m rickl.schematic --detector`` writes xschem/detector.sch, detector.sym and the R2 string's detector_r2.sch and .sym from it, with a net label on every pin. The committed copies have rebuilt entries in signoff/detector.toml. The generator places the reference poly_string and pnp_array symbols and refuses other sizes of those parts until the string generator serves them.
 
@@ -940,7 +956,7 @@ When the reader's carrier goes away with the core on, the rail falls as the 20 p
 Layout
 ~~~~~~
 
-``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. ``MS``, ``MN``, ``MK`` and ``MKC`` stand next to ``MB`` in the lower row, so the track of the held gate ``nk`` stays short. Its extracted coupling to ``nb``, whose track runs beside it and falls with the rail, is 5.7 fF. With ``MKC`` in the upper row the track ran the whole channel, the coupling was 22.9 fF, and the power cycle missed with 1 pF on ``valid`` at tt, tt_cold, ss_cold and ff_cold (scratch layout while mending issue 32, 25 December 2026). The cell measures 369.7 um by 96.2 um (35,563 um2, ring included).
+``detector(layout, Detector())`` in rickl/layout/detector.py draws the block from ``mos``, ``poly_string``, ``pnp_array`` and ``guard_ring`` alone, with one cell per distinct transistor size. A channel of horizontal met3 tracks, one per net, runs through the middle of the block. Below it lie the supply, bias and main comparator transistors and most of the conduction comparator in one row. Above it lie the five strings, the PNP array and the rest of the transistors, with their ports facing the channel. Each transistor brings its gate up at its pad and its drain, source and body out on met1 tabs to three columns right of its diffusion. A via stack and a met2 stub take each pin of the lower row up to its net's track, and a met4 stub takes each pin of the upper row down to it, so stubs from above and below never meet. The two R1 strings stand side by side in the same direction, the 1:8 array keeps its centre unit on ``p``, and the input pairs of both comparators (``M1`` and ``M2``, ``ME1`` among ``ME2A`` to ``ME2C``) stand side by side with their input tracks ``nn`` and ``p`` next to each other, so that both inputs see the same stub, via and track. The ``vss`` track runs to the ring's west side, and ``vdd`` and ``valid`` are labelled on their tracks at the channel's west end. ``valid``'s track lies next to ``vss``'s, away from the rail's. ``MS``, ``MN``, ``MK`` and ``MKC`` stand next to ``MB`` in the lower row, so the track of the held gate ``nk`` stays short. Its extracted coupling to ``nb``, whose track runs beside it and falls with the rail, is 5.7 fF (``signoff run signoff/detector.toml``, 25 December 2026). Keep these devices together if you move them, because a track of ``nk`` across the whole channel couples about four times as much, enough to make the power cycle miss with 1 pF at tt and the cold corners. The cell measures 369.7 um by 96.2 um (35,563 um2, ring included).
 
 ``make check-layout`` runs the layout check's rules 1 and 5 on the detector (``python -m rickl.checks.layout build/gds/detector.gds --rules 1,5 --detector``). Every diffusion must lie inside a closed p-tap ring on ``vss`` (rule 1). Every segment body of the five strings must be exactly as wide and as long as its string's parameter set gives it, to the database unit, and every string must hold exactly its segment count (rule 5). ``--detector`` takes the string cells and their parameter sets from ``Detector()`` as detector() draws them, so both R1 strings, the bias string and the gate string share ``detector_string1`` while their parameter sets are equal, and R2 is ``detector_string2``. Rules 2 to 4 concern the RF net and the MiM arrays, which the detector does not have, and the check prints them as not run. The same target runs rule 5 alone on the poly_string reference cell (``--rules 5 --reference poly_string``), which has no diffusion for rule 1. LVS compares each string's merged length only within its 1% size tolerance, so segment 29 of the bias string cut from 58.75 to 49.695 um, 0.26% of the string, passes DRC and LVS, and rule 5 catches it. tests/test_layout_check.py runs rule 1 on the clean detector and on one whose ring has a 1 um gap, where all 41 transistors fail the rule, and rule 5 on the clean detector and reference cell and on segments that are cut, widened, removed or added. ``make lef`` writes lef/detector.lef, with ``valid`` as an output pin.
 
@@ -1144,7 +1160,7 @@ After extraction the mismatch samples spread vrel with a sigma of 14.8 mV (tt_co
 
 The quiescent row is traded for speed and for starvation margin. At tt, 231 of the 305 nA run through the local supply into the two comparators, their bias and ``MG5``, 28 nA run through ``MO`` into ``MK``, and the two R1 draw 45 nA. The divider alone would meet the row.
 
-The fast release is not met: 1.773 V at ff_hot to 2.638 V at tt_cold after extraction, in the run of the table above, and 1.877 to 2.686 V on the schematic (see Using the detector in your own design). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
+The fast release is not met: 1.773 V at ff_hot to 2.638 V at tt_cold after extraction, in the run of the table above, and 1.977 to 2.736 V on the schematic (see Using the detector in your own design). The divider's two R1 of 20 MOhm each charge the input pair's gates and their own capacitance to the substrate, so on the fast ramp ``nn`` rises above ``p`` only at 1.33 to 2.03 V of rail, and the comparators, at 10 to 30 nA of bias, take another 0.4 to 0.7 V. At ff_cold the slow release leaves 0.08 V to the limit, about 0.33 us at 0.244 V/us, for the divider and both comparators together (design review, finding 12). doc/studies/release_fast.rst records three attempts beyond the built design: a smaller pair, a divider of half the resistance, a bias boosted by a capacitor from the rail, and a compensated divider. The best released at 1.176 to 1.547 V, still above 1.1 V at every corner, and each costs quiescent current or new mismatch runs. The row's ``out_of_reach`` in signoff/detector.toml names one record for each of the three attempts (doc/studies/release_fast/attempt_1.rst to attempt_3.rst), so signoff measures and prints it on every run, and it stays in signoff/pending with its figure. It is the one row of the project that may stand unmet at a release.
 
 ``make detector-check`` (``python -m rickl.checks.detector``, run by ``make test`` after the sign-off) compares the release at tt with the hand value VBE1(I) + (R1/R2) dVBE, with I = dVBE / R2, the VBE and dVBE of the PNP array's characterisation at 27 C and R2 from the string's hand resistance, within 5%. The check reads the extracted figures that ``signoff run`` leaves in build/signoff/detector/spec/values.csv. In the run above the hand value was 0.9282 V and the bench read 0.9620 V, +3.6%, which is the offset that the wider driver adds together with the wiring's 4 mV. A divider of twice or half the ratio would miss by -22% or +24%. It then splits the supply of the schematic into its five branches, takes their currents from a DC operating point at 1.2 V and tt, and compares their sum with the bench's iq within 2%: 305.19 nA at the schematic's operating point against 304.95 nA from the extracted bench.
 
@@ -1159,9 +1175,9 @@ Using the detector in your own design
 
 The detector is placed in your schematic as xschem/detector.sym, with ``vdd`` on the rectifier's ``out``, ``vss`` on ground and ``valid`` on the enable input of the core that the rail feeds. The checkout, the xschemrc lines and the model library are those of the rectifier (see Using the rectifier in your own design).
 
-The figures of this section come from ``taskset -c 7 bash doc/studies/detector_usage/run.sh`` (25 December 2026, ngspice-45, working tree of the detector with ``MK`` and ``MG5``), on the schematic netlist and one core. The script first runs ``signoff sim signoff/detector.toml release release_fast --schematic --samples 0 -j 1``, and its own decks in doc/studies/detector_usage/ include the header and netlist that this run writes for each corner, so they use the corners of signoff/detector.limits.toml. The runs are kept under build/usage/. None of them was made on the extracted netlist.
+The figures of this section come from ``taskset -c 7 bash doc/studies/detector_usage/run.sh`` (25 December 2026, ngspice-45, working tree of issue 32, whose detector holds the keepers' gate ``nk`` with ``MS`` and ``MN``), on the schematic netlist and one core. The script first runs ``signoff sim signoff/detector.toml release release_fast --schematic --samples 0 -j 1``, and its own decks in doc/studies/detector_usage/ include the header and netlist that this run writes for each corner, so they use the corners of signoff/detector.limits.toml. The runs are kept under build/usage/. None of them was made on the extracted netlist.
 
-The detector draws its current from the rail before release as well as after it, so count it in the rectifier's load from the start. supply.sp ramps the rail from 0 to 2.5 V at 0.1 V/ms, a tenth of the release bench's slope, and reads the rail current on the way up. At 1.2 V it reads the release bench's iq within 0.1 nA at every corner. Extraction moves iq by less than 1.5 nA (see Rows after extraction), so the extracted 244.6 to 618.9 nA at 1.2 V stand for the layout. At 0.5 and 0.8 V the detector has not released at any corner. Rails between the falling and the rising threshold give the current of whichever state the detector is in, and are not listed.
+The detector draws its current from the rail before release as well as after it, so count it in the rectifier's load from the start. supply.sp ramps the rail from 0 to 2.5 V at 0.1 V/ms, a tenth of the release bench's slope, and reads the rail current on the way up. At 1.2 V it reads the release bench's iq within 0.1 nA at every corner. Extraction moves iq by less than 1.5 nA (see Rows after extraction), so the extracted 242.7 to 617.1 nA at 1.2 V stand for the layout. At 0.5 and 0.8 V the detector has not released at any corner. Rails between the falling and the rising threshold give the current of whichever state the detector is in, and are not listed.
 
 .. list-table:: Rail current (nA) on a rising ramp of 0.1 V/ms, schematic
    :header-rows: 1
@@ -1174,56 +1190,56 @@ The detector draws its current from the rail before release as well as after it,
      - 2.0 V
      - 2.5 V
    * - tt
-     - 48.9
+     - 48.8
      - 138.4
-     - 307.0
-     - 406.2
-     - 520.5
-     - 608.7
+     - 305.2
+     - 403.2
+     - 516.2
+     - 603.7
    * - tt_cold
-     - 28.3
-     - 99.7
-     - 259.1
-     - 382.0
-     - 526.4
-     - 620.0
+     - 28.2
+     - 99.6
+     - 257.4
+     - 378.3
+     - 520.2
+     - 612.7
    * - tt_hot
-     - 105.7
-     - 218.1
-     - 383.7
-     - 458.1
-     - 558.1
-     - 643.5
+     - 105.6
+     - 218.0
+     - 382.1
+     - 456.0
+     - 555.4
+     - 640.4
    * - ss_cold
      - 20.6
-     - 108.7
-     - 278.9
-     - 422.7
-     - 605.2
-     - 719.1
+     - 108.6
+     - 277.4
+     - 419.1
+     - 598.4
+     - 710.9
    * - ss_hot
-     - 68.1
-     - 156.3
-     - 294.2
-     - 358.9
-     - 445.5
-     - 519.3
+     - 67.9
+     - 156.2
+     - 292.8
+     - 357.0
+     - 443.1
+     - 516.5
    * - ff_cold
-     - 32.5
-     - 100.2
-     - 244.4
-     - 350.5
-     - 467.3
-     - 546.5
+     - 32.4
+     - 100.1
+     - 242.6
+     - 346.8
+     - 461.6
+     - 540.0
    * - ff_hot
-     - 219.9
-     - 490.9
-     - 617.8
-     - 708.3
-     - 830.4
-     - 934.3
+     - 219.7
+     - 490.8
+     - 616.0
+     - 705.9
+     - 827.4
+     - 930.8
 
-``valid`` is pulled up by ``MO`` and down by ``MD``, both driven by the inverter on ``vloc``. After release the inverter holds ``MO``'s gate at 0 V, so its gate drive is the rail itself. Just above the release threshold that is barely more than the threshold of a 5 V PMOS at the cold corners, and the output stage is at its weakest exactly when ``valid`` rises. output.sp ramps the rail at 1 V/ms to 1.2 V, or to 2.5 V, brings it down to the rail in the table and holds it there. A source on ``valid`` then sweeps it from 0 V to the rail in 1 ms, and the table gives the current that ``valid`` sources at 90% of the rail. For the low state the rail rises only to 0.5 or 0.8 V, below every release threshold, and the table gives the current that ``valid`` sinks at 10% of the rail. The source holds ``valid`` at 0 V until the sweep, which does not change the detector's state, because ``valid`` drives no gate inside the block. A rail of 1.0 V, reached from 1.2 V, lies inside the hysteresis at the three cold corners, whose releases lie at 1.006 to 1.018 V.
+``valid`` is pulled up by ``MO`` and down by ``MD``, both driven by the inverter on ``vloc``. After release the inverter holds ``MO``'s gate at 0 V, so its gate drive is the rail itself. Just above the release threshold that is barely more than the threshold of a 5 V PMOS at the cold corners, and the output stage is at its weakest exactly when ``valid`` rises. output.sp ramps the rail at 1 V/ms to 1.2 V, or to 2.5 V, brings it down to the rail in the table and holds it there. A source on ``valid`` then sweeps it from 0 V to the rail in 1 ms, and the table gives the current that ``valid`` sources at 90% of the rail. For the low state the rail rises only to 0.5 or 0.8 V, below every release threshold, and the table gives the current that ``valid`` sinks at 10% of the rail. The source holds ``valid`` at 0 V until the sweep, which does not change the detector's state, because ``valid`` drives no gate inside the block. A rail of 1.0 V, reached from 1.2 V, lies inside the hysteresis at the three cold corners, whose releases lie at 1.006 to 1.016 V.
 
 .. list-table:: Drive of ``valid`` (uA), schematic
    :header-rows: 1
@@ -1238,14 +1254,14 @@ The detector draws its current from the rail before release as well as after it,
      - 3.43
      - 20.9
      - 235
-     - 0.21
+     - 0.20
      - 0.56
    * - tt_cold
      - 0.33
      - 11.2
      - 278
      - 0.23
-     - 0.67
+     - 0.66
    * - tt_hot
      - 12.1
      - 28.8
@@ -1253,11 +1269,11 @@ The detector draws its current from the rail before release as well as after it,
      - 0.18
      - 0.44
    * - ss_cold
-     - 0.072
+     - 0.073
      - 5.73
      - 260
      - 0.17
-     - 0.52
+     - 0.51
    * - ss_hot
      - 8.52
      - 23.9
@@ -1277,7 +1293,7 @@ The detector draws its current from the rail before release as well as after it,
      - 0.22
      - 0.52
 
-rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to ground and reads the time that ``valid`` takes from 10% to 90% of the rail, at a step limit of 0.5 us. Times under that limit rest on ngspice's own step control, so the two at tt that came out under 0.1 us are given only as a bound. The rail at which ``valid`` passes half the rail moves up with the load, by 22.6 mV at ss_cold with 10 pF.
+rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to ground and reads the time that ``valid`` takes from 10% to 90% of the rail, at a step limit of 0.5 us. Times under that limit rest on ngspice's own step control, so the two at tt that came out under 0.11 us are given only as a bound. The rail at which ``valid`` passes half the rail moves up with the load, by 22.7 mV at ss_cold with 10 pF.
 
 .. list-table:: Rise of ``valid`` into a load capacitance on a ramp of 1 V/ms, schematic
    :header-rows: 1
@@ -1288,33 +1304,33 @@ rise.sp ramps the rail from 0 V at 1 V/ms with a capacitor from ``valid`` to gro
      - Rise, tt
      - Rail at half, tt
    * - none
-     - 0.26 us
-     - 1.0068 V
-     - under 0.1 us
+     - 0.17 us
+     - 1.0067 V
+     - under 0.11 us
      - 0.9589 V
    * - 100 fF
-     - 0.82 us
-     - 1.0071 V
-     - under 0.1 us
+     - 0.77 us
+     - 1.0070 V
+     - under 0.11 us
      - 0.9590 V
    * - 1 pF
      - 5.8 us
      - 1.0097 V
-     - 0.36 us
+     - 0.35 us
      - 0.9591 V
    * - 10 pF
-     - 34.4 us
+     - 34.5 us
      - 1.0294 V
-     - 3.08 us
+     - 3.07 us
      - 0.9606 V
 
-``valid`` therefore suits a capacitive load with no DC path, such as the gate input of a CMOS stage or of a thick-oxide power switch, up to about 1 pF where a rise of 6 us at ss_cold is acceptable. It swings to the rail, which can stand at up to about 2.5 V before the core draws its load, so the gate that it drives must be rated for the rail. Use a 5 V device, never a 1.8 V one, whose rating is 1.95 V. The gate drive that ``valid`` gives is the rail, and at ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so a switch gated by ``valid`` conducts little until the rail stands well above the release threshold at the cold corners. No power switch was simulated here. ``valid`` does not suit a load that draws DC current, such as a pull-down resistor, a biased input or a current-mode level shifter, because at ss_cold and a 1.0 V rail a load of more than 72 nA pulls it below 90% of the rail. Nor does it suit loads of 10 pF or more, or use as a supply. Drive such loads through a buffer of your own that works at the release threshold. While ``valid`` is low, ``MD`` and ``MK`` sink 0.14 to 0.29 uA at a 0.5 V rail and 0.37 to 0.82 uA at 0.8 V with ``valid`` at 10% of the rail, and current fed into ``valid`` before release, for example by leakage from a pull-up, must stay well below that.
+``valid`` therefore suits a capacitive load with no DC path, such as the gate input of a CMOS stage or of a thick-oxide power switch, up to about 1 pF where a rise of 6 us at ss_cold is acceptable. It swings to the rail, which can stand at up to about 2.5 V before the core draws its load, so the gate that it drives must be rated for the rail. Use a 5 V device, never a 1.8 V one, whose rating is 1.95 V. The gate drive that ``valid`` gives is the rail, and at ss and -40 C the 5 V devices need 0.7 to 1.0 V of gate drive for nanoamperes, so a switch gated by ``valid`` conducts little until the rail stands well above the release threshold at the cold corners. No power switch was simulated here. ``valid`` does not suit a load that draws DC current, such as a pull-down resistor, a biased input or a current-mode level shifter, because at ss_cold and a 1.0 V rail a load of more than 73 nA pulls it below 90% of the rail. Nor does it suit loads of 10 pF or more, or use as a supply. Drive such loads through a buffer of your own that works at the release threshold. While ``valid`` is low, ``MD`` and ``MK`` sink 0.14 to 0.29 uA at a 0.5 V rail and 0.37 to 0.82 uA at 0.8 V with ``valid`` at 10% of the rail, and current fed into ``valid`` before release, for example by leakage from a pull-up, must stay well below that.
 
-The kit's sky130_fd_pr__res_xhigh_po_0p35 computes its body resistance from its own terminal voltages, which makes the body a behavioural element, and the detector holds 251 segments (four strings of 60 and the 11 of R2). Their evaluation sets the detector's simulation time. cost.sp runs the release bench's own ramp at each corner and prints ngspice's ``rusage``. The transient took 7.24 ms (tt) to 9.28 ms (ff_cold) of CPU time per time point, 697 to 727 points and 5.1 to 6.7 s per run, of which 70 to 74% is the loading of the device equations. doc/studies/detector_usage/poly_linear.spice holds a linear stand-in that keeps the kit's head and body resistance and the substrate capacitance of each segment and drops the voltage coefficients. With it the same ramp took 0.31 to 0.51 ms per time point, 17 to 25 times less, and read the kit's vrel within 0.01 mV, hyst within 1.4 mV and iq within 0.16 nA at every corner. For system runs in which the detector's own thresholds are not under test, you can include the stand-in and rename the segments' subcircuit to ``poly_linear`` in the detector's netlist, as run.sh does. Sign off with the kit's model.
+The kit's sky130_fd_pr__res_xhigh_po_0p35 computes its body resistance from its own terminal voltages, which makes the body a behavioural element, and the detector holds 251 segments (four strings of 60 and the 11 of R2). Their evaluation sets the detector's simulation time. cost.sp runs the release bench's own ramp at each corner and prints ngspice's ``rusage``. The transient took 6.17 ms (ss_hot) to 10.25 ms (ff_hot) of CPU time per time point, 697 to 723 points and 4.3 to 7.4 s per run, of which 69 to 74% is the loading of the device equations. doc/studies/detector_usage/poly_linear.spice holds a linear stand-in that keeps the kit's head and body resistance and the substrate capacitance of each segment and drops the voltage coefficients. With it the same ramp took 0.34 to 0.55 ms per time point, 16 to 25 times less, and read the kit's vrel within 2.3 mV, hyst within 2.2 mV and iq within 0.16 nA at every corner. For system runs in which the detector's own thresholds are not under test, you can include the stand-in and rename the segments' subcircuit to ``poly_linear`` in the detector's netlist, as run.sh does. Sign off with the kit's model.
 
-The string's body carries no temperature coefficient in ngspice (see Characterisation of the poly resistor string). With ``tc=1`` the stand-in applies the tc1 and tc2 of the kit's model card, which segment.sp puts at 507.6 kOhm at -40 C and 337.8 kOhm at 125 C against the kit's 433.1 kOhm at every temperature. With them the release ramp read iq 12.6 to 14.0% lower at -40 C and 16.3 to 28.0% higher at 125 C, vrel within 4.0 mV and hyst within 10.0 mV of the kit. Every iq and hysteresis figure of this guide at the cold and hot corners is computed without that coefficient.
+The string's body carries no temperature coefficient in ngspice (see Characterisation of the poly resistor string). With ``tc=1`` the stand-in applies the tc1 and tc2 of the kit's model card, which segment.sp puts at 507.6 kOhm at -40 C and 337.8 kOhm at 125 C against the kit's 433.1 kOhm at every temperature. With them the release ramp read iq 12.6 to 14.0% lower at -40 C and 16.3 to 28.0% higher at 125 C, vrel within 6.9 mV and hyst within 10.0 mV of the kit. Every iq and hysteresis figure of this guide at the cold and hot corners is computed without that coefficient.
 
-The release rows are measured on a ramp of 1 V/ms. On a cold start as fast as the rectifier's own at each corner (benches/release_slopes.csv), the divider's 20 MOhm strings and the 10 to 30 nA comparators lag the rail, and ``valid`` rises late, at a higher rail. The row release_fast reads 1.760 to 2.560 V after extraction (see Rows after extraction) and 1.877 V (ss_cold) to 2.686 V (ff_cold) on the schematic in the run of this section. This is a delay and not a second threshold. At tt_cold, ss_cold and ff_cold a start of 0.44 V/us, which a field stronger than 350 mV gives, makes ``valid`` rise, fall again and rise a second time. On the schematic ramps ``valid`` rose 2.5 us (ff_hot) to 7.1 us (tt_cold and ss_cold) after the rail had passed the corner's slow-ramp release, 4.5 to 15.3 us after the ramp began, and it stayed low below 0.8 V as the bench requires. On a fast cold start your core is therefore released later than on a slow one and at a higher rail, and in none of these runs at a lower rail than the release threshold. On those ramps the rail had passed the threshold by 0.87 V (ss_cold) to 1.67 V (ff_cold) when ``valid`` rose. How far a real rail gets in that time depends on your rectifier and its load, which no run of this section includes. In a review probe of 24 December 2026, which is not a project run, the extracted rectifier and detector on one rail at 350 mV with the load always connected saw ``valid`` rise once at every corner, 5.8 us (ff_hot) to 23.5 us (ss_cold) after the start.
+The release rows are measured on a ramp of 1 V/ms. On a cold start as fast as the rectifier's own at each corner (benches/release_slopes.csv), the divider's 20 MOhm strings and the 10 to 30 nA comparators lag the rail, and ``valid`` rises late, at a higher rail. The row release_fast reads 1.773 to 2.638 V after extraction (see Rows after extraction) and 1.977 V (ff_hot) to 2.736 V (ff_cold) on the schematic in the run of this section. This is a delay and not a second threshold. At tt_cold, ss_cold and ff_cold a start of 0.44 V/us, which a field stronger than 350 mV gives, made ``valid`` rise, fall again and rise a second time in scratch runs of the detector before ``MS`` and ``MN``, which were not run again. On the schematic ramps ``valid`` rose 2.5 us (ff_hot) to 9.9 us (ss_cold) after the rail had passed the corner's slow-ramp release, 4.5 to 18.2 us after the ramp began, and it stayed low below 0.8 V as the bench requires. On a fast cold start your core is therefore released later than on a slow one and at a higher rail, and in none of these runs at a lower rail than the release threshold. On those ramps the rail had passed the threshold by 1.11 V (ff_hot) to 1.72 V (ff_cold) when ``valid`` rose. How far a real rail gets in that time depends on your rectifier and its load, which no run of this section includes. In a review probe of 24 December 2026, which is not a project run, the extracted rectifier and detector on one rail at 350 mV with the load always connected saw ``valid`` rise once at every corner, 5.8 us (ff_hot) to 23.5 us (ss_cold) after the start.
 
 Not run for this section are the extracted netlist for the output stage and the rise, mismatch samples, the falling edge of ``valid`` into a load, a load on ``valid`` during the fast ramp, a power switch or core on ``valid``, and the detector together with the rectifier, except in the review probe above.
 
